@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------
+# Makefile  Build makhv from source and sign it off
+# ----------------------------------------------------------------------
+
+# The design is drawn for one kit only, whatever the shell sets
+override PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK PDK_ROOT
+
+MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH     = tclsh
+CONFIG    = signoff/ldo.toml
+
+RING_CELLS = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
+
+.PHONY: all layout check-ring unit signoff pending test clean
+
+# ----------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------
+
+all: layout signoff
+
+# ----------------------------------------------------------------------
+# Leaf rows, guard rings and GDS
+# ----------------------------------------------------------------------
+
+# Magic runs on every call, because a planted fault edits a tiler in a
+# copy whose file times say nothing reliable.
+layout:
+	@test -f $(MAGICRC) || { echo "layout: no Magic startup file $(MAGICRC)"; exit 1; }
+	@rm -rf build/mag build/gds
+	@mkdir -p build/mag build/gds
+	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { tail -n 40 build/layout.log; exit 1; }
+	@for cell in $(RING_CELLS); do \
+	  test -s build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written"; exit 1; }; \
+	done
+
+# ----------------------------------------------------------------------
+# Project checks
+# ----------------------------------------------------------------------
+
+check-ring:
+	@status=0; for cell in $(RING_CELLS); do \
+	  $(TCLSH) layout/check/ring.tcl -path layout/leaf -path build/mag build/mag/$$cell.mag || status=1; \
+	done; exit $$status
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+# ----------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# ----------------------------------------------------------------------
+# Test job
+# ----------------------------------------------------------------------
+
+# Each step is timed here, so that the CI log gives the runtime table.
+test:
+	@for step in unit layout check-ring signoff pending; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || exit 1; \
+	  echo "time $$step: $$(( $$(date +%s) - start )) s"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+# makhv
+
+## 1 Design
+
+makhv is a library of Magic layout primitives for the 3.3 V devices of IHP SG13G2, and a capacitor-less low-dropout regulator with a one-bit self-test flag built from them. One regulator sits beside each VCO of an RF shuttle. It turns a 3.0 to 3.6 V supply into 1.20 V for a sg13_lv VCO core that draws 0.1 to 10 mA, with 30 pF on die and no external capacitor. Its PASS pin, read by a DC probe at wafer sort, is high when the VCO core current and the output voltage both sit inside their windows.
+
+Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in Magic build the matched blocks from them. The limits are those of the specification table in `signoff/ldo.limits.toml`.
+
+| Part | State in this release |
+|---|---|
+| Transistor leaves, end dummies, via stack, guard-ring pieces | drawn, signed off inside a guard ring |
+| Guard-ring wrapper and ring check | written, with tests and a planted fault |
+| Passive leaves, other tilers, the regulator, benches and views | not built, listed in `signoff/pending` |
+
+The leaves are described in `doc/leaf_cells.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
+
+## 2 Prerequisites
+
+The build needs a Linux machine with the tools below on PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | leaf cells, tilers, GDS |
+| Netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and extraction |
+| `signoff` | the project's sign-off command |
+| tclsh 8.6 with tcltest, GNU make, patch, rsync | tests and build |
+
+Set `PDK=ihp-sg13g2` (the machine default is another kit) and `PDK_ROOT` to the folder that holds the kit. `.ci/run` installs the Debian packages on a clean machine and stops when one of the other tools is missing.
+
+## 3 Commands
+
+The project has two commands.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every layout from source under `build/` and runs `signoff run signoff/ldo.toml` |
+| `make test` | Runs the unit tests, builds, runs the ring check and the sign-off, then prints the pending list |
+
+`signoff` is a tool that the project needs and does not contain. It judges DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the regulator and its benches are not built yet and every row that waits for them stands in `signoff/pending`.
