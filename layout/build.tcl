@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------
+# build.tcl  Leaf rows in guard rings, written as GDS
+# ----------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set mag  [file join $root build mag]
+set gds  [file join $root build gds]
+file mkdir $mag $gds
+
+addpath [file join $root layout leaf]
+addpath $mag
+source [file join $root layout tile finger_row.tcl]
+source [file join $root layout tile guard_ring.tcl]
+set guard_ring::folder $mag
+
+# ----------------------------------------------------------------------
+# Test cells of the device leaves
+# ----------------------------------------------------------------------
+
+# unit             dummy            ring   via stack on the gate
+set test_cells {
+    pmos_unit_pass   end_dummy_pass   ntap   no
+    pmos_unit        end_dummy_pmos   ntap   no
+    nmos_unit        end_dummy_nmos   ptap   yes
+}
+
+# Via stack centred on the gate strap of a row. The 20 um NMOS gate
+# leaves room for its Metal1 square, so the stack is signed off there.
+proc gate_via_stack {row} {
+    units internal
+    lassign [dict get [finger_row::leaf_labels $row {G}] G] x1 y1 x2 y2
+    load $row
+    box 0 0 0 0
+    getcell via_stack child 0 0 parent [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+    save
+}
+
+# A failed cell stops the build with Magic's exit status, so that make
+# sees it.
+if {[catch {
+    foreach {unit dummy ring stack} $test_cells {
+        finger_row::build ${unit}_row $unit $dummy 1 $mag
+        if {$stack} {
+            gate_via_stack ${unit}_row
+        }
+        guard_ring::wrap ${unit}_row ${unit}_ring $ring B
+
+        load ${unit}_ring
+        gds write [file join $gds ${unit}_ring.gds]
+        puts "build: ${unit}_ring written"
+    }
+} message]} {
+    puts "build: $message"
+    exit 1
+}
+
+quit -noprompt
