@@ -37,3 +37,11 @@ The project has two commands.
 | `make test` | Runs the unit tests, builds, runs the ring check and the sign-off, then prints the pending list |
 
 `signoff` is a tool that the project needs and does not contain. It judges DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the regulator and its benches are not built yet and every row that waits for them stands in `signoff/pending`.
+
+## 4 Specification
+
+The specification table `signoff/ldo.limits.toml` is a copy of the locked file. Whenever the lock changes, the copy is renewed from the project's root by the command below, and `signoff lock` then compares the two.
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
