@@ -30,8 +30,8 @@ all: layout signoff
 # copy whose file times say nothing reliable.
 layout:
 	@test -f $(MAGICRC) || { echo "layout: no Magic startup file $(MAGICRC)"; exit 1; }
-	@rm -rf build/mag build/gds
-	@mkdir -p build/mag build/gds
+	@rm -rf build/mag build/gds build/schematic
+	@mkdir -p build/mag build/gds build/schematic
 	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { tail -n 40 build/layout.log; exit 1; }
 	@for cell in $(RING_CELLS); do \
 	  test -s build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written"; exit 1; }; \

@@ -1,16 +1,18 @@
 # ----------------------------------------------------------------------
-# build.tcl  Leaf rows in guard rings, written as GDS
+# build.tcl  Leaf rows and tiled cells in guard rings, as GDS
 # ----------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set mag  [file join $root build mag]
-set gds  [file join $root build gds]
-file mkdir $mag $gds
+set root      [file dirname [file dirname [file normalize [info script]]]]
+set mag       [file join $root build mag]
+set gds       [file join $root build gds]
+set schematic [file join $root build schematic]
+file mkdir $mag $gds $schematic
 
 addpath [file join $root layout leaf]
 addpath $mag
-source [file join $root layout tile finger_row.tcl]
-source [file join $root layout tile guard_ring.tcl]
+foreach tiler {parameters finger_row guard_ring} {
+    source [file join $root layout tile $tiler.tcl]
+}
 set guard_ring::folder $mag
 
 # ----------------------------------------------------------------------
@@ -35,6 +37,32 @@ proc gate_via_stack {row} {
     save
 }
 
+# ----------------------------------------------------------------------
+# Tiled test instances
+# ----------------------------------------------------------------------
+
+# Each instance is built from its parameter list in layout/params by
+# the tiler named here. The same list writes the schematic of the ring
+# cell, whose ports are the instance's ports followed by the ring net B.
+
+# cell             tiler          ring
+set tiled_cells {
+}
+
+proc build_tiled {cell tiler ring} {
+    global root mag gds schematic
+    set list [file join $root layout params $cell.params]
+    set parameters [parameters::read $list [${tiler}::schema]]
+    ${tiler}::build $cell $parameters $mag
+    guard_ring::wrap $cell ${cell}_ring $ring B
+    ${tiler}::schematic ${cell}_ring $parameters \
+        [file join $schematic ${cell}_ring.spice] B
+
+    load ${cell}_ring
+    gds write [file join $gds ${cell}_ring.gds]
+    puts "build: ${cell}_ring written"
+}
+
 # A failed cell stops the build with Magic's exit status, so that make
 # sees it.
 if {[catch {
@@ -48,6 +76,9 @@ if {[catch {
         load ${unit}_ring
         gds write [file join $gds ${unit}_ring.gds]
         puts "build: ${unit}_ring written"
+    }
+    foreach {cell tiler ring} $tiled_cells {
+        build_tiled $cell $tiler $ring
     }
 } message]} {
     puts "build: $message"

@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------
+# parameters.tcl  Parameter lists of the tiled cells
+# ----------------------------------------------------------------------
+
+# A parameter list is a text file of "key value" lines. Blank lines and
+# lines that start with # are ignored. Every tiler names its keys and
+# their kinds, and a list that misses one, repeats one, adds an unknown
+# one or gives a value of the wrong kind is refused with the file, line
+# and key in the message.
+
+namespace eval parameters {
+    namespace export read
+}
+
+# ----------------------------------------------------------------------
+# Kinds of value
+# ----------------------------------------------------------------------
+
+# count: integer of 1 or more; natural: integer of 0 or more;
+# name: one word of letters, digits and underscores; any other kind is
+# a list of the words allowed.
+proc parameters::valid {kind value} {
+    switch -- $kind {
+        count {
+            expr {[string is entier -strict $value] && $value >= 1}
+        }
+        natural {
+            expr {[string is entier -strict $value] && $value >= 0}
+        }
+        name {
+            regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value
+        }
+        default {
+            expr {$value in $kind}
+        }
+    }
+}
+
+proc parameters::describe {kind} {
+    switch -- $kind {
+        count   {return "an integer of 1 or more"}
+        natural {return "an integer of 0 or more"}
+        name    {return "a name of letters, digits and underscores"}
+        default {return "one of [join $kind {, }]"}
+    }
+}
+
+# ----------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------
+
+# Returns the list as a dict. The schema is a dict of key and kind.
+proc parameters::read {file schema} {
+    if {![file isfile $file]} {
+        error "parameters: no parameter list $file"
+    }
+    set channel [open $file r]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set found [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> key value]} {
+            error "parameters: $file:$number: expected 'key value', not '$line'"
+        }
+        if {![dict exists $schema $key]} {
+            error "parameters: $file:$number: unknown key '$key'"
+        }
+        if {[dict exists $found $key]} {
+            error "parameters: $file:$number: key '$key' given twice"
+        }
+        set kind [dict get $schema $key]
+        if {![valid $kind $value]} {
+            error "parameters: $file:$number: $key must be [describe $kind], not '$value'"
+        }
+        dict set found $key $value
+    }
+
+    foreach key [dict keys $schema] {
+        if {![dict exists $found $key]} {
+            error "parameters: $file: key '$key' is missing"
+        }
+    }
+    return $found
+}
