@@ -10,6 +10,7 @@ export PDK PDK_ROOT
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH     = tclsh
+PYTHON   ?= python3
 CONFIG    = signoff/ldo.toml
 
 RING_CELLS = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
@@ -23,7 +24,7 @@ RING_CELLS = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
 all: layout signoff
 
 # ----------------------------------------------------------------------
-# Leaf rows, guard rings and GDS
+# Leaf rows, tiled cells, guard rings and GDS
 # ----------------------------------------------------------------------
 
 # Magic runs on every call, because a planted fault edits a tiler in a
@@ -33,6 +34,7 @@ layout:
 	@rm -rf build/mag build/gds build/schematic
 	@mkdir -p build/mag build/gds build/schematic
 	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { tail -n 40 build/layout.log; exit 1; }
+	$(PYTHON) layout/gds_layers.py --mag layout/leaf --mag build/mag build/gds/*.gds
 	@for cell in $(RING_CELLS); do \
 	  test -s build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written"; exit 1; }; \
 	done

@@ -38,6 +38,14 @@ proc gate_via_stack {row} {
 }
 
 # ----------------------------------------------------------------------
+# Passive leaves
+# ----------------------------------------------------------------------
+
+# Their GDS is written alone as well, so that the GDS step can be tested
+# on a single resistor.
+set passive_leaves {mim_unit rhigh_segment rppd_segment}
+
+# ----------------------------------------------------------------------
 # Tiled test instances
 # ----------------------------------------------------------------------
 
@@ -76,6 +84,11 @@ if {[catch {
         load ${unit}_ring
         gds write [file join $gds ${unit}_ring.gds]
         puts "build: ${unit}_ring written"
+    }
+    foreach leaf $passive_leaves {
+        load $leaf
+        gds write [file join $gds $leaf.gds]
+        puts "build: $leaf written"
     }
     foreach {cell tiler ring} $tiled_cells {
         build_tiled $cell $tiler $ring

@@ -16,11 +16,23 @@ namespace eval parameters {
 # Kinds of value
 # ----------------------------------------------------------------------
 
-# count: integer of 1 or more; natural: integer of 0 or more;
-# name: one word of letters, digits and underscores; any other kind is
-# a list of the words allowed.
+# A kind is count, natural, name, indices or a list of allowed words,
+# each spelled out by describe below.
 proc parameters::valid {kind value} {
     switch -- $kind {
+        indices {
+            if {$value eq "none"} {
+                return 1
+            }
+            set last 0
+            foreach index [split $value ,] {
+                if {![string is entier -strict $index] || $index <= $last} {
+                    return 0
+                }
+                set last $index
+            }
+            return 1
+        }
         count {
             expr {[string is entier -strict $value] && $value >= 1}
         }
@@ -41,6 +53,7 @@ proc parameters::describe {kind} {
         count   {return "an integer of 1 or more"}
         natural {return "an integer of 0 or more"}
         name    {return "a name of letters, digits and underscores"}
+        indices {return "rising integers of 1 or more joined by commas, or none"}
         default {return "one of [join $kind {, }]"}
     }
 }
@@ -48,6 +61,14 @@ proc parameters::describe {kind} {
 # ----------------------------------------------------------------------
 # Reader
 # ----------------------------------------------------------------------
+
+# Integers of an indices value, empty for none
+proc parameters::indices {value} {
+    if {$value eq "none"} {
+        return {}
+    }
+    split $value ,
+}
 
 # Returns the list as a dict. The schema is a dict of key and kind.
 proc parameters::read {file schema} {
