@@ -10,7 +10,7 @@ file mkdir $mag $gds $schematic
 
 addpath [file join $root layout leaf]
 addpath $mag
-foreach tiler {parameters finger_row guard_ring} {
+foreach tiler {parameters finger_row guard_ring cap_array} {
     source [file join $root layout tile $tiler.tcl]
 }
 set guard_ring::folder $mag
@@ -55,6 +55,7 @@ set passive_leaves {mim_unit rhigh_segment rppd_segment}
 
 # cell             tiler          ring
 set tiled_cells {
+    cap_2p           cap_array      ptap
 }
 
 proc build_tiled {cell tiler ring} {

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------
+# cap_array.test  Cap-array tiler
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tile [file join $root layout tile]
+set leaf [file join $root layout leaf]
+
+set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch   [file join $temporary cap_array_test_[pid]]
+file mkdir $scratch
+
+# Runs a Magic script in its own folder with the tilers loaded, and
+# returns what it printed
+proc magic_run {folder body} {
+    file mkdir $folder
+    set script [file join $folder run.tcl]
+    set channel [open $script w]
+    foreach tiler {parameters finger_row guard_ring cap_array} {
+        puts $channel [list source [file join $::tile $tiler.tcl]]
+    }
+    puts $channel [list addpath $::leaf]
+    puts $channel $body
+    puts $channel "quit -noprompt"
+    close $channel
+
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $folder
+    try {
+        exec magic -dnull -noconsole -rcfile $rc $script 2>@1
+    } finally {
+        cd $here
+    }
+}
+
+# Builds NAME from the given rows and columns, printing MADE or ERROR
+proc build_array {folder name rows columns} {
+    file mkdir $folder
+    set list [file join $folder $name.params]
+    set channel [open $list w]
+    puts $channel "rows $rows\ncolumns $columns"
+    close $channel
+    magic_run $folder "
+        if {\[catch {
+            set parameters \[parameters::read [list $list] \[cap_array::schema\]\]
+            cap_array::build $name \$parameters [list $folder]
+            cap_array::schematic $name \$parameters [list [file join $folder $name.spice]] B
+        } message\]} {
+            puts \"ERROR \$message\"
+        } else {
+            puts MADE
+        }"
+}
+
+proc file_text {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Unit origins of a built array, as {x y} in file units of 0.01 um
+proc unit_origins {file} {
+    set origins {}
+    foreach {match x y} [regexp -all -inline \
+            {use\s+mim_unit\s+unit_\d+_\d+[^\n]*\n(?:timestamp[^\n]*\n)?transform 1 0 (-?\d+) 0 1 (-?\d+)} \
+            [file_text $file]] {
+        lappend origins [list $x $y]
+    }
+    lsort -dictionary $origins
+}
+
+# ----------------------------------------------------------------------
+# Arrays
+# ----------------------------------------------------------------------
+
+test cap_array-1.1 {2 by 3 array holds 6 units on a 6.6 um grid} -body {
+    set folder [file join $scratch grid]
+    set output [build_array $folder grid 2 3]
+    set origins [unit_origins [file join $folder grid.mag]]
+    list [string match *MADE* $output] [llength $origins] [lindex $origins 0] [lindex $origins end]
+} -result {1 6 {0 0} {1320 660}}
+
+test cap_array-1.2 {schematic has one unit line per unit and the body last} -body {
+    set text [file_text [file join $scratch grid grid.spice]]
+    list [llength [regexp -all -inline {\nXC\d+ TOP BOTTOM cap_cmim w=6u l=6u} $text]] \
+        [regexp {\.subckt grid TOP BOTTOM B\n} $text]
+} -result {6 1}
+
+test cap_array-1.3 {ports TOP on TopMetal1 and BOTTOM on Metal5 in that order} -body {
+    set text [file_text [file join $scratch grid grid.mag]]
+    regexp -all -inline {rlabel (metal\d) [-0-9 ]+ 0 (\w+)\nport (\d)} $text
+} -result {{rlabel metal6 -300 -300 1620 960 0 TOP
+port 1} metal6 TOP 1 {rlabel metal5 -360 -360 -300 1020 0 BOTTOM
+port 2} metal5 BOTTOM 2}
+
+test cap_array-1.4 {single unit array is accepted} -body {
+    set folder [file join $scratch single]
+    set output [build_array $folder single 1 1]
+    list [string match *MADE* $output] [llength [unit_origins [file join $folder single.mag]]]
+} -result {1 1}
+
+# ----------------------------------------------------------------------
+# Refused lists
+# ----------------------------------------------------------------------
+
+test cap_array-2.1 {zero rows, just past the limit, is refused} -body {
+    set folder [file join $scratch zero]
+    set output [build_array $folder zero 0 3]
+    list [regexp {ERROR parameters: \S+:1: rows must be an integer of 1 or more, not '0'} $output] \
+        [file exists [file join $folder zero.mag]]
+} -result {1 0}
+
+test cap_array-2.2 {garbled column count is refused} -body {
+    set folder [file join $scratch garbled]
+    set output [build_array $folder garbled 2 3x]
+    regexp {ERROR parameters: \S+:2: columns must be an integer of 1 or more, not '3x'} $output
+} -result 1
+
+file delete -force $scratch
+cleanupTests
