@@ -15,7 +15,7 @@ CONFIG    = signoff/ldo.toml
 
 RING_CELLS = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
 
-.PHONY: all layout check-ring unit signoff pending test clean
+.PHONY: all layout check-ring unit signoff pending test study-passives clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -61,6 +61,21 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# ----------------------------------------------------------------------
+# Studies outside CI
+# ----------------------------------------------------------------------
+
+# Values of the passive test instances from their extracted netlists,
+# after a sign-off run. ngspice reads the kit's .spiceinit from the run
+# folder, so a copy is made there.
+study-passives:
+	@test -d build/signoff/ldo/netlists || { echo "study-passives: run make signoff first"; exit 1; }
+	@rm -rf build/study/passives && mkdir -p build/study/passives
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/study/passives/
+	cd build/study/passives && ngspice -b ../../../bench/study/passives.sp > passives.log 2>&1 \
+	  || { tail -n 20 passives.log; exit 1; }
+	@grep -E '^[a-z_0-9]+ = ' build/study/passives/passives.log
 
 # ----------------------------------------------------------------------
 # Test job

@@ -144,7 +144,71 @@ the first corner. The table below lists the pieces.
      - 1.92 x 1.70
      - hvntap with two Cont, Metal1, n-well
 
-6 Test cells
+6 Passive leaves
+================
+
+The passive leaves are the unit cells of the compensation and feed-forward
+capacitors, the feedback divider, the VOUT ladder and the sense resistor.
+Each resistor segment is a straight body between two poly heads, and each
+head carries one row of Cont exactly 0.2 um from the body, because rules
+Rhi.d and Rppd.c fix the salicide block to contact space at 0.2 um both
+ways. The table below lists the passive leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 20 14 34
+
+   * - Cell
+     - Device
+     - Body (um)
+     - Size (um)
+     - Pins
+   * - mim_unit
+     - cap_cmim
+     - 6 x 6
+     - 7.20 x 7.20
+     - TOP on TopMetal1, BOTTOM on Metal5
+   * - rhigh_segment
+     - rhigh
+     - 1.6 wide, 10 long
+     - 1.60 x 10.86
+     - A at the bottom head, Z at the top head, on Metal1
+   * - rppd_segment
+     - rppd
+     - 2 wide, 10 long
+     - 2.00 x 10.86
+     - A at the bottom head, Z at the top head, on Metal1
+
+mim_unit holds a 4 by 4 array of top-plate contacts. The kit draws these
+contacts of cap_cmim on its Vmim layer (129/0), and Magic's mimcc type
+writes the same layer. The Metal5 bottom plate reaches 0.6 um past the MIM
+on every side (MIM.c), so that units at a pitch of 6.6 um share it and keep
+the 0.6 um MIM space of rule MIM.b. A unit holds 54 fF of area capacitance
+and about 1 fF along its edges at the typical corner of the kit's model.
+
+rhigh_segment is 1.6 um wide so that 25 segments, or about 220 kohm, hold
+the 400 um2 of body that one half of the feedback divider needs for its
+matching (makhv architecture, section 4.2). Its 6.25 squares give about
+8.5 kohm at the typical sheet resistance. rppd_segment is 2 um wide, which
+keeps the width error of the sense resistor small, and gives about 1.3
+kohm.
+
+7 Resistor layers in the GDS
+============================
+
+Magic writes rhigh and rppd without the EXTBlock layer (111/0) and rhigh
+without the nSD layer (7/0), and the kit's decks recognise neither resistor
+without them. The build therefore runs layout/gds_layers.py, a KLayout
+Python step, on every GDS file it writes. For each cell that holds PolyRes
+(128/0) in its own shapes, the step reads the resistor type from the cell's
+.mag source and adds EXTBlock, and for rhigh also nSD, over the resistor's
+GatPoly and PolyRes grown by 0.18 um (Rhi.c, Rhi.e and Rppd.d). This is the
+outline of the pSD that Magic writes over the same resistor, so rule Rhi.b
+finds pSD and nSD identical. The step stops with an error when a cell with
+a resistor has no .mag source, when the source names both types or none,
+and when a cell already carries one of the added layers.
+
+8 Test cells
 ============
 
 The build in layout/build.tcl puts each unit finger between its two end
