@@ -10,7 +10,7 @@ file mkdir $mag $gds $schematic
 
 addpath [file join $root layout leaf]
 addpath $mag
-foreach tiler {parameters finger_row guard_ring} {
+foreach tiler {parameters finger_row guard_ring pass_array} {
     source [file join $root layout tile $tiler.tcl]
 }
 set guard_ring::folder $mag
@@ -47,6 +47,7 @@ proc gate_via_stack {row} {
 
 # cell             tiler          ring
 set tiled_cells {
+    pass_k100        pass_array     ntap
 }
 
 proc build_tiled {cell tiler ring} {
