@@ -13,8 +13,9 @@ TCLSH     = tclsh
 CONFIG    = signoff/ldo.toml
 
 RING_CELLS = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
+PASS_CELLS = pass_k100
 
-.PHONY: all layout check-ring unit signoff pending test clean
+.PHONY: all layout check-ring check-pass unit signoff pending test clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -33,7 +34,7 @@ layout:
 	@rm -rf build/mag build/gds build/schematic
 	@mkdir -p build/mag build/gds build/schematic
 	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { tail -n 40 build/layout.log; exit 1; }
-	@for cell in $(RING_CELLS); do \
+	@for cell in $(RING_CELLS) $(PASS_CELLS:=_ring); do \
 	  test -s build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written"; exit 1; }; \
 	done
 
@@ -42,8 +43,13 @@ layout:
 # ----------------------------------------------------------------------
 
 check-ring:
-	@status=0; for cell in $(RING_CELLS); do \
+	@status=0; for cell in $(RING_CELLS) $(PASS_CELLS:=_ring); do \
 	  $(TCLSH) layout/check/ring.tcl -path layout/leaf -path build/mag build/mag/$$cell.mag || status=1; \
+	done; exit $$status
+
+check-pass:
+	@status=0; for cell in $(PASS_CELLS); do \
+	  $(TCLSH) layout/check/pass_array.tcl -path layout/leaf -path build/mag build/mag/$$cell.mag || status=1; \
 	done; exit $$status
 
 unit:
@@ -66,7 +72,7 @@ pending:
 
 # Each step is timed here, so that the CI log gives the runtime table.
 test:
-	@for step in unit layout check-ring signoff pending; do \
+	@for step in unit layout check-ring check-pass signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "time $$step: $$(( $$(date +%s) - start )) s"; \

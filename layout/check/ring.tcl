@@ -171,7 +171,7 @@ proc ring::parse {file} {
                     fail "$file:$number: bad use line"
                 }
                 set section ""
-                lappend uses [dict create cell [lindex $values 0] \
+                lappend uses [dict create cell [lindex $values 0] name [lindex $values 1] \
                     hint [lindex $values 2] transform {} array {0 0 0 0 0 0}]
                 set use [expr {[llength $uses] - 1}]
             }
