@@ -56,14 +56,15 @@ proc pass_check::instances {file} {
         if {[dict get $use array] ne {0 0 0 0 0 0}} {
             ring::fail "instance $name is an array, whose fingers cannot be told apart"
         }
-        set child [ring::find_cell [dict get $use cell] [dict get $cell folder] \
-            [dict get $use hint]]
-        if {![dict exists $leaf_boxes $child]} {
-            dict set leaf_boxes $child [bounds $child]
+        # Magic writes a leaf's folder on its first use only
+        set leaf [dict get $use cell]
+        if {![dict exists $leaf_boxes $leaf]} {
+            set child [ring::find_cell $leaf [dict get $cell folder] [dict get $use hint]]
+            dict set leaf_boxes $leaf [bounds $child]
         }
         lassign [dict get $use transform] a b c d e f
         set transform [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]
-        set box [ring::place $transform [dict get $leaf_boxes $child] 1]
+        set box [ring::place $transform [dict get $leaf_boxes $leaf] 1]
         dict lappend found $role [dict create name $name box $box]
     }
     return $found
@@ -121,9 +122,10 @@ proc pass_check::rows {fingers} {
     return $rows
 }
 
-# The end dummy of a row's side stands one finger spacing past its
-# outermost finger, where the spacing is that of the two outermost.
-# Messages number the rows from 1 at the bottom.
+# The end dummy of a row's side stands one pitch past its outermost
+# finger. The pitch is the spacing that neighbours in the row have most
+# often, the least of those if several tie, so that one misplaced finger
+# does not change it. Messages number the rows from 1 at the bottom.
 proc pass_check::row_ends {rows dummies} {
     set broken {}
     set number 0
@@ -131,11 +133,19 @@ proc pass_check::row_ends {rows dummies} {
         lassign [dict get $row span] row_y0 row_y1
         set xs [lsort -real [dict get $row xs]]
         set where "row [incr number] (y = [format %.3f [expr {($row_y0 + $row_y1) / 2.0e6}]] um)"
-        if {[llength $xs] < 2} {
-            ring::fail "$where has one finger, so its pitch is unknown"
+        set counts [dict create]
+        foreach x [lrange $xs 0 end-1] next [lrange $xs 1 end] {
+            if {$next > $x} {
+                dict incr counts [expr {$next - $x}]
+            }
         }
-        set left  [expr {2 * [lindex $xs 0] - [lindex $xs 1]}]
-        set right [expr {2 * [lindex $xs end] - [lindex $xs end-1]}]
+        if {[dict size $counts] == 0} {
+            ring::fail "$where has no two fingers apart, so its pitch is unknown"
+        }
+        set ranked [lsort -real -stride 2 -index 0 $counts]
+        set pitch [lindex [lsort -integer -decreasing -stride 2 -index 1 $ranked] 0]
+        set left  [expr {[lindex $xs 0] - $pitch}]
+        set right [expr {[lindex $xs end] + $pitch}]
         foreach side {left right} {
             set wanted [set $side]
             set found 0
@@ -207,8 +217,9 @@ proc pass_check::main {arguments} {
         puts "pass array broken: $name, [join $broken {, and }]"
         return 1
     }
+    set count [llength $rows]
     puts "pass array holds: $name, [llength $sense] sense and [llength $main] main\
-          fingers in [llength $rows] rows"
+          fingers in $count [expr {$count == 1 ? "row" : "rows"}]"
     return 0
 }
 
