@@ -300,19 +300,19 @@ proc pass_array::draw {name layout} {
     }
     set axis       [expr {($gx1 + $gx2) / 2}]
     set dummy_axis [expr {($tx1 + $tx2) / 2}]
-    set pitch      [expr {$dx1 - $sx1}]
     if {$sx1 + $dx2 != 2 * $axis || $sx2 + $dx1 != 2 * $axis
             || $sy1 != $dy1 || $sy2 != $dy2} {
         error "pass_array: S and D of '$unit' are not mirror images about its gate"
     }
-    if {$pitch % 2 != 0 || $sx1 + $sx2 != 2 * $axis - $pitch} {
+    if {($dx1 - $sx1) % 2 != 0 || $sx1 + $sx2 != 2 * $axis - ($dx1 - $sx1)} {
         error "pass_array: contact columns of '$unit' are not half a pitch from its gate"
     }
     if {$tx2 - $tx1 < $via_size + 2 * $via_end || $ty2 - $ty1 < $via_size + 2 * $via_end} {
         error "pass_array: tab of '$dummy' cannot hold a via"
     }
 
-    # Edges relative to the gate centre
+    # Pitch and edges relative to the gate centre
+    set pitch       [expr {$dx1 - $sx1}]
     set column_half [expr {($sx2 - $sx1) / 2}]
     set pad_left    [expr {$gx1 - $axis}]
     set pad_right   [expr {$gx2 - $axis}]
