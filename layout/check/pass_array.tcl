@@ -17,7 +17,7 @@ namespace eval pass_check {
 # Placed instances
 # ----------------------------------------------------------------------
 
-# Bounding box of a cell's own and inner geometry, in pm of the cell
+# Bounding box of a cell and its subcells in pm, wells and markers left out
 proc pass_check::bounds {file} {
     set taps   {}
     set others {}
