@@ -13,6 +13,7 @@ addpath $mag
 foreach tiler {parameters finger_row guard_ring} {
     source [file join $root layout tile $tiler.tcl]
 }
+source [file join $root layout tile ladder.tcl]
 set guard_ring::folder $mag
 
 # ----------------------------------------------------------------------
@@ -55,6 +56,8 @@ set passive_leaves {mim_unit rhigh_segment rppd_segment}
 
 # cell             tiler          ring
 set tiled_cells {
+    divider_rhigh    ladder         ptap
+    ladder_rppd      ladder         ptap
 }
 
 proc build_tiled {cell tiler ring} {
@@ -66,9 +69,22 @@ proc build_tiled {cell tiler ring} {
     ${tiler}::schematic ${cell}_ring $parameters \
         [file join $schematic ${cell}_ring.spice] B
 
+    fresh_passive_leaves
     load ${cell}_ring
     gds write [file join $gds ${cell}_ring.gds]
     puts "build: ${cell}_ring written"
+}
+
+# Magic leaves marks on a resistor's tiles once it has written them, and
+# a later GDS write of the same leaf then drops the leaf's pSD. Each
+# write that holds a passive leaf starts from leaves read afresh.
+proc fresh_passive_leaves {} {
+    global passive_leaves
+    foreach leaf $passive_leaves {
+        if {[cellname list exists $leaf] ne "0"} {
+            flush $leaf
+        }
+    }
 }
 
 # A failed cell stops the build with Magic's exit status, so that make
