@@ -14,6 +14,7 @@ PYTHON   ?= python3
 CONFIG    = signoff/ldo.toml
 
 RING_CELLS = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
+RING_CELLS += divider_rhigh_ring ladder_rppd_ring
 
 .PHONY: all layout check-ring unit signoff pending test clean
 
