@@ -265,7 +265,7 @@ proc ladder::plan {parameters} {
         set left  [list TOP $extra bottom]
         set right [list BOTTOM $position $exit]
     } else {
-        # Ladder A from TOP to the far end, on even positions
+        # Ladder A from TOP out to the far end, at every second position
         set nets [list TOP]
         for {set j 1} {$j < $count} {incr j} {
             lappend nets a$j
@@ -285,7 +285,7 @@ proc ladder::plan {parameters} {
         lappend ports [list TOP 1 $extra bottom]
         lappend ports [list MID 2 $a_last $middle_end]
 
-        # Ladder B back from the far end, on odd positions
+        # Ladder B back from the far end, between the segments of A
         set nets [list MID]
         for {set j 1} {$j < $count} {incr j} {
             lappend nets b$j
@@ -387,31 +387,31 @@ proc ladder::paint_rect {layer x1 y1 x2 y2} {
 }
 
 proc ladder::draw {name cell plan} {
-    set leaf  [leaf $cell]
-    set pitch [expr {[dict get $leaf width] + [internal [spacing]]}]
-    set via   [internal $ladder::via_size]
-    set side  [internal $ladder::via_side]
-    set cap   [internal $ladder::via_end]
-    set strap [internal $ladder::strap_width]
-    set over  [internal $ladder::strap_overhang]
-    set stub  [internal $ladder::stub_width]
-    set space [internal $ladder::metal2_space]
-    set half  [expr {$via / 2}]
+    set leaf     [leaf $cell]
+    set pitch    [expr {[dict get $leaf width] + [internal [spacing]]}]
+    set via      [internal $ladder::via_size]
+    set side     [internal $ladder::via_side]
+    set end_cap  [internal $ladder::via_end]
+    set strap    [internal $ladder::strap_width]
+    set overhang [internal $ladder::strap_overhang]
+    set stub     [internal $ladder::stub_width]
+    set space    [internal $ladder::metal2_space]
+    set half_via [expr {$via / 2}]
 
     # Pads, vias and straps by end
     foreach end {bottom top} {
         lassign [dict get $leaf $end] x1 y1 x2 y2
-        if {$x2 - $x1 < $via + 2 * $cap || $y2 - $y1 < $via + 2 * $side} {
+        if {$x2 - $x1 < $via + 2 * $end_cap || $y2 - $y1 < $via + 2 * $side} {
             error "ladder: pad $end of $cell is too small for a via"
         }
         if {($y1 + $y2) % 2 != 0 || ($x1 + $x2) != 0} {
             error "ladder: pad $end of $cell is not centred on the body"
         }
-        set pad($end) [list $x1 $y1 $x2 $y2]
-        set level($end) [expr {($y1 + $y2) / 2}]
-        set outward [expr {$end eq "top" ? 1 : -1}]
+        set outward      [expr {$end eq "top" ? 1 : -1}]
+        set pad($end)    [list $x1 $y1 $x2 $y2]
+        set level($end)  [expr {($y1 + $y2) / 2}]
         set raised($end) [expr {$level($end) + $outward * ($strap + $space)}]
-        set reach($end) [expr {$raised($end) + $outward * ($half + $cap)}]
+        set reach($end)  [expr {$raised($end) + $outward * ($half_via + $end_cap)}]
     }
 
     cellname create $name
@@ -463,12 +463,12 @@ proc ladder::draw {name cell plan} {
 
     # Metal2 straps, then the vias under them
     foreach {left right y} $straps {
-        paint_rect metal2 [expr {$left - $half - $over}] [expr {$y - $strap / 2}] \
-            [expr {$right + $half + $over}] [expr {$y + $strap / 2}]
+        paint_rect metal2 [expr {$left - $half_via - $overhang}] [expr {$y - $strap / 2}] \
+            [expr {$right + $half_via + $overhang}] [expr {$y + $strap / 2}]
     }
     foreach {x y} $vias {
-        paint_rect via1 [expr {$x - $half}] [expr {$y - $half}] \
-            [expr {$x + $half}] [expr {$y + $half}]
+        paint_rect via1 [expr {$x - $half_via}] [expr {$y - $half_via}] \
+            [expr {$x + $half_via}] [expr {$y + $half_via}]
     }
 
     # Ports on copies of their pads
