@@ -15,7 +15,7 @@ CONFIG    = signoff/ldo.toml
 
 RING_CELLS  = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
 PASS_CELLS  = pass_k100
-TILED_CELLS = cap_2p $(PASS_CELLS)
+TILED_CELLS = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS)
 
 .PHONY: all layout check-ring check-pass unit signoff pending test study-passives clean
 

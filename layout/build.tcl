@@ -10,7 +10,7 @@ file mkdir $mag $gds $schematic
 
 addpath [file join $root layout leaf]
 addpath $mag
-foreach tiler {parameters finger_row guard_ring cap_array pass_array} {
+foreach tiler {parameters finger_row guard_ring cap_array pass_array ladder} {
     source [file join $root layout tile $tiler.tcl]
 }
 set guard_ring::folder $mag
@@ -57,6 +57,8 @@ set passive_leaves {mim_unit rhigh_segment rppd_segment}
 set tiled_cells {
     cap_2p           cap_array      ptap
     pass_k100        pass_array     ntap
+    divider_rhigh    ladder         ptap
+    ladder_rppd      ladder         ptap
 }
 
 proc build_tiled {cell tiler ring} {
@@ -68,9 +70,22 @@ proc build_tiled {cell tiler ring} {
     ${tiler}::schematic ${cell}_ring $parameters \
         [file join $schematic ${cell}_ring.spice] B
 
+    fresh_passive_leaves
     load ${cell}_ring
     gds write [file join $gds ${cell}_ring.gds]
     puts "build: ${cell}_ring written"
+}
+
+# Magic leaves marks on a resistor's tiles once it has written them, and
+# a later GDS write of the same leaf then drops the leaf's pSD. Each
+# write that holds a passive leaf starts from leaves read afresh.
+proc fresh_passive_leaves {} {
+    global passive_leaves
+    foreach leaf $passive_leaves {
+        if {[cellname list exists $leaf] ne "0"} {
+            flush $leaf
+        }
+    }
 }
 
 # A failed cell stops the build with Magic's exit status, so that make
