@@ -370,7 +370,7 @@ too.
    * - pass_spacing_cut
      - drc
      - none
-     - planned
+     - passing
    * - ring_segment_removed
      - the project's ring check
      - none

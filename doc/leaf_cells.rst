@@ -245,6 +245,8 @@ of `make test` recorded in doc/runtime.rst.
      - 24.95
      - drc, lvs and pex pass
 
-The ports of every test cell are D, G, S and B, in that order. The wiring
+The ports of every test cell are D, G, S and B, in that order. The
+passive leaves are signed off inside the tiled test instances of
+doc/tiled_cells.rst. The wiring
 capacitance is the total that the sign-off extraction reports for the
 cell, without wire resistance.

@@ -1,0 +1,307 @@
+=====================
+makhv tiled cells
+=====================
+
+1 Design
+========
+
+The pass device, the compensation capacitors and the resistors of makhv
+are tiled from the leaf cells by Tcl procedures that run in Magic. Each
+tiler reads one parameter list, writes the cell under build/mag and writes
+the SPICE schematic of the same cell under build/schematic. Both views are
+drawn from the same list, so they cannot disagree. The tilers are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Tiler
+     - Leaves
+     - Output
+   * - layout/tile/pass_array.tcl
+     - pmos_unit_pass, end_dummy_pass
+     - K main units and one or two sense units at the centroid, with off
+       fingers, end dummies and straps
+   * - layout/tile/cap_array.tcl
+     - mim_unit
+     - Rows and columns of MIM units under one pair of plate straps
+   * - layout/tile/ladder.tcl
+     - rhigh_segment, rppd_segment
+     - One resistor ladder with taps, or two ladders interleaved segment
+       by segment and joined as a divider
+
+A parameter list is a text file of key and value lines under
+layout/params, read by layout/tile/parameters.tcl. A missing, repeated or
+unknown key and a value of the wrong kind stop the build with the file,
+the line and the key in the message.
+
+2 Pass array
+============
+
+2.1 Arrangement
+---------------
+
+The pass array holds R rows of n pass fingers, with R and n odd. Every
+second finger is mirrored, so neighbours share a contact column, and the
+columns alternate between source and drain. The sense fingers sit in the
+middle of the centre row. Each sense drain column is shared only with an
+off finger, whose gate is tied to its own source column, so the sense
+drain carries the current of its sense finger alone. Positions left over
+once the main fingers are placed hold off fingers in pairs that are
+point-symmetric about the centre finger, farthest from the centre first.
+The main fingers are therefore point-symmetric about the centre, and their
+centroid is the centroid of the sense fingers. Every row ends in an
+end_dummy_pass stripe on each side.
+
+The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Key
+     - Kind
+     - Meaning
+   * - units
+     - even integer of 2 or more
+     - K, the number of main fingers
+   * - sense
+     - 1 or 2
+     - Sense fingers, each on its own drain net
+   * - rows
+     - odd integer
+     - Rows of the array
+
+K must be even, because with the centre taken by a sense or off finger,
+only an even number of main fingers can stand point-symmetric about it.
+
+2.2 Wiring
+----------
+
+Each row carries a Metal2 drain strap 1.12 um wide over the drain columns,
+with three Via1 cuts on each column, and a Metal2 source strap 3.32 um wide
+over the source columns, with five cuts on each. The straps keep 0.24 um
+apart, as rule Mn.e asks next to wide metal. Metal3 buses 2 um wide join
+the straps of all rows at both ends of the array, the drain bus inside the
+source bus. The gate straps are Metal1 and meet a Metal1 gate bus on the
+left. The centre row's drain strap is split around the sense drain column,
+which rises through its own Metal2 island and stacked vias to a Metal3 line
+that leaves the array at its lower edge. A second sense finger leaves at
+the upper edge.
+
+The ports are listed below in their index order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Layer
+     - Net
+   * - D
+     - Metal3
+     - Drain of the main fingers, VOUT in the regulator
+   * - G
+     - Metal1
+     - Common gate
+   * - S
+     - Metal3
+     - Common source, VIN in the regulator
+   * - SENSE
+     - Metal3
+     - Drain of the first sense finger, the self-test copy
+   * - TAIL
+     - Metal3
+     - Drain of the second sense finger, present with sense 2, the
+       adaptive-tail copy
+
+The fingers carry the n-well of their leaf and no tap. The guard ring of
+the wrapper ties the well.
+
+2.3 Check
+---------
+
+layout/check/pass_array.tcl reads a built array and finds its fingers by
+their instance names (main, sense, off and end). It holds the centroid of
+the sense fingers equal to that of the main fingers within one grid step
+of 0.005 um in x and in y, and holds an end dummy one pitch past the last
+finger at each end of every row. It exits with 0 when both hold, 1 when a
+rule is broken, and 2 when it cannot decide, such as for a missing or
+garbled file or an array with no sense finger. `make test` runs it on every
+pass array it builds.
+
+3 Cap array
+===========
+
+The cap array places rows times columns mim_unit cells at a pitch of
+6.6 um. Neighbouring units share the 0.6 um Metal5 margin of the bottom
+plate and keep the 0.6 um MIM space of rule MIM.b. A TopMetal1 sheet over
+all units joins the top plates, and the Metal5 of the units joins the
+bottom plates. The parameters are rows and columns, each an integer of 1
+or more. The ports are TOP on TopMetal1 and BOTTOM on a Metal5 strip along
+the left margin, in that order, because LVS expects the top plate of a MIM
+first. The schematic lists one cap_cmim line for each unit.
+
+4 Resistor ladder
+=================
+
+4.1 Arrangement
+---------------
+
+A ladder stands its segments upright side by side, at a pitch of the
+segment width plus 0.82 um. That space is the salicide block's 0.2 um
+overhang on each body plus its 0.42 um space (Sal.b), and Magic merges
+the salicide blocks of neighbours across it. Jumpers join the segments
+alternately at their top and bottom heads into a serpentine. Two ladders
+are interleaved segment by segment. Ladder A runs away from TOP, ladder B
+runs back from the far end, and the two meet at the far end in a short
+Metal1 join that carries MID, so TOP and BOTTOM sit at the same end. The
+jumpers of A run on Metal2 at head level with Via1 on A's pads only, and
+those of B on a Metal2 track beyond the heads, reached by Metal1 stubs. A
+single ladder has its jumpers on Metal1 at head level. Each dummy segment
+is shorted across its heads and tied to the ladder terminal next to it,
+so no net floats.
+
+The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Key
+     - Kind
+     - Meaning
+   * - segment
+     - rhigh_segment or rppd_segment
+     - Unit segment
+   * - ladders
+     - 1 or 2
+     - One ladder, or two interleaved and joined as a divider
+   * - segments
+     - integer of 1 or more
+     - Segments in each ladder
+   * - taps
+     - rising junction indices joined by commas, or none
+     - Junction k joins segment k and k + 1, counted from TOP. Only one
+       ladder takes taps
+   * - dummies
+     - integer of 0 or more
+     - Dummy segments at each end
+
+A single ladder has the ports TOP, BOTTOM and TAP1 to TAPn in junction
+order. A divider has TOP, MID and BOTTOM. The schematic lists one kit
+resistor line for each segment, dummies included.
+
+5 Signed-off test instances
+===========================
+
+Each tiler is signed off on test instances, each wrapped in its guard ring
+by layout/tile/guard_ring.tcl, whose ring net B is the last port. The
+table below gives their parameters and the figures of the sign-off run of
+`make test` recorded as run B in doc/runtime.rst, where drc, lvs and pex
+passed on every instance. The wiring capacitance is the total that the
+extraction reports, without wire resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 14 12 12
+
+   * - Cell
+     - Parameters
+     - Ring
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - pass_k100_ring
+     - units 100, sense 1, rows 5
+     - n-tap
+     - 32.08 x 28.68
+     - 920.05
+     - 176.08
+   * - cap_2p_ring
+     - rows 6, columns 6
+     - p-tap
+     - 42.94 x 42.94
+     - 1843.84
+     - 35.28
+   * - divider_rhigh_ring
+     - rhigh_segment, 2 ladders of 26, no taps, 1 dummy
+     - p-tap
+     - 132.70 x 15.06
+     - 1998.46
+     - 185.88
+   * - ladder_rppd_ring
+     - rppd_segment, 1 ladder of 6, taps 2 and 4, 1 dummy
+     - p-tap
+     - 24.58 x 13.70
+     - 336.75
+     - 29.73
+
+The pass array places its 105 positions as 5 rows of 21, which holds the
+100 main fingers, the sense finger, the two off fingers beside it and one
+pair of spare off fingers at opposite corners. The divider holds 416 um2 of
+rhigh body in each half, above the 400 um2 that the matching of makhv
+architecture, section 4.2, asks for. Of the divider's wiring capacitance,
+the larger part sits on the resistor body nodes that Magic's extraction
+creates.
+
+6 Values of the passive instances
+=================================
+
+`make study-passives` simulates the netlists that signoff extracts, at the
+typical corner of the kit's models and 27 C, with bench/study/passives.sp.
+The table below holds its figures from the run after the sign-off run of
+section 5, beside a hand value from the unit data of doc/leaf_cells.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 26
+
+   * - Figure
+     - Simulated
+     - Hand value
+     - Hand value from
+   * - cap_2p_ring, TOP to BOTTOM
+     - 1.997 pF
+     - 1.979 pF
+     - 36 units of 54 fF of area and 0.96 fF of edge
+   * - divider_rhigh_ring, each half
+     - 235.2 kohm
+     - 221.0 kohm
+     - 26 segments of 6.25 squares at 1360 ohm
+   * - divider_rhigh_ring, MID over TOP
+     - 0.5000
+     - 0.5
+     - equal halves
+   * - ladder_rppd_ring, TOP to BOTTOM
+     - 7.963 kohm
+     - 7.80 kohm
+     - 6 segments of 5 squares at 260 ohm
+   * - ladder_rppd_ring, TAP1 and TAP2 over TOP
+     - 0.6667 and 0.3333
+     - 4/6 and 2/6
+     - segments below each tap
+
+The capacitance lies 0.9 % above the hand value, by about the wiring
+capacitance on TOP. The rhigh halves lie 6 % above theirs, because the
+kit's model narrows the body and adds the resistance of the heads. The
+rppd ladder lies 2 % above. No mismatch was simulated, so the ratio of
+the divider says nothing yet of its matching.
+
+7 Planted fault
+===============
+
+tests/faults/pass_spacing_cut.patch cuts the finger pitch of the pass-array
+tiler by 0.05 um, which brings the gate within 0.11 um of the contact
+columns. signoff applies it to a copy, rebuilds the layout and catches it
+in drc on pass_k100_ring under rule Cnt.f.
+
+8 Known behaviour of the build
+==============================
+
+Magic drops the pSD of a resistor leaf when it writes the same leaf to GDS
+a second time in one run. The resistor is then no device for Magic's
+extraction, LVS finds none, and the kit's DRC deck, which sees no resistor
+either, stays quiet. layout/build.tcl therefore reads the passive leaves
+afresh before each GDS write that holds them.

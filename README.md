@@ -10,9 +10,11 @@ Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in 
 |---|---|
 | Transistor leaves, end dummies, via stack, guard-ring pieces | drawn, signed off inside a guard ring |
 | Guard-ring wrapper and ring check | written, with tests and a planted fault |
-| Passive leaves, other tilers, the regulator, benches and views | not built, listed in `signoff/pending` |
+| Passive leaves mim_unit, rhigh_segment and rppd_segment, and the GDS step that adds their implant layers | drawn and written, signed off inside the tiled cells |
+| Pass-array, cap-array and resistor-ladder tilers, and the pass-array check | written, with tests, signed-off test instances and a planted fault |
+| Mirror and pair tilers, the regulator, benches and views | not built, listed in `signoff/pending` |
 
-The leaves are described in `doc/leaf_cells.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
+The leaves are described in `doc/leaf_cells.rst`, the tilers and their test instances in `doc/tiled_cells.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
 
 ## 2 Prerequisites
 
@@ -24,8 +26,9 @@ The build needs a Linux machine with the tools below on PATH, and the IHP SG13G2
 | Netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and extraction |
 | `signoff` | the project's sign-off command |
 | tclsh 8.6 with tcltest, GNU make, patch, rsync | tests and build |
+| Python 3 with the klayout module | the GDS step of the build |
 
-Set `PDK=ihp-sg13g2` (the machine default is another kit) and `PDK_ROOT` to the folder that holds the kit. `.ci/run` installs the Debian packages on a clean machine and stops when one of the other tools is missing.
+Set `PDK=ihp-sg13g2` (the machine default is another kit) and `PDK_ROOT` to the folder that holds the kit. `.ci/run` installs the Debian packages on a clean machine, installs the klayout module from PyPI where Python lacks it, and stops when one of the other tools is missing.
 
 ## 3 Commands
 
@@ -34,7 +37,9 @@ The project has two commands.
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout from source under `build/` and runs `signoff run signoff/ldo.toml` |
-| `make test` | Runs the unit tests, builds, runs the ring check and the sign-off, then prints the pending list |
+| `make test` | Runs the unit tests, builds, runs the ring and pass-array checks and the sign-off, then prints the pending list |
+
+`make study-passives`, run after a sign-off, simulates the extracted passive test instances for the values in `doc/tiled_cells.rst`. It is a study and is not part of `make test`.
 
 `signoff` is a tool that the project needs and does not contain. It judges DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the regulator and its benches are not built yet and every row that waits for them stands in `signoff/pending`.
 
