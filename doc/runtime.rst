@@ -6,9 +6,10 @@ makhv run times
 ======
 
 The times below were measured on this machine, which has 8 cores, in two
-runs of release 1 as it stands with the three guard-ring test cells. The
-CI budget is 2 cores and 120 minutes. Every time is wall-clock time in
-whole seconds, as printed by .ci/run, by `make test` and by signoff.
+runs of release 1 as it stands with the three guard-ring test cells of the
+transistor leaves and the four tiled test instances. The CI budget is 60
+minutes on 2 cores. Every time is wall-clock time in whole seconds, as
+printed by .ci/run, by `make test` and by signoff.
 
 - Run A is .ci/run on a clean clone with an empty HOME and CI=true, held
   to 2 cores with `taskset -c 0,1`.
@@ -28,26 +29,29 @@ step is part of .ci/run only.
      - Run A (s)
      - Run B (s)
    * - install (apt-get update and install)
-     - 5
+     - 2
      - not run
    * - unit (tests/all.tcl)
-     - 3
-     - 2
-   * - layout (Magic build and GDS)
-     - 0
-     - 0
+     - 7
+     - 7
+   * - layout (Magic build, GDS step)
+     - 1
+     - 1
    * - check-ring
      - 0
      - 1
+   * - check-pass
+     - 0
+     - 0
    * - signoff (signoff run signoff/ldo.toml)
+     - 26
      - 14
-     - 9
    * - pending
      - 0
      - 0
    * - whole job
-     - 22
-     - 13
+     - 36
+     - 23
 
 3 Sign-off checks
 =================
@@ -64,18 +68,18 @@ which holds no lock.
    * - Check
      - Run A (s)
      - Run B (s)
-   * - drc, 3 cells
-     - 12
+   * - drc, 7 cells
+     - 9
+     - 6
+   * - lvs, 7 cells
+     - 5
+     - 1
+   * - pex, 7 cells
+     - 5
+     - 1
+   * - faults, 2 faults
+     - 16
      - 8
-   * - lvs, 3 cells
-     - 1
-     - 1
-   * - pex, 3 cells
-     - 1
-     - 1
-   * - faults, 1 fault
-     - 1
-     - 1
    * - spec, 24 rows, none simulated yet
      - 0
      - 0

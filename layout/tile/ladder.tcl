@@ -13,8 +13,10 @@
 # of the bottom and top heads. Segments stand upright, side by side,
 # and are never mirrored.
 
-if {![namespace exists ::parameters]} {
-    source [file join [file dirname [file normalize [info script]]] parameters.tcl]
+foreach needed {parameters finger_row} {
+    if {![namespace exists ::$needed]} {
+        source [file join [file dirname [file normalize [info script]]] $needed.tcl]
+    }
 }
 
 namespace eval ladder {
@@ -98,21 +100,11 @@ proc ladder::check {parameters} {
 # Unit segment
 # ----------------------------------------------------------------------
 
-proc ladder::find_leaf {cell} {
-    foreach folder [path search] {
-        set file [file join $folder $cell.mag]
-        if {[file isfile $file]} {
-            return $file
-        }
-    }
-    error "ladder: leaf cell '$cell' is not in the search path ([path search])"
-}
-
 # Model, body, pads A and Z and outline of a segment, in internal units
 # with x taken from the centre line of the body
 proc ladder::leaf {cell} {
     variable models
-    set file [find_leaf $cell]
+    set file [finger_row::find_leaf $cell]
     set channel [open $file r]
     set lines [split [read $channel] \n]
     close $channel
