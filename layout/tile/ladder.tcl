@@ -8,10 +8,10 @@
 #     ladder::build ladder_rppd $parameters build/mag
 #     ladder::schematic ladder_rppd_ring $parameters build/schematic/ladder_rppd_ring.spice B
 #
-# The segment is read from its .mag file. Its one resistor rectangle
-# gives the model, w and l, and its labels A and Z give the Metal1 pads
-# of the bottom and top heads. Segments stand upright, side by side,
-# and are never mirrored.
+# The segment is read through Magic. Its resistor body gives the model,
+# w and l, and its labels A and Z give the Metal1 pads of the bottom and
+# top heads. Segments stand upright, side by side, and are never
+# mirrored.
 
 foreach needed {parameters finger_row} {
     if {![namespace exists ::$needed]} {
@@ -36,10 +36,10 @@ namespace eval ladder {
     variable strap_overhang    0.25
     variable stub_width        0.30
 
-    # Magic layers of a resistor body, aliases included, and their model
+    # Magic layer of a resistor body and its model
     variable models {
-        xpolyres rhigh   xres rhigh   rhigh rhigh
-        ppolyres rppd    pres rppd    rppd  rppd
+        xpolyres  rhigh
+        ppolyres  rppd
     }
 
     variable per_um 200
@@ -104,93 +104,41 @@ proc ladder::check {parameters} {
 # with x taken from the centre line of the body
 proc ladder::leaf {cell} {
     variable models
-    set file [finger_row::find_leaf $cell]
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    # Internal units per file unit
-    lassign [tech lambda] lambda_numerator lambda_denominator
-    set numerator   $lambda_denominator
-    set denominator $lambda_numerator
-
-    set section ""
-    set outline {}
-    set bodies  {}
-    set labels  [dict create]
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            magscale {
-                lassign [lrange $words 1 2] scale_numerator scale_denominator
-                set numerator   [expr {$lambda_denominator * $scale_numerator}]
-                set denominator [expr {$lambda_numerator * $scale_denominator}]
-            }
-            << {
-                set section [lindex $words 1]
-            }
-            use {
-                error "ladder: leaf $file holds subcells, and a unit segment must be flat"
-            }
-            rect {
-                set box [scaled $file [lrange $words 1 4] $numerator $denominator]
-                set outline [enclose $outline $box]
-                if {[dict exists $models $section]} {
-                    lappend bodies [list [dict get $models $section] $box]
-                }
-            }
-            rlabel - flabel {
-                set rest [lrange $words 2 end]
-                if {[lindex $rest 0] eq "s"} {
-                    set rest [lrange $rest 1 end]
-                }
-                dict set labels [lindex $rest end] \
-                    [scaled $file [lrange $rest 0 3] $numerator $denominator]
+    set saved_units [units]
+    units internal
+    try {
+        set labels [finger_row::leaf_labels $cell {A Z}]
+        select top cell
+        set outline [box values]
+        set bodies {}
+        dict for {layer model} $models {
+            select clear
+            select area $layer
+            if {$layer in [lindex [what -list] 0]} {
+                lappend bodies [list $model [select bbox]]
             }
         }
+        select clear
+    } finally {
+        units {*}$saved_units
     }
 
     if {[llength $bodies] != 1} {
-        error "ladder: leaf $file has [llength $bodies] resistor rectangles, expected one"
-    }
-    foreach text {A Z} {
-        if {![dict exists $labels $text]} {
-            error "ladder: leaf $file has no label $text"
-        }
+        error "ladder: leaf $cell has [llength $bodies] resistor types, expected one"
     }
     lassign [lindex $bodies 0] model body
     lassign $body x1 y1 x2 y2
     if {($x1 + $x2) % 2 != 0} {
-        error "ladder: body of $file has no centre line on the grid"
+        error "ladder: body of $cell has no centre line on the grid"
     }
     set axis [expr {($x1 + $x2) / 2}]
     set pad_a [shift [dict get $labels A] $axis]
     set pad_z [shift [dict get $labels Z] $axis]
     if {[lindex $pad_a 3] > $y1 || [lindex $pad_z 1] < $y2} {
-        error "ladder: pad A of $file must lie below its body and pad Z above"
+        error "ladder: pad A of $cell must lie below its body and pad Z above"
     }
     dict create model $model axis $axis width [expr {$x2 - $x1}] length [expr {$y2 - $y1}] \
         outline [shift $outline $axis] bottom $pad_a top $pad_z
-}
-
-proc ladder::scaled {file values numerator denominator} {
-    set box {}
-    foreach value $values {
-        if {![string is entier -strict $value] || ($value * $numerator) % $denominator != 0} {
-            error "ladder: value '$value' in $file is off the internal grid"
-        }
-        lappend box [expr {$value * $numerator / $denominator}]
-    }
-    return $box
-}
-
-proc ladder::enclose {outline box} {
-    if {$outline eq {}} {
-        return $box
-    }
-    lassign $outline a b c d
-    lassign $box x1 y1 x2 y2
-    list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]
 }
 
 proc ladder::shift {box axis} {
