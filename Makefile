@@ -14,8 +14,10 @@ PYTHON   ?= python3
 CONFIG    = signoff/ldo.toml
 
 RING_CELLS  = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
-PASS_CELLS  = pass_k100
-TILED_CELLS = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS)
+PASS_CELLS   = pass_k100
+MIRROR_CELLS = mirror_n1x1 mirror_n1x4 mirror_p1x1
+PAIR_CELLS   = pair_p
+TILED_CELLS  = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
 .PHONY: all layout check-ring check-pass unit signoff pending test study-passives clean
 

@@ -52,7 +52,7 @@ the unit fingers.
      - 2
      - 20
      - 20.74 x 2.55
-     - 4.09
+     - 20.44
      - D, G, S on Metal1
 
 pmos_unit is 5/2 so that two fingers make the 10/2 PMOS pair whose
@@ -100,6 +100,12 @@ the row tiler ties to the source rail. The table below lists the dummies.
      - 20
      - 20.00 x 2.55
      - G on Metal1
+
+The gate stripes close the rows of the leaf test cells and of the pass
+array. The mirror and pair tilers close their rows with a full pmos_unit
+or nmos_unit finger instead, whose gate they tie to the source net, so
+that the outer active fingers share diffusion with a neighbour as the
+inner ones do. Section 5 of the tiled-cell datasheet describes them.
 
 4 Via stack
 ===========

@@ -10,7 +10,7 @@ file mkdir $mag $gds $schematic
 
 addpath [file join $root layout leaf]
 addpath $mag
-foreach tiler {parameters finger_row guard_ring cap_array pass_array ladder} {
+foreach tiler {parameters finger_row guard_ring cap_array pass_array ladder matched mirror pair} {
     source [file join $root layout tile $tiler.tcl]
 }
 set guard_ring::folder $mag
@@ -59,6 +59,10 @@ set tiled_cells {
     pass_k100        pass_array     ntap
     divider_rhigh    ladder         ptap
     ladder_rppd      ladder         ptap
+    mirror_n1x1      mirror         ptap
+    mirror_n1x4      mirror         ptap
+    mirror_p1x1      mirror         ntap
+    pair_p           pair           ntap
 }
 
 proc build_tiled {cell tiler ring} {

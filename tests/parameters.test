@@ -95,5 +95,25 @@ test parameters-2.10 {empty list fails on its first key} -body {
     attempt [list_file empty ""]
 } -match glob -result {error: parameters: *empty.params: key 'units' is missing}
 
+# ----------------------------------------------------------------------
+# Finger counts
+# ----------------------------------------------------------------------
+
+proc counts {value} {
+    set file [list_file counts "fingers $value"]
+    if {[catch {parameters::read $file {fingers counts}} result]} {
+        return "error: $result"
+    }
+    dict get $result fingers
+}
+
+test parameters-3.1 {counts in any order are read} -body {
+    list [counts 2,8] [counts 8,2] [counts 1] [counts 2,2,4]
+} -result {2,8 8,2 1 2,2,4}
+
+test parameters-3.2 {count of 0, an empty count and a word fail} -body {
+    list [counts 2,0] [counts 2,,8] [counts 2,b] [counts 2,]
+} -match glob -result {{error: parameters: *fingers must be integers of 1 or more joined by commas, not '2,0'} {error: *not '2,,8'} {error: *not '2,b'} {error: *not '2,'}}
+
 file delete -force $scratch
 cleanupTests

@@ -75,21 +75,26 @@ proc finger_row::paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc finger_row::place {cell orientation axis x} {
+proc finger_row::place {cell orientation axis x {y 0} {instance ""}} {
+    box 0 0 0 0
     if {$orientation eq ""} {
-        set instance [getcell $cell child $axis 0 parent $x 0]
+        set placed [getcell $cell child $axis 0 parent $x $y]
     } else {
-        set instance [getcell $cell $orientation child $axis 0 parent $x 0]
+        set placed [getcell $cell $orientation child $axis 0 parent $x $y]
     }
-    if {$instance eq ""} {
+    if {$placed eq ""} {
         error "finger_row: cell '$cell' could not be placed"
     }
-    return $instance
+    if {$instance ne ""} {
+        identify $instance
+        set placed $instance
+    }
+    return $placed
 }
 
-proc finger_row::port_label {text index x1 y1 x2 y2} {
+proc finger_row::port_label {text index x1 y1 x2 y2 {layer metal1}} {
     box values $x1 $y1 $x2 $y2
-    label $text c metal1
+    label $text c $layer
     port make $index
 }
 

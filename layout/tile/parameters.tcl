@@ -16,7 +16,7 @@ namespace eval parameters {
 # Kinds of value
 # ----------------------------------------------------------------------
 
-# A kind is count, natural, name, indices or a list of allowed words,
+# A kind is count, counts, natural, name, indices or a list of allowed words,
 # each spelled out by describe below.
 proc parameters::valid {kind value} {
     switch -- $kind {
@@ -30,6 +30,14 @@ proc parameters::valid {kind value} {
                     return 0
                 }
                 set last $index
+            }
+            return 1
+        }
+        counts {
+            foreach count [split $value ,] {
+                if {![valid count $count]} {
+                    return 0
+                }
             }
             return 1
         }
@@ -51,6 +59,7 @@ proc parameters::valid {kind value} {
 proc parameters::describe {kind} {
     switch -- $kind {
         count   {return "an integer of 1 or more"}
+        counts  {return "integers of 1 or more joined by commas"}
         natural {return "an integer of 0 or more"}
         name    {return "a name of letters, digits and underscores"}
         indices {return "rising integers of 1 or more joined by commas, or none"}
