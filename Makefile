@@ -13,11 +13,12 @@ TCLSH     = tclsh
 PYTHON   ?= python3
 CONFIG    = signoff/ldo.toml
 
-RING_CELLS  = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
-PASS_CELLS  = pass_k100
-TILED_CELLS = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS)
+RING_CELLS     = pmos_unit_pass_ring pmos_unit_ring nmos_unit_ring
+PASS_CELLS     = pass_k100
+TILED_CELLS    = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS)
+CENTROID_CELLS = $(PASS_CELLS)
 
-.PHONY: all layout check-ring check-pass unit signoff pending test study-passives clean
+.PHONY: all layout check-ring check-centroid unit signoff pending test study-passives clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -50,9 +51,9 @@ check-ring:
 	  $(TCLSH) layout/check/ring.tcl -path layout/leaf -path build/mag build/mag/$$cell.mag || status=1; \
 	done; exit $$status
 
-check-pass:
-	@status=0; for cell in $(PASS_CELLS); do \
-	  $(TCLSH) layout/check/pass_array.tcl -path layout/leaf -path build/mag build/mag/$$cell.mag || status=1; \
+check-centroid:
+	@status=0; for cell in $(CENTROID_CELLS); do \
+	  $(TCLSH) layout/check/centroid.tcl -path layout/leaf -path build/mag build/mag/$$cell.mag || status=1; \
 	done; exit $$status
 
 unit:
@@ -90,7 +91,7 @@ study-passives:
 
 # Each step is timed here, so that the CI log gives the runtime table.
 test:
-	@for step in unit layout check-ring check-pass signoff pending; do \
+	@for step in unit layout check-ring check-centroid signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "time $$step: $$(( $$(date +%s) - start )) s"; \

@@ -19,7 +19,9 @@ printed by .ci/run, by `make test` and by signoff.
 ==========
 
 The table below gives the time of each step of the CI job. The install
-step is part of .ci/run only.
+step is part of .ci/run only. Both runs predate the centroid check, so the
+row check-centroid gives the time of the pass-array check that it
+replaced, on the same cell.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +42,7 @@ step is part of .ci/run only.
    * - check-ring
      - 0
      - 1
-   * - check-pass
+   * - check-centroid
      - 0
      - 0
    * - signoff (signoff run signoff/ldo.toml)

@@ -122,14 +122,9 @@ the wrapper ties the well.
 2.3 Check
 ---------
 
-layout/check/pass_array.tcl reads a built array and finds its fingers by
-their instance names (main, sense, off and end). It holds the centroid of
-the sense fingers equal to that of the main fingers within one grid step
-of 0.005 um in x and in y, and holds an end dummy one pitch past the last
-finger at each end of every row. It exits with 0 when both hold, 1 when a
-rule is broken, and 2 when it cannot decide, such as for a missing or
-garbled file or an array with no sense finger. `make test` runs it on every
-pass array it builds.
+The centroid check of section 5 holds the centroid of the sense fingers to
+that of the main fingers and holds an end dummy at both ends of every row.
+The tiler names its fingers main, sense, off and end for that check.
 
 3 Cap array
 ===========
@@ -193,7 +188,107 @@ A single ladder has the ports TOP, BOTTOM and TAP1 to TAPn in junction
 order. A divider has TOP, MID and BOTTOM. The schematic lists one kit
 resistor line for each segment, dummies included.
 
-5 Signed-off test instances
+5 Centroid check
+================
+
+5.1 Rules
+---------
+
+layout/check/centroid.tcl judges every matched cell, the pass array as well
+as the common-centroid mirrors and interdigitated pairs. It reads the built
+cell with the .mag parser of layout/check/ring.tcl and sorts the instances
+of the top cell by the role in their names. A name is the role in
+lowercase letters, an underscore and any rest, and an instance whose name
+has another form is ignored. The roles are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Role
+     - Meaning
+     - Names used by the tilers
+   * - end
+     - End dummy
+     - end_N in the pass array, mirror and pair tilers
+   * - off
+     - Filler finger that belongs to no device and stands in its row
+     - off_N in the pass array
+   * - any other
+     - One device
+     - main and sense in the pass array. The mirror tiler will name its
+       devices a, b, c and onward and the pair tiler a and b.
+
+The centroid of a device is the mean of the bounding-box centres of its
+fingers, with wells and markers left out of the boxes. The centroids of
+every pair of devices must differ by less than one grid step of 0.005 um,
+in x and in y alike. A device moved as a whole by one grid step therefore
+breaks the rule. One finger of a four-finger device moved by one grid step
+moves its centroid by a quarter step and holds. The differences are taken
+in whole picometres, so that no rounding decides a case at the boundary.
+
+The fingers of the devices and the off fingers form rows, one row for each
+set of fingers whose boxes overlap in y. The pitch of a row is the spacing
+that neighbouring fingers have most often, the least of those when several
+tie, so that one misplaced finger in a long row does not change it. Each
+row needs an end dummy one pitch past its outermost finger on either side.
+
+5.2 Results
+-----------
+
+The check prints one line and exits with one of the codes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Exit
+     - Line
+     - Meaning
+   * - 0
+     - centroid holds: CELL, 2 a and 2 b fingers in 1 row
+     - Every rule holds. Each device is named with its finger count, in
+       sort order.
+   * - 1
+     - centroid broken: CELL, RULE, and RULE
+     - At least one rule is broken. Every broken rule is named, the rows
+       first.
+   * - 2
+     - centroid check failed: REASON
+     - The check cannot decide, and the cell is not passed.
+
+A row without its end dummy reads "row 2 (y = 7.015 um) has no end dummy
+on its left", with the rows counted from 1 at the bottom. Two devices
+whose centroids differ read "centroid of sense is off that of main by
+(0.8900, 0.0000) um". The earlier name in sort order comes second in the
+sentence, and the offset is the later device's centroid less the earlier
+one's.
+
+The check cannot decide on a missing file, a garbled .mag, a missing
+subcell, an arrayed instance, a wrong command line, a cell with fewer than
+two devices, or a row with no two fingers apart in x, which gives no
+pitch.
+
+5.3 Use
+-------
+
+The command line is ``tclsh layout/check/centroid.tcl ?-path DIR ...?
+CELL.mag``. Each -path adds a folder that is searched for subcells before
+the folder of the cell. `make check-centroid` runs the check on each cell
+of CENTROID_CELLS in the Makefile, today the pass array pass_k100, and
+`make test` runs that target after the layout build.
+
+5.4 Short rows
+--------------
+
+In a row of three or four fingers, an inner finger moved off its pitch in
+x leaves no spacing more common than another. The least spacing then
+becomes the pitch, and the check reports both end dummies of that row as
+missing, although they stand where they were placed. Such a cell is
+reported broken on its row even where its centroids hold. In rows of five
+fingers or more one moved finger leaves the pitch unchanged.
+
+6 Signed-off test instances
 ===========================
 
 Each tiler is signed off on test instances, each wrapped in its guard ring
@@ -246,13 +341,13 @@ architecture, section 4.2, asks for. Of the divider's wiring capacitance,
 the larger part sits on the resistor body nodes that Magic's extraction
 creates.
 
-6 Values of the passive instances
+7 Values of the passive instances
 =================================
 
 `make study-passives` simulates the netlists that signoff extracts, at the
 typical corner of the kit's models and 27 C, with bench/study/passives.sp.
 The table below holds its figures from the run after the sign-off run of
-section 5, beside a hand value from the unit data of doc/leaf_cells.rst.
+section 6, beside a hand value from the unit data of doc/leaf_cells.rst.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +384,7 @@ kit's model narrows the body and adds the resistance of the heads. The
 rppd ladder lies 2 % above. No mismatch was simulated, so the ratio of
 the divider says nothing yet of its matching.
 
-7 Planted fault
+8 Planted fault
 ===============
 
 tests/faults/pass_spacing_cut.patch cuts the finger pitch of the pass-array
@@ -297,7 +392,7 @@ tiler by 0.05 um, which brings the gate within 0.11 um of the contact
 columns. signoff applies it to a copy, rebuilds the layout and catches it
 in drc on pass_k100_ring under rule Cnt.f.
 
-8 Known behaviour of the build
+9 Known behaviour of the build
 ==============================
 
 Magic drops the pSD of a resistor leaf when it writes the same leaf to GDS

@@ -1,16 +1,17 @@
 # ----------------------------------------------------------------------
-# pass_array.tcl  Sense centroid and end dummies of a pass array
+# centroid.tcl  Common centroids and end dummies of matched cells
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] ring.tcl]
 
-namespace eval pass_check {
+namespace eval centroid {
 
-    # Centroids may differ by one grid step, in pm
+    # Centroids must differ by less than one grid step, in pm
     variable tolerance 5000
 
-    # Instance name prefixes that the pass-array tiler gives by role
-    variable roles {main sense off end}
+    # Roles that name no device
+    variable end_role    end
+    variable filler_role off
 }
 
 # ----------------------------------------------------------------------
@@ -18,7 +19,7 @@ namespace eval pass_check {
 # ----------------------------------------------------------------------
 
 # Bounding box of a cell and its subcells in pm, wells and markers left out
-proc pass_check::bounds {file} {
+proc centroid::bounds {file} {
     set taps   {}
     set others {}
     ring::flatten $file {1 0 0 0 1 0} {} taps others
@@ -38,24 +39,21 @@ proc pass_check::bounds {file} {
 }
 
 # Instances of the top cell by role, each a dict of name and placed box in pm
-proc pass_check::instances {file} {
-    variable roles
-    set cell   [ring::parse $file]
-    set scale  [dict get $cell scale]
-    set found  [dict create]
-    foreach role $roles {
-        dict set found $role {}
-    }
+proc centroid::instances {file} {
+    set cell       [ring::parse $file]
+    set scale      [dict get $cell scale]
+    set found      [dict create]
     set leaf_boxes [dict create]
 
     foreach use [dict get $cell uses] {
         set name [dict get $use name]
-        if {![regexp {^([a-z]+)_} $name -> role] || $role ni $roles} {
+        if {![regexp {^([a-z]+)_.} $name -> role]} {
             continue
         }
         if {[dict get $use array] ne {0 0 0 0 0 0}} {
             ring::fail "instance $name is an array, whose fingers cannot be told apart"
         }
+
         # Magic writes a leaf's folder on its first use only
         set leaf [dict get $use cell]
         if {![dict exists $leaf_boxes $leaf]} {
@@ -70,25 +68,58 @@ proc pass_check::instances {file} {
     return $found
 }
 
-proc pass_check::centre {instance} {
+proc centroid::centre {instance} {
     lassign [dict get $instance box] x0 y0 x1 y1
     list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
 }
 
-proc pass_check::centroid {instances} {
-    set sum_x 0.0
-    set sum_y 0.0
-    foreach instance $instances {
-        lassign [centre $instance] x y
-        set sum_x [expr {$sum_x + $x}]
-        set sum_y [expr {$sum_y + $y}]
-    }
-    set count [llength $instances]
-    list [expr {$sum_x / $count}] [expr {$sum_y / $count}]
+proc centroid::um {picometres} {
+    format %.4f [expr {$picometres / 1.0e6}]
 }
 
-proc pass_check::um {picometres} {
-    format %.4f [expr {$picometres / 1.0e6}]
+# ----------------------------------------------------------------------
+# Centroids
+# ----------------------------------------------------------------------
+
+# Finger count and the sums of twice the box centres, in integer pm
+proc centroid::sums {fingers} {
+    set sum_x 0
+    set sum_y 0
+    foreach finger $fingers {
+        lassign [dict get $finger box] x0 y0 x1 y1
+        incr sum_x [expr {$x0 + $x1}]
+        incr sum_y [expr {$y0 + $y1}]
+    }
+    list [llength $fingers] $sum_x $sum_y
+}
+
+# Every pair of devices, the earlier name in sort order first. The
+# differences are compared in integers, so that a mean over three
+# fingers cannot round a difference of exactly one step to just below it.
+proc centroid::pairs {found devices} {
+    variable tolerance
+    set totals [dict create]
+    foreach device $devices {
+        dict set totals $device [sums [dict get $found $device]]
+    }
+
+    set broken {}
+    set later  $devices
+    foreach first $devices {
+        set later [lrange $later 1 end]
+        lassign [dict get $totals $first] count_1 x_1 y_1
+        foreach second $later {
+            lassign [dict get $totals $second] count_2 x_2 y_2
+            set scale [expr {2 * $count_1 * $count_2}]
+            set dx    [expr {$count_1 * $x_2 - $count_2 * $x_1}]
+            set dy    [expr {$count_1 * $y_2 - $count_2 * $y_1}]
+            if {abs($dx) >= $tolerance * $scale || abs($dy) >= $tolerance * $scale} {
+                lappend broken "centroid of $second is off that of $first by\
+                    ([um [expr {double($dx) / $scale}]], [um [expr {double($dy) / $scale}]]) um"
+            }
+        }
+    }
+    return $broken
 }
 
 # ----------------------------------------------------------------------
@@ -97,7 +128,7 @@ proc pass_check::um {picometres} {
 
 # Fingers whose boxes overlap in y form one row. Returns the rows from
 # the bottom, each a dict of span {y0 y1} and the finger centres in x.
-proc pass_check::rows {fingers} {
+proc centroid::rows {fingers} {
     set ordered {}
     foreach finger $fingers {
         lassign [dict get $finger box] x0 y0 x1 y1
@@ -126,13 +157,15 @@ proc pass_check::rows {fingers} {
 # finger. The pitch is the spacing that neighbours in the row have most
 # often, the least of those if several tie, so that one misplaced finger
 # does not change it. Messages number the rows from 1 at the bottom.
-proc pass_check::row_ends {rows dummies} {
+proc centroid::row_ends {rows dummies} {
     set broken {}
     set number 0
     foreach row $rows {
         lassign [dict get $row span] row_y0 row_y1
         set xs [lsort -real [dict get $row xs]]
         set where "row [incr number] (y = [format %.3f [expr {($row_y0 + $row_y1) / 2.0e6}]] um)"
+
+        # Pitch
         set counts [dict create]
         foreach x [lrange $xs 0 end-1] next [lrange $xs 1 end] {
             if {$next > $x} {
@@ -143,7 +176,9 @@ proc pass_check::row_ends {rows dummies} {
             ring::fail "$where has no two fingers apart, so its pitch is unknown"
         }
         set ranked [lsort -real -stride 2 -index 0 $counts]
-        set pitch [lindex [lsort -integer -decreasing -stride 2 -index 1 $ranked] 0]
+        set pitch  [lindex [lsort -integer -decreasing -stride 2 -index 1 $ranked] 0]
+
+        # Dummies at both ends
         set left  [expr {[lindex $xs 0] - $pitch}]
         set right [expr {[lindex $xs end] + $pitch}]
         foreach side {left right} {
@@ -167,9 +202,10 @@ proc pass_check::row_ends {rows dummies} {
 # Command line
 # ----------------------------------------------------------------------
 
-proc pass_check::main {arguments} {
-    variable tolerance
-    set usage "usage: pass_array.tcl ?-path DIR ...? CELL.mag"
+proc centroid::main {arguments} {
+    variable end_role
+    variable filler_role
+    set usage "usage: centroid.tcl ?-path DIR ...? CELL.mag"
     set file ""
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -189,43 +225,55 @@ proc pass_check::main {arguments} {
         ring::fail $usage
     }
 
-    set name  [file rootname [file tail $file]]
-    set found [instances [file normalize $file]]
-    set sense [dict get $found sense]
-    set main  [dict get $found main]
-    if {[llength $sense] == 0} {
-        ring::fail "no sense finger in $name"
+    # Devices
+    set name    [file rootname [file tail $file]]
+    set found   [instances [file normalize $file]]
+    set devices {}
+    foreach role [lsort [dict keys $found]] {
+        if {$role ni [list $end_role $filler_role]} {
+            lappend devices $role
+        }
     }
-    if {[llength $main] == 0} {
-        ring::fail "no main finger in $name"
+    if {[llength $devices] < 2} {
+        set listed [expr {[llength $devices] == 0 ? "none" : [lindex $devices 0]}]
+        ring::fail "$name has fewer than two devices ($listed), so no centroids can be compared"
     }
 
     # End dummies
-    set rows [rows [concat $main $sense [dict get $found off]]]
-    set broken [row_ends $rows [dict get $found end]]
+    set fingers {}
+    foreach role [concat $devices $filler_role] {
+        if {[dict exists $found $role]} {
+            lappend fingers {*}[dict get $found $role]
+        }
+    }
+    set dummies {}
+    if {[dict exists $found $end_role]} {
+        set dummies [dict get $found $end_role]
+    }
+    set rows   [rows $fingers]
+    set broken [row_ends $rows $dummies]
 
     # Centroids
-    lassign [centroid $sense] sense_x sense_y
-    lassign [centroid $main] main_x main_y
-    set dx [expr {$sense_x - $main_x}]
-    set dy [expr {$sense_y - $main_y}]
-    if {abs($dx) > $tolerance || abs($dy) > $tolerance} {
-        lappend broken "sense centroid is off the main centroid by ([um $dx], [um $dy]) um"
-    }
+    lappend broken {*}[pairs $found $devices]
 
+    # Verdict
     if {[llength $broken] > 0} {
-        puts "pass array broken: $name, [join $broken {, and }]"
+        puts "centroid broken: $name, [join $broken {, and }]"
         return 1
     }
-    set count [llength $rows]
-    puts "pass array holds: $name, [llength $sense] sense and [llength $main] main\
-          fingers in $count [expr {$count == 1 ? "row" : "rows"}]"
+    set counts {}
+    foreach device $devices {
+        lappend counts "[llength [dict get $found $device]] $device"
+    }
+    set row_count [llength $rows]
+    puts "centroid holds: $name, [join [lrange $counts 0 end-1] {, }] and [lindex $counts end]\
+          fingers in $row_count [expr {$row_count == 1 ? "row" : "rows"}]"
     return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {pass_check::main $argv} status]} {
-        puts "pass array check failed: $status"
+    if {[catch {centroid::main $argv} status]} {
+        puts "centroid check failed: $status"
         exit 2
     }
     exit $status

@@ -11,10 +11,11 @@ Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in 
 | Transistor leaves, end dummies, via stack, guard-ring pieces | drawn, signed off inside a guard ring |
 | Guard-ring wrapper and ring check | written, with tests and a planted fault |
 | Passive leaves mim_unit, rhigh_segment and rppd_segment, and the GDS step that adds their implant layers | drawn and written, signed off inside the tiled cells |
-| Pass-array, cap-array and resistor-ladder tilers, and the pass-array check | written, with tests, signed-off test instances and a planted fault |
+| Pass-array, cap-array and resistor-ladder tilers | written, with tests, signed-off test instances and a planted fault |
+| Centroid check of matched cells | written, with tests, run on the pass array |
 | Mirror and pair tilers, the regulator, benches and views | not built, listed in `signoff/pending` |
 
-The leaves are described in `doc/leaf_cells.rst`, the tilers and their test instances in `doc/tiled_cells.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
+The leaves are described in `doc/leaf_cells.rst`, the tilers, their test instances and the centroid check in `doc/tiled_cells.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
 
 ## 2 Prerequisites
 
@@ -37,7 +38,7 @@ The project has two commands.
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout from source under `build/` and runs `signoff run signoff/ldo.toml` |
-| `make test` | Runs the unit tests, builds, runs the ring and pass-array checks and the sign-off, then prints the pending list |
+| `make test` | Runs the unit tests, builds, runs the ring and centroid checks and the sign-off, then prints the pending list |
 
 `make study-passives`, run after a sign-off, simulates the extracted passive test instances for the values in `doc/tiled_cells.rst`. It is a study and is not part of `make test`.
 
