@@ -5,37 +5,9 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set tile [file join $root layout tile]
-set leaf [file join $root layout leaf]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch   [file join $temporary cap_array_test_[pid]]
-file mkdir $scratch
-
-# Runs a Magic script in its own folder with the tilers loaded, and
-# returns what it printed
-proc magic_run {folder body} {
-    file mkdir $folder
-    set script [file join $folder run.tcl]
-    set channel [open $script w]
-    foreach tiler {parameters finger_row guard_ring cap_array} {
-        puts $channel [list source [file join $::tile $tiler.tcl]]
-    }
-    puts $channel [list addpath $::leaf]
-    puts $channel $body
-    puts $channel "quit -noprompt"
-    close $channel
-
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set here [pwd]
-    cd $folder
-    try {
-        exec magic -dnull -noconsole -rcfile $rc $script 2>@1
-    } finally {
-        cd $here
-    }
-}
+set scratch [scratch_folder cap_array]
 
 # Builds NAME from the given rows and columns, printing MADE or ERROR
 proc build_array {folder name rows columns} {
@@ -44,7 +16,7 @@ proc build_array {folder name rows columns} {
     set channel [open $list w]
     puts $channel "rows $rows\ncolumns $columns"
     close $channel
-    magic_run $folder "
+    magic_run $folder {parameters finger_row guard_ring cap_array} "
         if {\[catch {
             set parameters \[parameters::read [list $list] \[cap_array::schema\]\]
             cap_array::build $name \$parameters [list $folder]
@@ -56,19 +28,12 @@ proc build_array {folder name rows columns} {
         }"
 }
 
-proc file_text {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Unit origins of a built array, as {x y} in file units of 0.01 um
 proc unit_origins {file} {
     set origins {}
     foreach {match x y} [regexp -all -inline \
             {use\s+mim_unit\s+unit_\d+_\d+[^\n]*\n(?:timestamp[^\n]*\n)?transform 1 0 (-?\d+) 0 1 (-?\d+)} \
-            [file_text $file]] {
+            [read_text $file]] {
         lappend origins [list $x $y]
     }
     lsort -dictionary $origins
@@ -86,13 +51,13 @@ test cap_array-1.1 {2 by 3 array holds 6 units on a 6.6 um grid} -body {
 } -result {1 6 {0 0} {1320 660}}
 
 test cap_array-1.2 {schematic has one unit line per unit and the body last} -body {
-    set text [file_text [file join $scratch grid grid.spice]]
+    set text [read_text [file join $scratch grid grid.spice]]
     list [llength [regexp -all -inline {\nXC\d+ TOP BOTTOM cap_cmim w=6u l=6u} $text]] \
         [regexp {\.subckt grid TOP BOTTOM B\n} $text]
 } -result {6 1}
 
 test cap_array-1.3 {ports TOP on TopMetal1 and BOTTOM on Metal5 in that order} -body {
-    set text [file_text [file join $scratch grid grid.mag]]
+    set text [read_text [file join $scratch grid grid.mag]]
     regexp -all -inline {rlabel (metal\d) [-0-9 ]+ 0 (\w+)\nport (\d)} $text
 } -result {{rlabel metal6 -300 -300 1620 960 0 TOP
 port 1} metal6 TOP 1 {rlabel metal5 -360 -360 -300 1020 0 BOTTOM

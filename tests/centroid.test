@@ -5,15 +5,10 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set check [file join $root layout check centroid.tcl]
-set tile  [file join $root layout tile]
-set leaf  [file join $root layout leaf]
-set cases [file join $root tests cases]
 
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch   [file join $temporary centroid_test_[pid]]
-file mkdir $scratch
+set scratch [scratch_folder centroid]
 
 # Exit code and printed line of the centroid check
 proc centroid_check {args} {
@@ -33,60 +28,12 @@ proc check_file {file} {
     centroid_check -path $::leaf $file
 }
 
-# Runs a Magic script in its own folder with the tilers loaded and the
-# leaves on the search path, and returns what it printed
-proc magic_run {folder body} {
-    file mkdir $folder
-    set script [file join $folder run.tcl]
-    set channel [open $script w]
-    foreach tiler {parameters finger_row pass_array} {
-        puts $channel [list source [file join $::tile $tiler.tcl]]
-    }
-    puts $channel [list addpath $::leaf]
-    puts $channel $body
-    puts $channel "quit -noprompt"
-    close $channel
-
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set here [pwd]
-    cd $folder
-    try {
-        exec magic -dnull -noconsole -rcfile $rc $script 2>@1
-    } finally {
-        cd $here
-    }
-}
-
-# Lines printed after a marker word
-proc marked {output marker} {
-    set found {}
-    foreach line [split $output \n] {
-        if {[string match "$marker *" $line]} {
-            lappend found [string range $line [string length $marker]+1 end]
-        }
-    }
-    return $found
-}
-
-proc read_text {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # ----------------------------------------------------------------------
 # Cells under test and their broken copies
 # ----------------------------------------------------------------------
 
 set built [file join $scratch built]
-set build_output [magic_run $built {
+set build_output [magic_run $built {parameters finger_row pass_array} {
     foreach {name units sense} {pass_k8 8 1 pass_k8_two 8 2} {
         set parameters [dict create units $units sense $sense rows 3]
         if {[catch {pass_array::build $name $parameters [pwd]} message]} {

@@ -2,6 +2,12 @@
 # cap_array.tcl  Grid of MIM units with plate straps
 # ----------------------------------------------------------------------
 
+foreach needed {finger_row guard_ring} {
+    if {![namespace exists ::$needed]} {
+        source [file join [file dirname [file normalize [info script]]] $needed.tcl]
+    }
+}
+
 namespace eval cap_array {
     namespace export schema build schematic
 
@@ -40,18 +46,7 @@ proc cap_array::build {name parameters folder} {
     set rows    [dict get $parameters rows]
     set columns [dict get $parameters columns]
 
-    if {round(1.0 / [cif scale out]) != 200} {
-        error "cap_array: Magic's internal grid is not 0.005 um, is the ihp-sg13g2 tech loaded?"
-    }
-    if {[cellname list exists $name] ne "0"} {
-        error "cap_array: cell '$name' is already loaded"
-    }
-    set file [file join $folder $name.mag]
-    file delete $file
-
-    set saved_units [units]
-    units internal
-    try {
+    finger_row::new_cell cap_array $name $folder {
         lassign [unit_geometry] top bounds
         lassign $top    tx1 ty1 tx2 ty2
         lassign $bounds bx1 by1 bx2 by2
@@ -91,17 +86,7 @@ proc cap_array::build {name parameters folder} {
         paint metal5
         label BOTTOM c metal5
         port make 2
-
-        box 0 0 0 0
-        cellname filepath $name [file normalize $folder]
-        save
-    } finally {
-        units {*}$saved_units
     }
-    if {![file exists $file]} {
-        error "cap_array: $file was not written"
-    }
-    return $name
 }
 
 # ----------------------------------------------------------------------

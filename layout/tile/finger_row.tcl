@@ -23,6 +23,8 @@ namespace eval finger_row {
     variable via_end        0.045
     variable strap_width    0.30
     variable strap_overhang 0.25
+
+    variable per_um         200
 }
 
 # ----------------------------------------------------------------------
@@ -66,6 +68,31 @@ proc finger_row::leaf_labels {cell wanted} {
     return $found
 }
 
+# Labels of a unit finger with its gate axis and pitch. The unit must
+# be mirror symmetric about the centre of its gate label, with contact
+# columns half a pitch to each side.
+proc finger_row::unit_geometry {tiler unit} {
+    set labels [leaf_labels $unit {S D G}]
+    lassign [dict get $labels S] sx1 sy1 sx2 sy2
+    lassign [dict get $labels D] dx1 dy1 dx2 dy2
+    lassign [dict get $labels G] gx1 gy1 gx2 gy2
+    if {($gx1 + $gx2) % 2 != 0} {
+        error "$tiler: gate label of '$unit' has no centre on the grid"
+    }
+    set axis [expr {($gx1 + $gx2) / 2}]
+    if {$sx1 + $dx2 != 2 * $axis || $sx2 + $dx1 != 2 * $axis
+            || $sy1 != $dy1 || $sy2 != $dy2} {
+        error "$tiler: S and D of '$unit' are not mirror images about its gate"
+    }
+    set pitch [expr {$dx1 - $sx1}]
+    if {$pitch % 2 != 0 || $sx1 + $sx2 != 2 * $axis - $pitch} {
+        error "$tiler: contact columns of '$unit' are not half a pitch from its gate"
+    }
+    dict set labels axis  $axis
+    dict set labels pitch $pitch
+    return $labels
+}
+
 # ----------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------
@@ -99,21 +126,22 @@ proc finger_row::port_label {text index x1 y1 x2 y2 {layer metal1}} {
 }
 
 # ----------------------------------------------------------------------
-# Row builder
+# New cells
 # ----------------------------------------------------------------------
 
-proc finger_row::build {name unit dummy count {folder .}} {
-    if {![string is integer -strict $count] || $count < 1} {
-        error "finger_row: count must be a positive integer, not '$count'"
+# Runs a tiler's drawing script in the caller's frame, in internal
+# units, and saves the new cell under folder. Every tiler builds its
+# cell through this step.
+proc finger_row::new_cell {tiler name folder script} {
+    # Magic started without the kit's tech file reports a CIF scale of 1
+    if {round(1.0 / [cif scale out]) != 200} {
+        error "$tiler: Magic's internal grid is not 0.005 um, is the ihp-sg13g2 tech loaded?"
     }
     if {[cellname list exists $name] ne "0"} {
-        error "finger_row: cell '$name' is already loaded"
+        error "$tiler: cell '$name' is already loaded"
     }
-
-    # Magic started without the kit's tech file reports a CIF scale of 1
-    variable per_um [expr {round(1.0 / [cif scale out])}]
-    if {$per_um != 200} {
-        error "finger_row: Magic's internal grid is not 0.005 um, is the ihp-sg13g2 tech loaded?"
+    if {![file isdirectory $folder]} {
+        error "$tiler: no folder $folder to save $name in"
     }
 
     set saved_units [units]
@@ -123,16 +151,30 @@ proc finger_row::build {name unit dummy count {folder .}} {
     file delete $file
 
     try {
-        draw_row $name $unit $dummy $count
-        cellname filepath $name $folder
+        uplevel 1 $script
+        box 0 0 0 0
+        cellname filepath $name [file normalize $folder]
         save
         if {![file exists $file]} {
-            error "finger_row: $file was not written"
+            error "$tiler: $file was not written"
         }
     } finally {
         units {*}$saved_units
     }
     return $name
+}
+
+# ----------------------------------------------------------------------
+# Row builder
+# ----------------------------------------------------------------------
+
+proc finger_row::build {name unit dummy count {folder .}} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "finger_row: count must be a positive integer, not '$count'"
+    }
+    new_cell finger_row $name $folder {
+        draw_row $name $unit $dummy $count
+    }
 }
 
 proc finger_row::draw_row {name unit dummy count} {
@@ -145,23 +187,17 @@ proc finger_row::draw_row {name unit dummy count} {
     }
 
     # Leaf geometry
-    set unit_labels  [leaf_labels $unit {S D G}]
+    set unit_labels  [unit_geometry finger_row $unit]
     set dummy_labels [leaf_labels $dummy {G}]
     lassign [dict get $unit_labels S] sx1 sy1 sx2 sy2
-    lassign [dict get $unit_labels D] dx1 dy1 dx2 dy2
     lassign [dict get $unit_labels G] gx1 gy1 gx2 gy2
     lassign [dict get $dummy_labels G] tx1 ty1 tx2 ty2
-
-    if {($gx1 + $gx2) % 2 != 0 || ($tx1 + $tx2) % 2 != 0} {
-        error "finger_row: gate label of '$unit' or '$dummy' has no centre on the grid"
+    if {($tx1 + $tx2) % 2 != 0} {
+        error "finger_row: gate label of '$dummy' has no centre on the grid"
     }
-    set axis       [expr {($gx1 + $gx2) / 2}]
+    set axis       [dict get $unit_labels axis]
+    set pitch      [dict get $unit_labels pitch]
     set dummy_axis [expr {($tx1 + $tx2) / 2}]
-    if {$sx1 + $dx2 != 2 * $axis || $sx2 + $dx1 != 2 * $axis
-            || $sy1 != $dy1 || $sy2 != $dy2} {
-        error "finger_row: S and D of '$unit' are not mirror images about its gate"
-    }
-    set pitch [expr {$dx1 - $sx1}]
 
     # Column, pad and tab edges relative to the gate centre
     set column_left  [expr {$sx1 - $axis}]

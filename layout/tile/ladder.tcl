@@ -284,36 +284,10 @@ proc ladder::serpentine {name position exit entry_net exit_net} {
 # ----------------------------------------------------------------------
 
 proc ladder::build {name parameters {folder .}} {
-    variable per_um
     set plan [plan $parameters]
-    if {round(1.0 / [cif scale out]) != $per_um} {
-        error "ladder: Magic's internal grid is not 0.005 um, is the ihp-sg13g2 tech loaded?"
-    }
-    if {[cellname list exists $name] ne "0"} {
-        error "ladder: cell '$name' is already loaded"
-    }
-    if {![file isdirectory $folder]} {
-        error "ladder: no folder $folder to save $name in"
-    }
-
-    set saved_units [units]
-    units internal
-    # A stale copy on the search path would be loaded in place of the new cell
-    set file [file join $folder $name.mag]
-    file delete $file
-
-    try {
+    finger_row::new_cell ladder $name $folder {
         draw $name [dict get $parameters segment] $plan
-        box 0 0 0 0
-        cellname filepath $name [file normalize $folder]
-        save
-        if {![file exists $file]} {
-            error "ladder: $file was not written"
-        }
-    } finally {
-        units {*}$saved_units
     }
-    return $name
 }
 
 proc ladder::internal {microns} {

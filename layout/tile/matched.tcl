@@ -192,32 +192,10 @@ proc matched::schematic {name layout file body title notes} {
 # ----------------------------------------------------------------------
 
 proc matched::build {name layout {folder .}} {
-    variable per_um
     check $layout
-    if {[cellname list exists $name] ne "0"} {
-        error "matched: cell '$name' is already loaded"
-    }
-    if {round(1.0 / [cif scale out]) != $per_um} {
-        error "matched: Magic's internal grid is not 0.005 um, is the ihp-sg13g2 tech loaded?"
-    }
-
-    set saved_units [units]
-    units internal
-    # A stale copy on the search path would be loaded in place of the new cell
-    set file [file join $folder $name.mag]
-    file delete $file
-
-    try {
+    finger_row::new_cell matched $name $folder {
         draw $name $layout
-        cellname filepath $name $folder
-        save
-        if {![file exists $file]} {
-            error "matched: $file was not written"
-        }
-    } finally {
-        units {*}$saved_units
     }
-    return $name
 }
 
 proc matched::draw {name layout} {
@@ -233,22 +211,11 @@ proc matched::draw {name layout} {
 
     # Leaf geometry
     set leaf [lindex [dict get $kinds [dict get $layout kind]] 0]
-    set labels [finger_row::leaf_labels $leaf {S D G}]
+    set labels [finger_row::unit_geometry matched $leaf]
     lassign [dict get $labels S] sx1 sy1 sx2 sy2
-    lassign [dict get $labels D] dx1 dy1 dx2 dy2
     lassign [dict get $labels G] gx1 gy1 gx2 gy2
-    if {($gx1 + $gx2) % 2 != 0} {
-        error "matched: gate label of '$leaf' has no centre on the grid"
-    }
-    set axis [expr {($gx1 + $gx2) / 2}]
-    if {$sx1 + $dx2 != 2 * $axis || $sx2 + $dx1 != 2 * $axis
-            || $sy1 != $dy1 || $sy2 != $dy2} {
-        error "matched: S and D of '$leaf' are not mirror images about its gate"
-    }
-    if {($dx1 - $sx1) % 2 != 0 || $sx1 + $sx2 != 2 * $axis - ($dx1 - $sx1)} {
-        error "matched: contact columns of '$leaf' are not half a pitch from its gate"
-    }
-    set pitch       [expr {$dx1 - $sx1}]
+    set axis        [dict get $labels axis]
+    set pitch       [dict get $labels pitch]
     set column_half [expr {($sx2 - $sx1) / 2}]
     set pad_left    [expr {$gx1 - $axis}]
     set pad_right   [expr {$gx2 - $axis}]

@@ -42,6 +42,8 @@ namespace eval pass_array {
 
     # Drain net of each sense finger, in sense order
     variable sense_nets    {SENSE TAIL}
+
+    variable per_um        200
 }
 
 # ----------------------------------------------------------------------
@@ -221,61 +223,14 @@ proc pass_array::schematic {name parameters file body} {
 }
 
 # ----------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------
-
-proc pass_array::paint_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pass_array::place {cell orientation axis x y instance} {
-    box 0 0 0 0
-    if {$orientation eq ""} {
-        getcell $cell child $axis 0 parent $x $y
-    } else {
-        getcell $cell $orientation child $axis 0 parent $x $y
-    }
-    identify $instance
-}
-
-proc pass_array::port_label {text index layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $text c $layer
-    port make $index
-}
-
-# ----------------------------------------------------------------------
 # Builder
 # ----------------------------------------------------------------------
 
 proc pass_array::build {name parameters {folder .}} {
-    if {[cellname list exists $name] ne "0"} {
-        error "pass_array: cell '$name' is already loaded"
-    }
-    variable per_um [expr {round(1.0 / [cif scale out])}]
-    if {$per_um != 200} {
-        error "pass_array: Magic's internal grid is not 0.005 um, is the ihp-sg13g2 tech loaded?"
-    }
     set layout [placement $parameters]
-
-    set saved_units [units]
-    units internal
-    # A stale copy on the search path would be loaded in place of the new cell
-    set file [file join $folder $name.mag]
-    file delete $file
-
-    try {
+    finger_row::new_cell pass_array $name $folder {
         draw $name $layout
-        cellname filepath $name $folder
-        save
-        if {![file exists $file]} {
-            error "pass_array: $file was not written"
-        }
-    } finally {
-        units {*}$saved_units
     }
-    return $name
 }
 
 proc pass_array::draw {name layout} {
@@ -289,30 +244,22 @@ proc pass_array::draw {name layout} {
     set half_via [expr {$via_size / 2}]
 
     # Leaf geometry
-    set unit_labels  [finger_row::leaf_labels $unit {S D G}]
+    set unit_labels  [finger_row::unit_geometry pass_array $unit]
     set dummy_labels [finger_row::leaf_labels $dummy {G}]
     lassign [dict get $unit_labels S] sx1 sy1 sx2 sy2
-    lassign [dict get $unit_labels D] dx1 dy1 dx2 dy2
     lassign [dict get $unit_labels G] gx1 gy1 gx2 gy2
     lassign [dict get $dummy_labels G] tx1 ty1 tx2 ty2
-    if {($gx1 + $gx2) % 2 != 0 || ($tx1 + $tx2) % 2 != 0} {
-        error "pass_array: gate label of '$unit' or '$dummy' has no centre on the grid"
-    }
-    set axis       [expr {($gx1 + $gx2) / 2}]
-    set dummy_axis [expr {($tx1 + $tx2) / 2}]
-    if {$sx1 + $dx2 != 2 * $axis || $sx2 + $dx1 != 2 * $axis
-            || $sy1 != $dy1 || $sy2 != $dy2} {
-        error "pass_array: S and D of '$unit' are not mirror images about its gate"
-    }
-    if {($dx1 - $sx1) % 2 != 0 || $sx1 + $sx2 != 2 * $axis - ($dx1 - $sx1)} {
-        error "pass_array: contact columns of '$unit' are not half a pitch from its gate"
+    if {($tx1 + $tx2) % 2 != 0} {
+        error "pass_array: gate label of '$dummy' has no centre on the grid"
     }
     if {$tx2 - $tx1 < $via_size + 2 * $via_end || $ty2 - $ty1 < $via_size + 2 * $via_end} {
         error "pass_array: tab of '$dummy' cannot hold a via"
     }
+    set axis       [dict get $unit_labels axis]
+    set dummy_axis [expr {($tx1 + $tx2) / 2}]
 
     # Pitch and edges relative to the gate centre
-    set pitch       [expr {$dx1 - $sx1}]
+    set pitch       [dict get $unit_labels pitch]
     set column_half [expr {($sx2 - $sx1) / 2}]
     set pad_left    [expr {$gx1 - $axis}]
     set pad_right   [expr {$gx2 - $axis}]
@@ -366,18 +313,18 @@ proc pass_array::draw {name layout} {
         set x [expr {$index * $pitch}]
         set y [expr {[dict get $finger row] * $row_pitch}]
         set orientation [expr {$index % 2 == 0 ? "" : "h"}]
-        place $unit $orientation $axis $x $y [dict get $finger name]
+        finger_row::place $unit $orientation $axis $x $y [dict get $finger name]
         if {[dict get $finger role] eq "sense"} {
             dict set sense_columns [drain_column $index] [dict get $finger drain]
         }
         if {[dict get $finger gate] eq "G"} {
-            paint_rect metal1 [expr {$x + $pad_left}] [expr {$y + $gy2}] \
+            finger_row::paint_rect metal1 [expr {$x + $pad_left}] [expr {$y + $gy2}] \
                 [expr {$x + $pad_right}] [expr {$y + $gate_bottom}]
         } else {
             set column_x [expr {[source_column $index] * $pitch - $pitch / 2}]
-            paint_rect metal1 [expr {$column_x - $column_half}] [expr {$y + $column_top}] \
+            finger_row::paint_rect metal1 [expr {$column_x - $column_half}] [expr {$y + $column_top}] \
                 [expr {$column_x + $column_half}] [expr {$y + $gy2}]
-            paint_rect metal1 [expr {min($x + $pad_left, $column_x - $column_half)}] \
+            finger_row::paint_rect metal1 [expr {min($x + $pad_left, $column_x - $column_half)}] \
                 [expr {$y + $gy1}] \
                 [expr {max($x + $pad_right, $column_x + $column_half)}] [expr {$y + $gy2}]
         }
@@ -387,17 +334,17 @@ proc pass_array::draw {name layout} {
     set number 0
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $row_pitch}]
-        place $dummy h $dummy_axis $left_x $y end_[incr number]
-        place $dummy "" $dummy_axis $right_x $y end_[incr number]
+        finger_row::place $dummy h $dummy_axis $left_x $y end_[incr number]
+        finger_row::place $dummy "" $dummy_axis $right_x $y end_[incr number]
     }
 
     # Gate straps and bus
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $row_pitch}]
-        paint_rect metal1 $gate_bus_x1 [expr {$y + $gate_bottom}] \
+        finger_row::paint_rect metal1 $gate_bus_x1 [expr {$y + $gate_bottom}] \
             [expr {($columns - 1) * $pitch + $pad_right}] [expr {$y + $gate_top}]
     }
-    paint_rect metal1 $gate_bus_x1 $gate_bottom $gate_bus_x2 \
+    finger_row::paint_rect metal1 $gate_bus_x1 $gate_bottom $gate_bus_x2 \
         [expr {($rows - 1) * $row_pitch + $gate_top}]
 
     # Source and drain straps
@@ -408,17 +355,17 @@ proc pass_array::draw {name layout} {
     }
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $row_pitch}]
-        paint_rect metal2 $source_bus_x1 [expr {$y + $source_bottom}] \
+        finger_row::paint_rect metal2 $source_bus_x1 [expr {$y + $source_bottom}] \
             [expr {$mirror - $source_bus_x1}] [expr {$y + $source_top}]
         if {$y == $centre_y} {
             set gap_x1 [expr {[tcl::mathfunc::min {*}$islands] - $wide_space}]
             set gap_x2 [expr {[tcl::mathfunc::max {*}$islands] + $wide_space}]
-            paint_rect metal2 $drain_bus_x1 [expr {$y + $drain_bottom}] \
+            finger_row::paint_rect metal2 $drain_bus_x1 [expr {$y + $drain_bottom}] \
                 $gap_x1 [expr {$y + $drain_top}]
-            paint_rect metal2 $gap_x2 [expr {$y + $drain_bottom}] \
+            finger_row::paint_rect metal2 $gap_x2 [expr {$y + $drain_bottom}] \
                 [expr {$mirror - $drain_bus_x1}] [expr {$y + $drain_top}]
         } else {
-            paint_rect metal2 $drain_bus_x1 [expr {$y + $drain_bottom}] \
+            finger_row::paint_rect metal2 $drain_bus_x1 [expr {$y + $drain_bottom}] \
                 [expr {$mirror - $drain_bus_x1}] [expr {$y + $drain_top}]
         }
     }
@@ -435,14 +382,14 @@ proc pass_array::draw {name layout} {
             } else {
                 lassign $drain_via via_y1 via_y2
             }
-            paint_rect metal1 [expr {$x - $half_via - $via_side}] \
+            finger_row::paint_rect metal1 [expr {$x - $half_via - $via_side}] \
                 [expr {$y + $via_y1 - $via_end}] \
                 [expr {$x + $half_via + $via_side}] [expr {$y + $via_y2 + $via_end}]
             if {$y == $centre_y && [dict exists $sense_columns $column]} {
-                paint_rect metal2 [expr {$x - $island_width / 2}] [expr {$y + $drain_bottom}] \
+                finger_row::paint_rect metal2 [expr {$x - $island_width / 2}] [expr {$y + $drain_bottom}] \
                     [expr {$x + $island_width / 2}] [expr {$y + $drain_top}]
             }
-            paint_rect via1 [expr {$x - $half_via}] [expr {$y + $via_y1}] \
+            finger_row::paint_rect via1 [expr {$x - $half_via}] [expr {$y + $via_y1}] \
                 [expr {$x + $half_via}] [expr {$y + $via_y2}]
         }
     }
@@ -451,23 +398,23 @@ proc pass_array::draw {name layout} {
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $row_pitch + ($ty1 + $ty2) / 2}]
         foreach x [list $left_x $right_x] {
-            paint_rect via1 [expr {$x - $half_via}] [expr {$y - $half_via}] \
+            finger_row::paint_rect via1 [expr {$x - $half_via}] [expr {$y - $half_via}] \
                 [expr {$x + $half_via}] [expr {$y + $half_via}]
         }
     }
 
     # Buses at both ends
     foreach {x1 x2} [list $drain_bus_x1 $drain_bus_x2 $source_bus_x1 $source_bus_x2] {
-        paint_rect metal3 $x1 $bus_bottom $x2 $bus_top
-        paint_rect metal3 [expr {$mirror - $x2}] $bus_bottom [expr {$mirror - $x1}] $bus_top
+        finger_row::paint_rect metal3 $x1 $bus_bottom $x2 $bus_top
+        finger_row::paint_rect metal3 [expr {$mirror - $x2}] $bus_bottom [expr {$mirror - $x1}] $bus_top
     }
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $row_pitch}]
         foreach {x1 x2 y1 y2} [list $drain_bus_x1 $drain_bus_x2 $drain_bottom $drain_top \
                                     $source_bus_x1 $source_bus_x2 $source_bottom $source_top] {
-            paint_rect via2 [expr {$x1 + $via_end}] [expr {$y + $y1}] \
+            finger_row::paint_rect via2 [expr {$x1 + $via_end}] [expr {$y + $y1}] \
                 [expr {$x2 - $via_end}] [expr {$y + $y2}]
-            paint_rect via2 [expr {$mirror - $x2 + $via_end}] [expr {$y + $y1}] \
+            finger_row::paint_rect via2 [expr {$mirror - $x2 + $via_end}] [expr {$y + $y1}] \
                 [expr {$mirror - $x1 - $via_end}] [expr {$y + $y2}]
         }
     }
@@ -494,8 +441,8 @@ proc pass_array::draw {name layout} {
             set label_y1 [expr {$y2 - $line_width}]
             set label_y2 $y2
         }
-        paint_rect metal3 $x1 $y1 $x2 $y2
-        paint_rect via2 [expr {$x - $half_via}] [expr {$centre_y + $via_y1}] \
+        finger_row::paint_rect metal3 $x1 $y1 $x2 $y2
+        finger_row::paint_rect via2 [expr {$x - $half_via}] [expr {$centre_y + $via_y1}] \
             [expr {$x + $half_via}] [expr {$centre_y + $via_y2}]
         lappend labels $net metal3 $x1 $label_y1 $x2 $label_y2
     }
@@ -508,6 +455,6 @@ proc pass_array::draw {name layout} {
                 [expr {($rows - 1) * $row_pitch + $gate_top}]] \
             [list S metal3 $source_bus_x1 $bus_bottom $source_bus_x2 $bus_top] \
             $labels] {
-        port_label $text [incr index] $layer $x1 $y1 $x2 $y2
+        finger_row::port_label $text [incr index] $x1 $y1 $x2 $y2 $layer
     }
 }
