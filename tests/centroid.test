@@ -10,18 +10,8 @@ set check [file join $root layout check centroid.tcl]
 
 set scratch [scratch_folder centroid]
 
-# Exit code and printed line of the centroid check
 proc centroid_check {args} {
-    set command [list [info nameofexecutable] $::check {*}$args]
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        regsub {\nchild process exited abnormally$} $output {} output
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
+    run_check $::check {*}$args
 }
 
 proc check_file {file} {

@@ -62,3 +62,17 @@ proc marked {output marker} {
     }
     return $found
 }
+
+# Exit code and printed lines of a check script run in its own tclsh
+proc run_check {script args} {
+    set command [list [info nameofexecutable] $script {*}$args]
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}

@@ -320,5 +320,19 @@ test matched-5.4 {built cells label their ports in schematic order} -body {
          [port_labels [file join $built pair_cross.mag]]
 } -result {{1 DA 2 DB 3 DC 4 G 5 S} {1 DA 2 DB 3 GA 4 GB 5 S}}
 
+proc centroid_check {file} {
+    run_check [file join $::root layout check centroid.tcl] -path $::leaf $file
+}
+
+test matched-5.5 {centroid check holds on every built cell} -body {
+    set found {}
+    foreach name {mirror_abba mirror_three pair_cross} {
+        lappend found [centroid_check [file join $built $name.mag]]
+    }
+    join $found \n
+} -result {0 {centroid holds: mirror_abba, 2 a and 2 b fingers in 1 row}
+0 {centroid holds: mirror_three, 2 a, 4 b and 2 c fingers in 1 row}
+0 {centroid holds: pair_cross, 2 a and 2 b fingers in 2 rows}}
+
 file delete -force $scratch
 cleanupTests
