@@ -5,8 +5,8 @@ makhv tiled cells
 1 Design
 ========
 
-The pass device, the compensation capacitors and the resistors of makhv
-are tiled from the leaf cells by Tcl procedures that run in Magic. Each
+The pass device, the compensation capacitors, the resistors and the
+matched transistors of makhv are tiled from the leaf cells by Tcl procedures that run in Magic. Each
 tiler reads one parameter list, writes the cell under build/mag and writes
 the SPICE schematic of the same cell under build/schematic. Both views are
 drawn from the same list, so they cannot disagree. The tilers are listed
@@ -30,6 +30,14 @@ below.
      - rhigh_segment, rppd_segment
      - One resistor ladder with taps, or two ladders interleaved segment
        by segment and joined as a divider
+   * - layout/tile/mirror.tcl
+     - pmos_unit or nmos_unit
+     - Two or more devices of a current mirror in common centroid, in
+       ABBA or ABAB order, in one or two rows
+   * - layout/tile/pair.tcl
+     - pmos_unit or nmos_unit
+     - Two devices of a differential pair with alternating drain columns,
+       in one row or in two rows in common centroid
 
 A parameter list is a text file of key and value lines under
 layout/params, read by layout/tile/parameters.tcl. A missing, repeated or
@@ -122,7 +130,7 @@ the wrapper ties the well.
 2.3 Check
 ---------
 
-The centroid check of section 5 holds the centroid of the sense fingers to
+The centroid check of section 6 holds the centroid of the sense fingers to
 that of the main fingers and holds an end dummy at both ends of every row.
 The tiler names its fingers main, sense, off and end for that check.
 
@@ -188,10 +196,129 @@ A single ladder has the ports TOP, BOTTOM and TAP1 to TAPn in junction
 order. A divider has TOP, MID and BOTTOM. The schematic lists one kit
 resistor line for each segment, dummies included.
 
-5 Centroid check
+5 Mirror and pair
+=================
+
+5.1 Rows
+--------
+
+layout/tile/mirror.tcl and layout/tile/pair.tcl share their rows, wiring
+and schematic writer in layout/tile/matched.tcl. Both place pmos_unit or
+nmos_unit fingers in one or two rows and mirror every second finger, so
+that neighbours share a contact column and the columns alternate between
+source and drain. All sources are one net, S. A drain column between two
+fingers serves one device, so a device's fingers stand in drain groups of
+two, and a single finger stands only where a row ends on a drain column.
+Each row ends on both sides in a full unit finger with its gate tied to S.
+These end dummies give the outer active fingers the same diffusion and
+poly neighbours as the inner ones. Where a row ends on a drain column the
+dummy shares that drain, and where it ends on a source column every pin of
+the dummy is on S. The schematic lists the dummies as devices.
+
+Before it draws anything, the tiler counts the centroid of each device in
+finger positions and rows and refuses a placement in which two centroids
+differ. It also refuses a drain column that would join two devices.
+
+5.2 Mirror
+----------
+
+The mirror tiler names its devices a, b, c and onward in the order of the
+fingers list. Each device has its own drain and all share the gate G. The
+parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Key
+     - Kind
+     - Meaning
+   * - device
+     - nmos or pmos
+     - Unit finger, nmos_unit (2/20) or pmos_unit (5/2)
+   * - fingers
+     - integers of 1 or more joined by commas
+     - Fingers of each device, two devices or more. Each row holds an equal
+       share of every device
+   * - order
+     - abba or abab
+     - Placement along a row, described below
+   * - rows
+     - 1 or 2
+     - Number of rows
+
+In ABBA order every row is mirror symmetric about its middle, and the rows
+are alike. The tiler first ends the row on source columns, which needs an
+even share of every device and at most one device with an odd number of
+drain groups, placed in the middle. Otherwise it ends the row on the outer
+fingers of one device, one at each end. In ABAB order the drain groups of
+each device are spread evenly along the row, and the odd finger of up to
+two devices stands alone at a row end. A second row is the first turned
+end for end, so the two rows are point symmetric. ABAB in one row holds a
+common centroid only where its pattern happens to be symmetric, and 1:1
+in one ABAB row is refused.
+
+The NMOS unit's 2 um of diffusion holds three drain straps at most, so an
+NMOS mirror can have three devices in a row. The PMOS unit holds nine.
+
+5.3 Pair
+--------
+
+The pair tiler has the devices a and b with their own drains and gates.
+Its parameters are device (nmos or pmos), fingers (an integer of 1 or more
+for each device) and rows (1 or 2). The drain columns of a row alternate
+between a and b, starting and ending with a single finger of a, which
+gives the pattern a, b b, a a, b b and so on. In two rows the second row
+starts with b. One row needs an even finger count to be symmetric, and two
+rows need an even count to share the fingers equally.
+
+5.4 Wiring
+----------
+
+Each row has a Metal1 source rail 0.30 um wide below the contact columns,
+one Metal2 drain strap 0.30 um wide for each device across the diffusion,
+and the gate straps above the gate pads. The first gate net runs on
+Metal1, reached by stubs from the pads. The pair's second gate net runs on
+Metal2 above it, reached through Via1 on the pads. Every strap runs left to
+a Metal3 line 0.40 um wide of its own net. These lines stand in a bank at
+the left of the rows, 0.24 um apart, and hold the ports. The ports are
+listed below in their index order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Tiler
+     - Port
+     - Net
+   * - mirror
+     - DA, DB and on
+     - Drain of device a, b and on
+   * - mirror
+     - G
+     - Common gate
+   * - mirror
+     - S
+     - Common source, also the gate and source of the end dummies
+   * - pair
+     - DA, DB
+     - Drains of a and b
+   * - pair
+     - GA, GB
+     - Gates of a and b
+   * - pair
+     - S
+     - Common source, also the gate and source of the end dummies
+
+The PMOS fingers carry the n-well of their leaf and no tap, and the n-tap
+ring of the wrapper ties the well. The mirror tiler does not join the
+drain of a reference device to G, so the block above chooses which device
+is the diode, with or without a cascode.
+
+6 Centroid check
 ================
 
-5.1 Rules
+6.1 Rules
 ---------
 
 layout/check/centroid.tcl judges every matched cell, the pass array as well
@@ -216,8 +343,8 @@ has another form is ignored. The roles are listed below.
      - off_N in the pass array
    * - any other
      - One device
-     - main and sense in the pass array. The mirror tiler will name its
-       devices a, b, c and onward and the pair tiler a and b.
+     - main and sense in the pass array, a, b, c and onward in the
+       mirror, a and b in the pair
 
 The centroid of a device is the mean of the bounding-box centres of its
 fingers, with wells and markers left out of the boxes. The centroids of
@@ -233,7 +360,7 @@ that neighbouring fingers have most often, the least of those when several
 tie, so that one misplaced finger in a long row does not change it. Each
 row needs an end dummy one pitch past its outermost finger on either side.
 
-5.2 Results
+6.2 Results
 -----------
 
 The check prints one line and exits with one of the codes below.
@@ -269,16 +396,18 @@ subcell, an arrayed instance, a wrong command line, a cell with fewer than
 two devices, or a row with no two fingers apart in x, which gives no
 pitch.
 
-5.3 Use
+6.3 Use
 -------
 
 The command line is ``tclsh layout/check/centroid.tcl ?-path DIR ...?
 CELL.mag``. Each -path adds a folder that is searched for subcells before
 the folder of the cell. `make check-centroid` runs the check on each cell
-of CENTROID_CELLS in the Makefile, today the pass array pass_k100, and
-`make test` runs that target after the layout build.
+of CENTROID_CELLS in the Makefile, which holds the pass array, the three
+mirrors and the pair of section 7, and `make test` runs that target after
+the layout build. tests/matched.test runs it on the mirrors and the pair
+that it builds.
 
-5.4 Short rows
+6.4 Short rows
 --------------
 
 In a row of three or four fingers, an inner finger moved off its pitch in
@@ -288,7 +417,7 @@ missing, although they stand where they were placed. Such a cell is
 reported broken on its row even where its centroids hold. In rows of five
 fingers or more one moved finger leaves the pitch unchanged.
 
-6 Signed-off test instances
+7 Signed-off test instances
 ===========================
 
 Each tiler is signed off on test instances, each wrapped in its guard ring
@@ -332,6 +461,30 @@ extraction reports, without wire resistance.
      - 24.58 x 13.70
      - 336.75
      - 29.73
+   * - mirror_n1x1_ring
+     - nmos, fingers 2,2, abab, rows 2
+     - p-tap
+     - 87.82 x 9.62
+     - 844.83
+     - 101.32
+   * - mirror_n1x4_ring
+     - nmos, fingers 2,8, abba, rows 1
+     - p-tap
+     - 251.02 x 6.22
+     - 1561.34
+     - 157.10
+   * - mirror_p1x1_ring
+     - pmos, fingers 2,2, abba, rows 1
+     - n-tap
+     - 21.20 x 9.64
+     - 204.37
+     - 22.03
+   * - pair_p_ring
+     - pmos, fingers 2, rows 2
+     - n-tap
+     - 17.12 x 17.12
+     - 293.09
+     - 36.25
 
 The pass array places its 105 positions as 5 rows of 21, which holds the
 100 main fingers, the sense finger, the two off fingers beside it and one
@@ -341,13 +494,44 @@ architecture, section 4.2, asks for. Of the divider's wiring capacitance,
 the larger part sits on the resistor body nodes that Magic's extraction
 creates.
 
-7 Values of the passive instances
+The mirrors and the pair are the devices of makhv architecture, sections
+4.4 and 5.2. mirror_n1x1_ring and mirror_n1x4_ring are built from 4/20
+NMOS devices, the OTA loads and a 1:4 copy of one. mirror_p1x1_ring and
+pair_p_ring are built from 10/2 PMOS devices. The patterns are listed
+below, a row a line from the bottom, each letter one finger between the
+end dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Cell
+     - Rows
+     - Row ends
+   * - mirror_n1x1_ring
+     - a b, then b a
+     - drains of a and b
+   * - mirror_n1x4_ring
+     - b b b b a a b b b b
+     - sources
+   * - mirror_p1x1_ring
+     - a b b a
+     - drains of a
+   * - pair_p_ring
+     - a b, then b a
+     - drains of a and b
+
+mirror_n1x4_ring is one row of 251 um, because a single drain group of a
+cannot be shared by two rows. A 1:4 mirror of 8/20 devices could stand in
+two rows.
+
+8 Values of the passive instances
 =================================
 
 `make study-passives` simulates the netlists that signoff extracts, at the
 typical corner of the kit's models and 27 C, with bench/study/passives.sp.
 The table below holds its figures from the run after the sign-off run of
-section 6, beside a hand value from the unit data of doc/leaf_cells.rst.
+section 7, beside a hand value from the unit data of doc/leaf_cells.rst.
 
 .. list-table::
    :header-rows: 1
@@ -384,16 +568,20 @@ kit's model narrows the body and adds the resistance of the heads. The
 rppd ladder lies 2 % above. No mismatch was simulated, so the ratio of
 the divider says nothing yet of its matching.
 
-8 Planted fault
-===============
+9 Planted faults
+================
 
-tests/faults/pass_spacing_cut.patch cuts the finger pitch of the pass-array
-tiler by 0.05 um, which brings the gate within 0.11 um of the contact
-columns. signoff applies it to a copy, rebuilds the layout and catches it
-in drc on pass_k100_ring under rule Cnt.f.
+signoff applies each planted fault to a copy of the project, rebuilds the
+layout and runs the named check. tests/faults/pass_spacing_cut.patch cuts
+the finger pitch of the pass-array tiler by 0.05 um, which brings the gate
+within 0.11 um of the contact columns. drc catches it on pass_k100_ring
+under rule Cnt.f. tests/faults/matched_finger_shifted.patch places every
+finger of device b of the mirrors and the pair one grid step to the right,
+just past the limit of the centroid check. `make check-centroid` reports
+"centroid broken" on all four cells.
 
-9 Known behaviour of the build
-==============================
+10 Known behaviour of the build
+===============================
 
 Magic drops the pSD of a resistor leaf when it writes the same leaf to GDS
 a second time in one run. The resistor is then no device for Magic's

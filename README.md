@@ -11,9 +11,9 @@ Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in 
 | Transistor leaves, end dummies, via stack, guard-ring pieces | drawn, signed off inside a guard ring |
 | Guard-ring wrapper and ring check | written, with tests and a planted fault |
 | Passive leaves mim_unit, rhigh_segment and rppd_segment, and the GDS step that adds their implant layers | drawn and written, signed off inside the tiled cells |
-| Pass-array, cap-array and resistor-ladder tilers | written, with tests, signed-off test instances and a planted fault |
-| Centroid check of matched cells | written, with tests, run on the pass array |
-| Mirror and pair tilers, the regulator, benches and views | not built, listed in `signoff/pending` |
+| Pass-array, cap-array, resistor-ladder, mirror and pair tilers | written, with tests, signed-off test instances and planted faults |
+| Centroid check of matched cells | written, with tests and a planted fault, run on the pass array, the mirrors and the pair |
+| Sizing script, the regulator, benches and views | not built, listed in `signoff/pending` |
 
 The leaves are described in `doc/leaf_cells.rst`, the tilers, their test instances and the centroid check in `doc/tiled_cells.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
 
