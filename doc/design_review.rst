@@ -375,3 +375,7 @@ too.
      - the project's ring check
      - none
      - passing
+   * - matched_finger_shifted
+     - the project's centroid check
+     - none
+     - passing
