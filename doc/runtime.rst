@@ -7,7 +7,8 @@ makhv run times
 
 The times below were measured on this machine, which has 8 cores, in two
 runs of release 1 as it stands with the three guard-ring test cells of the
-transistor leaves and the four tiled test instances. The CI budget is 60
+transistor leaves and the eight tiled test instances, three faults
+planted. The CI budget is 60
 minutes on 2 cores. Every time is wall-clock time in whole seconds, as
 printed by .ci/run, by `make test` and by signoff.
 
@@ -19,9 +20,8 @@ printed by .ci/run, by `make test` and by signoff.
 ==========
 
 The table below gives the time of each step of the CI job. The install
-step is part of .ci/run only. Both runs predate the centroid check, so the
-row check-centroid gives the time of the pass-array check that it
-replaced, on the same cell.
+step is part of .ci/run only. check-centroid runs on the pass array, the
+three mirrors and the pair.
 
 .. list-table::
    :header-rows: 1
@@ -31,29 +31,29 @@ replaced, on the same cell.
      - Run A (s)
      - Run B (s)
    * - install (apt-get update and install)
-     - 2
+     - 3
      - not run
    * - unit (tests/all.tcl)
-     - 7
-     - 7
+     - 9
+     - 10
    * - layout (Magic build, GDS step)
-     - 1
-     - 1
+     - 3
+     - 2
    * - check-ring
-     - 0
+     - 1
      - 1
    * - check-centroid
      - 0
      - 0
    * - signoff (signoff run signoff/ldo.toml)
-     - 26
-     - 14
+     - 30
+     - 20
    * - pending
      - 0
      - 0
    * - whole job
-     - 36
-     - 23
+     - 47
+     - 32
 
 3 Sign-off checks
 =================
@@ -70,18 +70,18 @@ which holds no lock.
    * - Check
      - Run A (s)
      - Run B (s)
-   * - drc, 7 cells
+   * - drc, 11 cells
+     - 12
+     - 7
+   * - lvs, 11 cells
      - 9
-     - 6
-   * - lvs, 7 cells
-     - 5
      - 1
-   * - pex, 7 cells
-     - 5
+   * - pex, 11 cells
+     - 9
      - 1
-   * - faults, 2 faults
-     - 16
-     - 8
+   * - faults, 3 faults
+     - 18
+     - 12
    * - spec, 24 rows, none simulated yet
      - 0
      - 0
