@@ -23,8 +23,6 @@ namespace eval finger_row {
     variable via_end        0.045
     variable strap_width    0.30
     variable strap_overhang 0.25
-
-    variable per_um         200
 }
 
 # ----------------------------------------------------------------------
@@ -97,6 +95,15 @@ proc finger_row::unit_geometry {tiler unit} {
 # Drawing helpers
 # ----------------------------------------------------------------------
 
+# Sets each named value of a tiler's namespace, given there in um, as a
+# local variable of the caller in internal units of 0.005 um
+proc finger_row::internal_values {tiler names} {
+    foreach name $names {
+        upvar 1 $name value
+        set value [expr {round([set ::${tiler}::$name] * 200)}]
+    }
+}
+
 proc finger_row::paint_rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
@@ -164,6 +171,27 @@ proc finger_row::new_cell {tiler name folder script} {
     return $name
 }
 
+# Writes a subcircuit under a ruled banner, the notes as comments
+# between banner and subcircuit. Every tiler writes its schematic
+# through this step.
+proc finger_row::write_subcircuit {file title notes name ports lines} {
+    set rule "* [string repeat - 70]"
+    set text [list $rule "* [file tail $file]  $title" $rule ""]
+    foreach note $notes {
+        lappend text "* $note"
+    }
+    lappend text "" ".subckt $name [join $ports]"
+    foreach line $lines {
+        lappend text [string trimright $line]
+    }
+    lappend text ".ends"
+
+    set channel [open $file w]
+    puts $channel [join $text \n]
+    close $channel
+    return $file
+}
+
 # ----------------------------------------------------------------------
 # Row builder
 # ----------------------------------------------------------------------
@@ -179,12 +207,8 @@ proc finger_row::build {name unit dummy count {folder .}} {
 
 proc finger_row::draw_row {name unit dummy count} {
     # Rule values in internal units
-    variable per_um
-    set scale $per_um
-    foreach rule {metal1_space rail_width tie_width via_size via_side
-                  via_end strap_width strap_overhang} {
-        set $rule [expr {round([set finger_row::$rule] * $scale)}]
-    }
+    internal_values finger_row {metal1_space rail_width tie_width via_size via_side
+                                via_end strap_width strap_overhang}
 
     # Leaf geometry
     set unit_labels  [unit_geometry finger_row $unit]

@@ -44,8 +44,6 @@ namespace eval matched {
     variable strap_width   0.30
     variable landing_width 0.50   ;# Metal2 under a Via1 and Via2 stack, for Mn.d
     variable line_width    0.40
-
-    variable per_um 200
 }
 
 # ----------------------------------------------------------------------
@@ -159,32 +157,20 @@ proc matched::check {layout} {
 # Schematic
 # ----------------------------------------------------------------------
 
-# Writes the subcircuit with one line per finger, end dummies included.
-# The lines of the banner after the title come in as notes.
+# Writes the subcircuit with one line per finger, end dummies included
 proc matched::schematic {name layout file body title notes} {
     variable kinds
     check $layout
     lassign [dict get $kinds [dict get $layout kind]] leaf model size
 
-    set rule [string repeat - 70]
-    set channel [open $file w]
-    puts $channel "* $rule"
-    puts $channel "* [file tail $file]  $title"
-    puts $channel "* $rule"
-    puts $channel ""
-    foreach note $notes {
-        puts $channel "* $note"
-    }
-    puts $channel ""
-    puts $channel ".subckt $name [dict get $layout ports] $body"
+    set lines {}
     foreach finger [fingers $layout] {
-        puts $channel [format "%-8s %-3s %-3s %-2s %s %s %s" X[dict get $finger name] \
+        lappend lines [format "%-8s %-3s %-3s %-2s %s %s %s" X[dict get $finger name] \
             [dict get $finger drain] [dict get $finger gate] [dict get $finger source] \
             $body $model $size]
     }
-    puts $channel ".ends"
-    close $channel
-    return $file
+    finger_row::write_subcircuit $file $title $notes $name \
+        [concat [dict get $layout ports] $body] $lines
 }
 
 # ----------------------------------------------------------------------
@@ -200,11 +186,8 @@ proc matched::build {name layout {folder .}} {
 
 proc matched::draw {name layout} {
     variable kinds
-    variable per_um
-    foreach value {metal1_space metal2_space wide_space via_size via_side via_end
-                   rail_width strap_width landing_width line_width} {
-        set $value [expr {round([set matched::$value] * $per_um)}]
-    }
+    finger_row::internal_values matched {metal1_space metal2_space wide_space via_size via_side
+                                         via_end rail_width strap_width landing_width line_width}
     set half_via [expr {$via_size / 2}]
     set cut_x    [expr {$half_via + $via_side}]
     set cut_y    [expr {$half_via + $via_end}]
