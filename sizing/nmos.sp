@@ -1,0 +1,64 @@
+hv NMOS devices at one corner
+* ----------------------------------------------------------------------
+* nmos.sp  hv NMOS devices at one corner
+* ----------------------------------------------------------------------
+* Run by sizing/sweep.tcl in the corner's run folder, which holds
+* corner.inc and the kit's .spiceinit.
+
+.include corner.inc
+
+* ----------------------------------------------------------------------
+* Devices in parallel, one finger each
+* ----------------------------------------------------------------------
+Xnmos_unit  d  g  0  b  sg13_hv_nmos  w=2u  l=20u
+Xnmos_short d  g  0  b  sg13_hv_nmos  w=5u  l=0.5u
+
+* Positive values give Vgs, Vds and a substrate below the source, the
+* same magnitudes that pmos.sp sweeps.
+Vgs   g  0  0
+Vds   d  0  0
+Vsb   0  b  0
+
+.control
+set num_threads=1
+set wr_singlescale
+set appendwrite
+option numdgt=7
+
+* The control script is not shared with pmos.sp through .include,
+* because ngspice drops the $ words of an included file as comments.
+set model   = nsg13_hv_nmos
+set devices = ( nmos_unit nmos_short )
+
+* Operating values
+save v(d) v(b)
+foreach device $devices
+  save @n.x{$device}.{$model}[ids]  @n.x{$device}.{$model}[gm]   @n.x{$device}.{$model}[gds]
+  save @n.x{$device}.{$model}[gmb]  @n.x{$device}.{$model}[vdss] @n.x{$device}.{$model}[vth]
+  save @n.x{$device}.{$model}[cgg]  @n.x{$device}.{$model}[cgd]
+  save @n.x{$device}.{$model}[cgsol] @n.x{$device}.{$model}[cgdol] @n.x{$device}.{$model}[lp_cgbov]
+end
+
+* Grid, rows by vsb, then vds, then vgs
+foreach vsb 0 0.4 0.8 1.2 1.6 2.0 2.4
+  alter Vsb $vsb
+  foreach vds 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.5 1.8 2.1 2.4 3.0 3.6
+    alter Vds $vds
+    dc Vgs 0 3.6 0.025
+    let vsb_column = abs(v(b))
+    let vds_column = abs(v(d))
+
+    * id is the channel current ids, without junction leakage. The
+    * kit's PSP reports cgg and cgd without the overlaps, so they are
+    * added here. cgd is then -dQg/dVd, which an ac run matched.
+    foreach device $devices
+      let id  = abs(@n.x{$device}.{$model}[ids])
+      let cgg = @n.x{$device}.{$model}[cgg] + @n.x{$device}.{$model}[cgsol] + @n.x{$device}.{$model}[cgdol] + @n.x{$device}.{$model}[lp_cgbov]
+      let cgd = @n.x{$device}.{$model}[cgd] + @n.x{$device}.{$model}[cgdol]
+      wrdata {$device}.dat vsb_column vds_column id @n.x{$device}.{$model}[gm] @n.x{$device}.{$model}[gds] @n.x{$device}.{$model}[gmb] @n.x{$device}.{$model}[vdss] @n.x{$device}.{$model}[vth] cgg cgd
+    end
+    destroy
+  end
+end
+.endc
+.end
