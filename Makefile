@@ -20,7 +20,7 @@ PAIR_CELLS     = pair_p
 TILED_CELLS    = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 CENTROID_CELLS = $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
-.PHONY: all layout check-ring check-centroid unit signoff pending test study-passives clean
+.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps study-passives clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -71,6 +71,14 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# ----------------------------------------------------------------------
+# Kit sweeps for the sizing script
+# ----------------------------------------------------------------------
+
+# Device and passive tables of five corners under build/sizing/sweep
+sweeps:
+	$(TCLSH) sizing/sweep.tcl
 
 # ----------------------------------------------------------------------
 # Studies outside CI
