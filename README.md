@@ -42,6 +42,8 @@ The project has two commands.
 
 `make study-passives`, run after a sign-off, simulates the extracted passive test instances for the values in `doc/tiled_cells.rst`. It is a study and is not part of `make test`.
 
+`make sweeps` runs the kit sweeps that the sizing script reads, a table per device and the passive values for each of five corners under `build/sizing/sweep`, in about half a minute. It is not part of `make test` either.
+
 `signoff` is a tool that the project needs and does not contain. It judges DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the regulator and its benches are not built yet and every row that waits for them stands in `signoff/pending`.
 
 ## 4 Specification
