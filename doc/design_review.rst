@@ -5,12 +5,13 @@ makhv design review table
 1 Purpose and sources
 =====================
 
-This table answers each finding of Design review of the plan and each case
-of the second review of the plan, which is filed as a project issue. Every
-row gives the failing case, what the design does about it, the row, fault,
-test or run that covers it, and its state in this release. The design is
-cited from makhv architecture and the limits from the rows of the ldo
-specification table.
+This table answers each finding of Design review of the plan, each case of
+the second review of the plan, which is filed as a project issue, and each
+finding of Review of the compensation change and of Review of the adaptive
+bias change. Every row gives the failing case, what the design does about
+it, the row, fault, test or run that covers it, and its state in this
+release. The design is cited from makhv architecture and the limits from
+the rows of the ldo specification table.
 
 2 Findings of the first review
 ==============================
@@ -36,10 +37,10 @@ sections given in the fix column are those of makhv architecture.
      - The master bias is VREF forced across rppd, which stays within 0.90
        to 1.12 times typical over the corners. The beta multiplier biases
        only the forcing amplifier (sections 4.1, 4.5 and 5.1).
-     - Spec row iq at ff_hot and ff_hot_low, and iq_mc. The sizing
-       prediction test, tests/sizing.test, holds the predicted Iq against
-       one simulation. The start-up bench at both ramps and every corner
-       (signoff bench startup) covers the start-up of the new bias.
+     - Spec row iq at ff_hot and ff_hot_low, and iq_mc at ff_hot. The
+       sizing prediction test, tests/sizing.test, holds the predicted Iq
+       against one simulation. The start-up bench at both ramps and every
+       corner (signoff bench startup) covers the start-up of the new bias.
      - planned
    * - 2
      - The current of a folded cascode leaves through its folding sinks, so
@@ -114,9 +115,9 @@ sections given in the fix column are those of makhv architecture.
      - A feed-forward Cff of cap_cmim across R1, with R1·Cff at least
        R2·C_FB. The phase-margin prediction includes the pole and Cff
        (section 4.4).
-     - Spec row pm at ff_hot and ff_hot_low, and pm_mc. The sizing
-       prediction test, tests/sizing.test, holds the predicted phase
-       margin against one simulation.
+     - Spec row pm at ff_hot and ff_hot_low, and pm_mc at ff_hot. The
+       sizing prediction test, tests/sizing.test, holds the predicted
+       phase margin against one simulation.
      - planned
    * - 8
      - Thirty samples that must all pass show only about 2 sigma. A trip
@@ -155,9 +156,12 @@ sections given in the fix column are those of makhv architecture.
        sense_ratio_halved, which must fail spec:flag_short.
      - planned
 
-The specification runs the rows iq_mc, pm_mc and vout_mc at 3 sigma of 30
-mismatch samples at tt only. The corners named for findings 1 and 7 are
-therefore those of the rows iq and pm.
+The specification runs the rows vout_mc, iq_mc, pm_mc, psrr_mc and the four
+flag_trip_*_mc rows at 3 sigma of 30 mismatch samples at tt, ss_cold and
+ff_hot, and the row undershoot_mc at tt and ss_cold. For findings 1 and 7,
+the corner ff_hot is therefore held both without and with mismatch, by iq
+and iq_mc and by pm and pm_mc. The corner ff_hot_low is held by iq and pm
+only, without mismatch.
 
 3 Cases of the second review
 ============================
@@ -316,10 +320,174 @@ The model leaves out the gate-drain capacitance of the pass device. It is
 a further path from VOUT to the pass gate that no probe at the SENSE pin
 can cut.
 
-4 States
+4 Findings of the review of the compensation change
+===================================================
+
+Review of the compensation change examined the change that followed case
+S1, in which Cc returns from SENSE, the cascode pole is sized against the
+inner loop and mismatch runs at three corners. Its three findings are
+answered below. The sections given in the fix column are those of makhv
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - State today
+   * - 11
+     - At 0.1 mA with kit values (pass gm 1.45 to 1.83 mS, 0.5 pF at the
+       gate, 30 pF), a cascode pole three times above the inner crossover
+       at Cc = 2 pF takes 1.16 to 1.46 mS of cascode gm. That is 52 to
+       55 uA of branch current, more than the whole quiescent budget. The
+       model gave 26 to 31 degrees at 0.1 and 1 mA, and with an OTA of
+       100 uS no Cc from 0.3 to 2 pF reached 45 degrees at all three
+       loads.
+     - serious
+     - Cc is chosen in a window of about 0.5 to 0.9 pF, with the cascode
+       pole gm_cas / Cc at least three times above the inner crossover at
+       every load. gm_ota is held at or below 0.3 times gm_cas at every
+       corner, and the margin is predicted on the probe that cuts both
+       paths with the pole of the OTA output mirror included. With 0.6 pF
+       and a 10/2 pair at 5 uA the model gave 53 to 60 degrees. A fixed
+       bias held only 41 to 45 degrees in the transistor-level loop, so
+       the OTA tail grows with the load, as findings 14 to 18 describe
+       (section 4.4).
+     - Spec rows pm and pm_mc, read by the loop bench (signoff bench loop)
+       on a probe that cuts both the divider and the Cc path. The margin
+       prediction of the sizing script, sizing/ldo.tcl, held against the
+       loop bench. A second simulation of the margin at 0.1 mA, a small
+       load step and the closed-loop output impedance, whose figures go
+       into doc/loop.rst. Planted fault no_comp_cap, which must fail
+       spec:pm.
+     - planned
+   * - 12
+     - The input pair stays in saturation only while its drain is below
+       0.6 V plus the magnitude of its threshold. In kit runs at tt, at
+       ff, 85 C and 3.0 V, and at ss and 85 C, a 10/2 pair at 5 uA over
+       4/20 diode loads had 0.31 to 0.48 V above Vdsat with its n-well at
+       VIN. With the well tied to
+       its source, as the headroom remedy of the change had it, this fell
+       to -0.10 to +0.07 V. Loads of larger W/L would nearly double the
+       load offset.
+     - serious
+     - The n-well of the pair stays at VIN, whose back bias raises the
+       magnitude of its threshold and gives the headroom, and the remedies
+       are removed. The sizing
+       script stops when any OTA or bias device has less than 0.1 V above
+       Vdsat at ss_cold, ss_hot or ff_hot_low (section 4.4).
+     - The saturation check of sizing/ldo.tcl at 0.1 mA and at 10 mA,
+       with a case just past its 0.1 V limit in tests/sizing.test. Spec
+       rows vout and iq at every corner.
+     - planned
+   * - 13
+     - Mismatch load steps at three corners make 90 transients. At the
+       only cost measured so far, 46 s of CPU for a 25 us window on a toy
+       loop, they take 69 core-minutes, about the whole of the 35 minutes
+       on two cores that sign-off has in the 60-minute CI budget.
+     - serious
+     - The mismatch load steps run at tt and ss_cold only, 60 transients,
+       and the dc, loop, psrr and flag trip rows keep three corners. One
+       load step on the extracted netlist, with a short fixed window, must
+       take no more than about 10 s of CPU. The run counts of every bench
+       are listed in section 5.4 and the mismatch corners in section 8.3.
+     - doc/runtime.rst, which is to hold the measured time of one run of
+       every bench and of the whole sign-off on two cores.
+     - planned
+
+5 Findings of the review of the adaptive bias change
+====================================================
+
+Review of the adaptive bias change examined a first form of the adaptive
+bias. In it an NMOS sink at the source of the output cascode pulled a copy
+of the load current through the cascode, and an equal PMOS source fed the
+copy into the pass gate. Its five findings ruled that form out, and the
+plan now adds the copy to the OTA tail. The findings are answered below.
+The sections given in the fix column are those of makhv architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - State today
+   * - 14
+     - The OTA turns any difference between the sink and the source at
+       the pass gate into a VOUT error through its 34 uS, about 60 mV per
+       uA at 10 mA. A 1 % difference of a 100 uA copy put VOUT at 1.257 V
+       and at 1.138 V at tt. Without trim the chain of real devices lost
+       regulation at 10 mA, with VOUT at 0.50 to 0.77 V, because the drain
+       of the sink sits at the cascode source while the rest of the chain
+       sits near 2.6 V.
+     - serious
+     - No current is balanced at the pass gate. The copy enters the OTA
+       tail, so every extra current flows through the matched branches of
+       the OTA (section 4.4).
+     - Spec rows vout and vout_mc at 10 mA. The offset prediction of
+       sizing/ldo.tcl at 10 mA.
+     - planned
+   * - 15
+     - The copy path followed VIN. With the trimmed chain at 10 mA the
+       PSRR at 10 kHz was 13.2 to 13.6 dB at tt, at ss and 85 C and at ff
+       and 85 C, where it was 60 to 71 dB without the copy. At ff and
+       85 C VOUT moved by 126 mV as VIN went from 3.0 to 3.6 V.
+     - serious
+     - The copy enters the OTA tail, where a change of VIN is common mode
+       to the input pair (section 4.4).
+     - Spec rows psrr and psrr_mc. Stretch rows line_regulation and
+       line_transient.
+     - planned
+   * - 16
+     - The copy path closed a positive loop. With the source at 0.85 times
+       the sink, a VIN ramp of 1 us into 120 ohm latched VOUT at 2.73 V at
+       tt and at 2.14 V at ss and 85 C. More gate drive gave more net sink
+       current at the gate than the 10 uA of the OTA could take back.
+     - serious
+     - The adaptive tail puts no current on the pass gate whose sign
+       depends on a mismatch (section 4.4).
+     - The start-up bench at both ramps and every corner (signoff bench
+       startup). Spec row vout_mc.
+     - planned
+   * - 17
+     - With its gate at a fixed voltage, the output cascode at 105 uA
+       pulled its source down to 0.57 V at ss. The 4/20 output sink then
+       had -0.02 V above Vdsat at ss and 85 C.
+     - moderate
+     - The cascode gate comes from a replica cascode on a replica of the
+       output sink that carries the same adaptive current. The 0.1 V
+       saturation rule applies at 10 mA at ss_hot and ss_cold as well as
+       at 0.1 mA (section 4.4).
+     - The saturation check of sizing/ldo.tcl at 10 mA, with its case just
+       past 0.1 V in tests/sizing.test.
+     - planned
+   * - 18
+     - For the step from 0.1 to 10 mA the undershoot was 96.5 mV at tt and
+       113 mV at ss and 85 C without the copy, and 124.6 mV and 138 mV
+       with the real copy path, before any parasitics. The lowest point
+       falls 50 to 80 ns into the edge, while the copy still carries a few
+       uA, which ideal sources of fixed value cannot show.
+     - moderate
+     - The undershoot is judged only with the real copy path and only
+       after extraction, at ss_hot among the corners (section 10).
+     - Spec rows undershoot and undershoot_mc, read by the load_step bench
+       on the extracted netlist, with undershoot at ss_hot.
+     - planned
+
+The row undershoot_mc runs at tt and ss_cold, so the undershoot at ss_hot
+named for finding 18 is held at its corner without mismatch.
+
+6 States
 ========
 
-The states used in sections 2 and 3 are defined below.
+The states used in sections 2 to 5 are defined below.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +504,7 @@ The states used in sections 2 and 3 are defined below.
      - The covering check runs and does not catch the case. The miss stays
        on the printed list with its reason.
 
-Finding 4 is passing. Findings 1 to 3 and 5 to 10 and case S1 are
+Finding 4 is passing. Findings 1 to 3 and 5 to 18 and case S1 are
 planned. No row is a listed miss.
 
 The planted faults of makhv architecture, section 8.4, are listed below
