@@ -20,13 +20,13 @@ PAIR_CELLS     = pair_p
 TILED_CELLS    = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 CENTROID_CELLS = $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
-.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps study-passives clean
+.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps netlist study-passives clean
 
 # ----------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------
 
-all: layout signoff
+all: layout netlist signoff
 
 # ----------------------------------------------------------------------
 # Leaf rows, tiled cells, guard rings and GDS
@@ -76,9 +76,26 @@ pending:
 # Kit sweeps for the sizing script
 # ----------------------------------------------------------------------
 
-# Device and passive tables of five corners under build/sizing/sweep
-sweeps:
+# Device and passive tables of five corners under build/sizing/sweep.
+# The stamp keeps a planted fault's rebuild from sweeping again.
+SWEEP_STAMP = build/sizing/sweep/complete
+
+sweeps: $(SWEEP_STAMP)
+
+$(SWEEP_STAMP): sizing/sweep.tcl sizing/nmos.sp sizing/pmos.sp sizing/passives.sp signoff/ldo.limits.toml
+	@rm -f $@
 	$(TCLSH) sizing/sweep.tcl
+	@touch $@
+
+# ----------------------------------------------------------------------
+# Sizing and the regulator schematic
+# ----------------------------------------------------------------------
+
+# The script runs on every call, for the same reason as Magic above.
+netlist: $(SWEEP_STAMP)
+	@mkdir -p build/sizing
+	$(TCLSH) sizing/ldo.tcl > build/sizing/ldo.report 2>&1 || { cat build/sizing/ldo.report; exit 1; }
+	@sed -n '/^Predicted figures/,/^Volts above/p' build/sizing/ldo.report
 
 # ----------------------------------------------------------------------
 # Studies outside CI
@@ -101,7 +118,7 @@ study-passives:
 
 # Each step is timed here, so that the CI log gives the runtime table.
 test:
-	@for step in unit layout check-ring check-centroid signoff pending; do \
+	@for step in sweeps netlist unit layout check-ring check-centroid signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "time $$step: $$(( $$(date +%s) - start )) s"; \

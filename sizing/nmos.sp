@@ -10,8 +10,8 @@ hv NMOS devices at one corner
 * ----------------------------------------------------------------------
 * Devices in parallel, one finger each
 * ----------------------------------------------------------------------
-Xnmos_unit  d  g  0  b  sg13_hv_nmos  w=2u  l=20u
-Xnmos_short d  g  0  b  sg13_hv_nmos  w=5u  l=0.5u
+Xnmos_unit    d  g  0  b  sg13_hv_nmos  w=2u  l=20u
+Xnmos_short   d  g  0  b  sg13_hv_nmos  w=5u  l=0.5u
 
 * Positive values give Vgs, Vds and a substrate below the source, the
 * same magnitudes that pmos.sp sweeps.

@@ -10,9 +10,11 @@ hv PMOS devices at one corner
 * ----------------------------------------------------------------------
 * Devices in parallel, one finger each
 * ----------------------------------------------------------------------
-Xpass       d  g  0  b  sg13_hv_pmos  w=4u  l=0.45u
-Xpmos_unit  d  g  0  b  sg13_hv_pmos  w=5u  l=2u
-Xpmos_short d  g  0  b  sg13_hv_pmos  w=5u  l=0.5u
+Xpass         d  g  0  b  sg13_hv_pmos  w=4u  l=0.45u
+Xpmos_unit    d  g  0  b  sg13_hv_pmos  w=5u  l=2u
+Xpmos_short   d  g  0  b  sg13_hv_pmos  w=5u  l=0.5u
+Xpmos_mirror  d  g  0  b  sg13_hv_pmos  w=5u  l=5u
+Xbleed        d  g  0  b  sg13_hv_pmos  w=0.5u  l=200u
 
 * The sources are turned so that positive values give Vsg, Vsd and a
 * well above the source, and both decks sweep the same magnitudes.
@@ -29,7 +31,7 @@ option numdgt=7
 * The control script is not shared with nmos.sp through .include,
 * because ngspice drops the $ words of an included file as comments.
 set model   = nsg13_hv_pmos
-set devices = ( pass pmos_unit pmos_short )
+set devices = ( pass pmos_unit pmos_short pmos_mirror bleed )
 
 * Operating values
 save v(d) v(b)

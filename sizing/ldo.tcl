@@ -1,0 +1,1119 @@
+# ----------------------------------------------------------------------
+# ldo.tcl  Hand sizing of the ldo and its schematic
+# ----------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach part {toml inputs devices network} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval ldo {
+    variable sizing_corners     {tt ss_cold ss_hot ff_hot ff_hot_low}
+    variable saturation_corners {ss_cold ss_hot ff_hot_low}
+    variable units {pass pmos_unit pmos_mirror nmos_unit nmos_short bleed}
+
+    # Drawn sizes of the unit fingers, in um
+    variable unit_size {
+        pass       {model sg13_hv_pmos w 4   l 0.45}
+        pmos_unit  {model sg13_hv_pmos w 5   l 2}
+        pmos_mirror {model sg13_hv_pmos w 5   l 5}
+        nmos_unit  {model sg13_hv_nmos w 2   l 20}
+        nmos_short {model sg13_hv_nmos w 5   l 0.5}
+        bleed      {model sg13_hv_pmos w 0.5 l 200}
+    }
+
+    # The tail is four master fingers, so the master branch costs a
+    # quarter of the tail in Iq.
+    variable tail_fingers   4
+    variable master_fingers 1
+
+    # Resistor segments: rhigh as the leaf draws it, rppd at the narrowest
+    # width so that the bias resistors stay small
+    variable rhigh_segment {w 1.6 l 10}
+    variable rppd_segment  {w 0.5 l 20}
+    variable mim_unit      {w 6 l 6}
+
+    variable settings
+    variable sweeps
+    variable kit
+}
+
+proc ldo::fail {message} {
+    return -code error -errorcode SIZING $message
+}
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+proc ldo::options {arguments} {
+    set options [dict create \
+        -limits    signoff/ldo.limits.toml \
+        -inputs    sizing/ldo.inputs \
+        -sweeps    build/sizing/sweep \
+        -schematic build/sizing/ldo.spice \
+        -sizes     build/sizing/ldo_sizes.tcl]
+    if {[llength $arguments] % 2} {
+        fail "options come in pairs: [join [dict keys $options] {, }]"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            fail "unknown option $name"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+# Limits that the sizing needs from the specification table
+proc ldo::limits {path} {
+    variable sizing_corners
+    if {[catch {toml::read $path} table]} {
+        fail $table
+    }
+    set result [dict create corners [dict create]]
+    foreach corner [dict get $table corner] {
+        dict set result corners [dict get $corner name] $corner
+    }
+    foreach name $sizing_corners {
+        if {![dict exists $result corners $name]} {
+            fail "corner $name is not in $path"
+        }
+    }
+    foreach spec [dict get $table spec] {
+        switch [dict get $spec name] {
+            vout {
+                dict set result vout_min [dict get $spec min]
+                dict set result vout_max [dict get $spec max]
+            }
+            iq {
+                dict set result iq_max [expr {[dict get $spec max] * 1e-6}]
+            }
+            pm {
+                dict set result pm_min [dict get $spec min]
+            }
+        }
+    }
+    foreach key {vout_min vout_max iq_max pm_min} {
+        if {![dict exists $result $key]} {
+            fail "$path has no limit $key"
+        }
+    }
+    dict set result vout [expr {([dict get $result vout_min] + [dict get $result vout_max]) / 2}]
+    return $result
+}
+
+proc ldo::load_sweeps {folder} {
+    variable sizing_corners
+    variable units
+    variable sweeps
+    set sweeps [dict create]
+    foreach corner $sizing_corners {
+        foreach unit $units {
+            if {[catch {devices::load $corner $unit [file join $folder $corner $unit.tbl]} message]} {
+                fail "$message (run make sweeps)"
+            }
+        }
+        set path [file join $folder $corner passives.tbl]
+        if {![file readable $path]} {
+            fail "no passive sweep $path (run make sweeps)"
+        }
+        set channel [open $path r]
+        foreach line [split [read $channel] \n] {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+                close $channel
+                fail "$path: unparsed line '$line'"
+            }
+            dict set sweeps $corner $name $value
+        }
+        close $channel
+        foreach name {rhigh_segment_ohm rppd_w0.5_sheet_ohm rppd_w0.5_end_ohm cmim_unit_f} {
+            if {![dict exists $sweeps $corner $name]} {
+                fail "$path has no $name"
+            }
+        }
+    }
+}
+
+# Mismatch coefficients of the kit's own mismatch sections
+proc ldo::kit_mismatch {} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set models [file join $root ihp-sg13g2 libs.tech ngspice models]
+    set result [dict create]
+    set path [file join $models sg13g2_moshv_mismatch.lib]
+    if {![file readable $path]} {
+        fail "no kit mismatch library $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach type {nmos pmos} {
+        foreach {key name} {delvto avt factuo abeta} {
+            if {![regexp "sg13g2_hv_${type}_${key}_mm\\s*=\\s*(\\S+)" $text -> value]} {
+                fail "$path has no $key mismatch of the hv $type"
+            }
+            dict set result $type $name $value
+        }
+    }
+    set path [file join $models resistors_mod_mismatch.lib]
+    if {![file readable $path]} {
+        fail "no kit mismatch library $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\.subckt rhigh .*?\+smm_rsh=([0-9.]+)} $text -> value]} {
+        fail "$path has no sheet mismatch of rhigh"
+    }
+    dict set result rhigh $value
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Passive values at a corner
+# ----------------------------------------------------------------------
+
+proc ldo::rppd_segment_ohm {corner} {
+    variable sweeps
+    variable rppd_segment
+    dict with rppd_segment {}
+    return [expr {[dict get $sweeps $corner rppd_w0.5_sheet_ohm] * $l / $w \
+                  + [dict get $sweeps $corner rppd_w0.5_end_ohm]}]
+}
+
+proc ldo::divider_half_ohm {corner sizes} {
+    variable sweeps
+    return [expr {[dict get $sizes divider_segments] * [dict get $sweeps $corner rhigh_segment_ohm]}]
+}
+
+# ----------------------------------------------------------------------
+# Hand operating point
+# ----------------------------------------------------------------------
+
+# Drain current of a bank of fingers at a bias point
+proc ldo::current {corner unit fingers vgs vds {vsb 0}} {
+    return [expr {$fingers * [dict get [devices::point $corner $unit $vgs $vds $vsb] id]}]
+}
+
+# Beta multiplier current, by bisection on the loop equation
+proc ldo::multiplier_current {corner sizes vdd} {
+    set resistance [expr {[dict get $sizes multiplier_segments] * [rppd_segment_ohm $corner]}]
+    set ratio [dict get $sizes multiplier_ratio]
+    set low 1e-9
+    set high 2e-5
+    for {set step 0} {$step < 60} {incr step} {
+        set current [expr {sqrt($low * $high)}]
+        set source [expr {$current * $resistance}]
+        set drain [expr {$vdd - [devices::diode $corner pmos_unit $current]}]
+        set gate [devices::diode $corner nmos_short $current]
+        set wide [expr {[devices::vgs $corner nmos_short [expr {$current / $ratio}] \
+                             [expr {$drain - $source}] $source] + $source}]
+        if {$wide > $gate} {
+            set high $current
+        } else {
+            set low $current
+        }
+    }
+    return $current
+}
+
+# Node voltages and device bias at one corner and load. Every device is
+# listed with its unit, fingers, nodes and bias, for the margins and for
+# the small-signal model.
+proc ldo::operating_point {corner sizes load} {
+    variable settings
+    dict with sizes {}
+    set limits [dict get $settings limits]
+    set vdd [dict get $limits corners $corner vdd]
+    set vref [dict get $settings inputs reference_voltage]
+    set vout [dict get $limits vout]
+
+    # master bias
+    set master [expr {$vref / ($bias_segments * [rppd_segment_ohm $corner])}]
+    set level [expr {$vref * ($bias_segments + $level_segments) / $bias_segments}]
+    set vsg_master [devices::diode $corner pmos_unit [expr {$master / $master_fingers}]]
+    set pb [expr {$vdd - $vsg_master}]
+    set fg [expr {$level + [devices::vgs $corner nmos_short [expr {$master / $follower_fingers}] \
+                                [expr {$pb - $level}] $level]}]
+
+    # OTA tail and input pair
+    set cs 2.0
+    for {set step 0} {$step < 40} {incr step} {
+        set tail [current $corner pmos_unit $tail_fingers $vsg_master [expr {$vdd - $cs}]]
+        set half [expr {$tail / 2}]
+        set na [devices::diode $corner nmos_unit [expr {$half / $load_fingers}]]
+        set next [expr {$vref + [devices::vgs $corner pmos_unit [expr {$half / $pair_fingers}] \
+                                      [expr {$cs - $na}] [expr {$vdd - $cs}]]}]
+        if {abs($next - $cs) < 1e-6} {
+            break
+        }
+        set cs [expr {0.5 * ($cs + $next)}]
+    }
+    set branch [expr {$mirror_ratio * $half}]
+
+    # pass gate at this load
+    set divider [expr {$vout / (2 * [divider_half_ohm $corner $sizes])}]
+    set pass_fingers [expr {$K + 2}]
+    set pg [expr {$vdd - [devices::vgs $corner pass [expr {($load + $divider) / $pass_fingers}] \
+                              [expr {$vdd - $vout}]]}]
+
+    # cascode source and the PMOS output mirror
+    set xc 0.6
+    for {set step 0} {$step < 40} {incr step} {
+        set next [expr {$fg - [devices::vgs $corner nmos_short [expr {$branch / $cascode_fingers}] \
+                                   [expr {$pg - $xc}] $xc]}]
+        if {abs($next - $xc) < 1e-6} {
+            break
+        }
+        set xc [expr {0.5 * ($xc + $next)}]
+    }
+    set np [expr {$vdd - [devices::diode $corner pmos_mirror [expr {$branch / $output_fingers}]]}]
+
+    # forcing amplifier, biased by the beta multiplier
+    set multiplier [multiplier_current $corner $sizes $vdd]
+    set pbm [expr {$vdd - [devices::diode $corner pmos_unit $multiplier]}]
+    set bs [expr {$multiplier * $multiplier_segments * [rppd_segment_ohm $corner]}]
+    set nbm [devices::diode $corner nmos_short $multiplier]
+    set amplifier $multiplier
+    set fd [devices::diode $corner nmos_unit [expr {$amplifier / 2}]]
+    set fcs 2.0
+    for {set step 0} {$step < 40} {incr step} {
+        set next [expr {$vref + [devices::vgs $corner pmos_unit [expr {$amplifier / 2}] \
+                                      [expr {$fcs - $fd}] [expr {$vdd - $fcs}]]}]
+        if {abs($next - $fcs) < 1e-6} {
+            break
+        }
+        set fcs [expr {0.5 * ($fcs + $next)}]
+    }
+
+    # start-up bleed, pulled down to ground while the core runs
+    set bleed [current $corner bleed 1 $vdd $vdd]
+
+    # Device list: name, unit, fingers, type, drain gate source bulk,
+    # vgs, vds, vsb (all magnitudes)
+    set list [list \
+        master  pmos_unit  $master_fingers   pmos bias_p bias_p VIN VIN    $vsg_master $vsg_master 0 \
+        follower  nmos_short $follower_fingers nmos bias_p cascode_gate bias_top GND     [expr {$fg - $level}] [expr {$pb - $level}] $level \
+        tail  pmos_unit  $tail_fingers     pmos pair_source bias_p VIN VIN    $vsg_master [expr {$vdd - $cs}] 0 \
+        pair_fb  pmos_unit  $pair_fingers     pmos diode_fb feedback pair_source VIN     [expr {$cs - $vref}] [expr {$cs - $na}] [expr {$vdd - $cs}] \
+        pair_ref  pmos_unit  $pair_fingers     pmos diode_ref VREF pair_source VIN   [expr {$cs - $vref}] [expr {$cs - $na}] [expr {$vdd - $cs}] \
+        load_fb  nmos_unit  $load_fingers     nmos diode_fb diode_fb GND GND    $na $na 0 \
+        load_ref  nmos_unit  $load_fingers     nmos diode_ref diode_ref GND GND    $na $na 0 \
+        sink_fb  nmos_unit  $sink_fingers     nmos cascode_source diode_fb GND GND    $na $xc 0 \
+        cascode  nmos_short $cascode_fingers  nmos pass_gate cascode_gate cascode_source GND     [expr {$fg - $xc}] [expr {$pg - $xc}] $xc \
+        sink_ref  nmos_unit  $sink_fingers     nmos mirror_gate diode_ref GND GND    $na $np 0 \
+        mirror_diode  pmos_mirror  $output_fingers   pmos mirror_gate mirror_gate VIN VIN    [expr {$vdd - $np}] [expr {$vdd - $np}] 0 \
+        mirror_out  pmos_mirror  $output_fingers   pmos pass_gate mirror_gate VIN VIN    [expr {$vdd - $np}] [expr {$vdd - $pg}] 0 \
+        amp_tail  pmos_unit  1                 pmos amp_source multiplier_p VIN VIN  [expr {$vdd - $pbm}] [expr {$vdd - $fcs}] 0 \
+        amp_ref  pmos_unit  1                 pmos amp_diode VREF amp_source VIN  [expr {$fcs - $vref}] [expr {$fcs - $fd}] [expr {$vdd - $fcs}] \
+        amp_fb  pmos_unit  1                 pmos cascode_gate bias_tap amp_source VIN    [expr {$fcs - $vref}] [expr {$fcs - $fg}] [expr {$vdd - $fcs}] \
+        amp_load_ref nmos_unit  1                 nmos amp_diode amp_diode GND GND    $fd $fd 0 \
+        amp_load_out nmos_unit  1                 nmos cascode_gate amp_diode GND GND    $fd $fg 0 \
+        multiplier_source pmos_unit  1                 pmos multiplier_n multiplier_p VIN VIN  [expr {$vdd - $pbm}] [expr {$vdd - $nbm}] 0 \
+        multiplier_diode_p pmos_unit  1                 pmos multiplier_p multiplier_p VIN VIN  [expr {$vdd - $pbm}] [expr {$vdd - $pbm}] 0 \
+        multiplier_diode_n nmos_short 1                 nmos multiplier_n multiplier_n GND GND  $nbm $nbm 0 \
+        multiplier_wide nmos_short $multiplier_ratio nmos multiplier_p multiplier_n multiplier_resistor GND   [expr {$nbm - $bs}] [expr {$pbm - $bs}] $bs \
+        pass  pass       $pass_fingers     pmos VOUT pass_gate VIN VIN  [expr {$vdd - $pg}] [expr {$vdd - $vout}] 0]
+    set devices [dict create]
+    foreach {name unit fingers type drain gate source bulk vgs vds vsb} $list {
+        set point [devices::point $corner $unit $vgs $vds $vsb]
+        dict set devices $name [dict create unit $unit fingers $fingers type $type \
+            nodes [list $drain $gate $source $bulk] point $point \
+            margin [expr {$vds - [dict get $point vdsat]}]]
+    }
+
+    set iq [expr {$master + $tail + 2 * $branch + $amplifier + 2 * $multiplier + $bleed + $divider}]
+    return [dict create corner $corner load $load vdd $vdd devices $devices \
+        nodes [dict create bias_p $pb cascode_gate $fg pair_source $cs diode_fb $na cascode_source $xc mirror_gate $np pass_gate $pg \
+                           multiplier_p $pbm multiplier_n $nbm multiplier_resistor $bs amp_source $fcs amp_diode $fd] \
+        currents [dict create master $master tail $tail branch $branch divider $divider \
+                              amplifier $amplifier multiplier $multiplier bleed $bleed] \
+        iq $iq]
+}
+
+# ----------------------------------------------------------------------
+# Offset at VOUT
+# ----------------------------------------------------------------------
+
+# Threshold and current-factor spread of one bank of fingers
+proc ldo::spread {unit fingers} {
+    variable unit_size
+    variable kit
+    set size [dict get $unit_size $unit]
+    set type [expr {[string match *nmos* [dict get $size model]] ? "nmos" : "pmos"}]
+    set area [expr {$fingers * [dict get $size w] * [dict get $size l]}]
+    return [list [expr {[dict get $kit $type avt] / sqrt($area)}] \
+                 [expr {[dict get $kit $type abeta] / sqrt($area)}]]
+}
+
+# Relative current error of a mirror of two banks, squared
+proc ldo::mirror_error {op first second} {
+    set devices [dict get $op devices]
+    set point [dict get $devices $first point]
+    set fingers [dict get $devices $first fingers]
+    set gm_over_id [expr {[dict get $point gm] / [dict get $point id]}]
+    set sum 0.0
+    foreach name [list $first $second] {
+        lassign [spread [dict get $devices $name unit] [dict get $devices $name fingers]] vt beta
+        set sum [expr {$sum + pow($gm_over_id * $vt, 2) + pow($beta, 2)}]
+    }
+    return $sum
+}
+
+# One sigma of the OTA's input offset from every matched pair, the
+# systematic offset from unequal drain voltages, and one sigma of the
+# divider, all referred to VOUT
+proc ldo::offset {op sizes} {
+    variable settings
+    variable kit
+    variable rhigh_segment
+    set devices [dict get $op devices]
+    set vout [dict get $settings limits vout]
+    set vref [dict get $settings inputs reference_voltage]
+    set gain [expr {$vout / $vref}]
+
+    set pair [dict get $devices pair_fb point]
+    set id_over_gm [expr {[dict get $pair id] / [dict get $pair gm]}]
+    lassign [spread pmos_unit [dict get $sizes pair_fingers]] vt beta
+    set input [expr {2 * $vt * $vt + 2 * pow($id_over_gm * $beta, 2)}]
+    set mirrors [expr {[mirror_error $op load_fb sink_fb] + [mirror_error $op load_ref sink_ref] \
+                       + [mirror_error $op mirror_diode mirror_out]}]
+    set ota [expr {$gain * sqrt($input + $id_over_gm * $id_over_gm * $mirrors)}]
+
+    # Systematic part: the sink at the cascode source and the PMOS source
+    # at the pass gate against their diodes
+    set corner [dict get $op corner]
+    set nodes [dict get $op nodes]
+    set vdd [dict get $op vdd]
+    set branch [dict get $op currents branch]
+    set sink [current $corner nmos_unit [dict get $sizes sink_fingers] \
+                  [dict get $nodes diode_fb] [dict get $nodes cascode_source]]
+    set source [current $corner pmos_mirror [dict get $sizes output_fingers] \
+                    [expr {$vdd - [dict get $nodes mirror_gate]}] [expr {$vdd - [dict get $nodes pass_gate]}]]
+    set sink_b [current $corner nmos_unit [dict get $sizes sink_fingers] \
+                    [dict get $nodes diode_fb] [dict get $nodes mirror_gate]]
+    set source [expr {$source * $sink_b / $branch}]
+    set imbalance [expr {($sink - $source) / $branch}]
+    set systematic [expr {$gain * $imbalance * $id_over_gm}]
+
+    dict with rhigh_segment {}
+    set half [expr {[dict get $kit rhigh] * 0.01 / sqrt([dict get $sizes divider_segments] * $w * $l)}]
+    set divider [expr {$vref * sqrt(2) * $half}]
+    return [dict create ota $ota divider $divider systematic $systematic]
+}
+
+# ----------------------------------------------------------------------
+# Loop gain on the probe between VOUT and SENSE
+# ----------------------------------------------------------------------
+
+# Small-signal network of the OTA, the pass array and the load. SENSE is
+# split into the divider's end sense_divider and the end sense_cc of Cc, so that the main
+# loop drives both and the inner Cc loop drives sense_cc alone. The cut VOUT
+# still carries the divider and Cc as loads.
+proc ldo::network {op sizes} {
+    variable settings
+    variable sweeps
+    set corner [dict get $op corner]
+    set inputs [dict get $settings inputs]
+    set vout [dict get $settings limits vout]
+    set half [divider_half_ohm $corner $sizes]
+    set unit [dict get $sweeps $corner cmim_unit_f]
+    set feedforward [expr {[dict get $sizes feedforward_units] * $unit}]
+    set compensation [expr {[dict get $sizes compensation_units] * $unit}]
+
+    set elements {}
+    foreach name {tail pair_fb pair_ref load_fb load_ref sink_fb cascode sink_ref mirror_diode mirror_out pass} {
+        set device [dict get $op devices $name]
+        set point [dict get $device point]
+        set fingers [dict get $device fingers]
+        set values [dict create]
+        foreach key {gm gds gmb cgg cgd} {
+            dict set values $key [expr {$fingers * abs([dict get $point $key])}]
+        }
+        lassign [dict get $device nodes] drain gate source bulk
+        lappend elements {*}[network::mos [dict get $device type] $drain $gate $source $bulk $values]
+    }
+    lappend elements \
+        [network::conductance sense_divider feedback [expr {1.0 / $half}]] \
+        [network::capacitance sense_divider feedback $feedforward] \
+        [network::conductance feedback GND [expr {1.0 / $half}]] \
+        [network::capacitance feedback GND [dict get $inputs fb_wiring_capacitance]] \
+        [network::capacitance sense_cc cascode_source $compensation] \
+        [network::capacitance VOUT GND [dict get $inputs load_capacitance]] \
+        [network::conductance VOUT GND [expr {[dict get $op load] / $vout + 0.5 / $half}]] \
+        [network::capacitance VOUT GND $compensation]
+    return $elements
+}
+
+proc ldo::loop {op sizes} {
+    set elements [network $op $sizes]
+    set nodes {feedback pair_source diode_fb diode_ref mirror_gate cascode_source pass_gate VOUT}
+    set points [network::loop_gain $elements $nodes {sense_divider 1.0 sense_cc 1.0} VOUT]
+    set low [lindex $points 0 2]
+    if {abs($low) > 30} {
+        fail "the loop gain at [dict get $op corner] starts at $low degrees, so the loop is not negative"
+    }
+    lassign [network::margin $points] margin crossing
+    set inner [network::loop_gain $elements $nodes {sense_divider 0.0 sense_cc 1.0} VOUT]
+    if {[catch {network::margin $inner} result]} {
+        set inner_crossing 0.0
+    } else {
+        set inner_crossing [lindex $result 1]
+    }
+    set cascode [dict get $op devices cascode point]
+    set fingers [dict get $op devices cascode fingers]
+    set gm_cascode [expr {$fingers * ([dict get $cascode gm] + [dict get $cascode gmb])}]
+    set pair [dict get $op devices pair_fb point]
+    set gm_ota [expr {[dict get $op devices pair_fb fingers] * [dict get $pair gm]}]
+    set compensation [expr {[dict get $sizes compensation_units] * [dict get $::ldo::sweeps [dict get $op corner] cmim_unit_f]}]
+    return [dict create margin $margin crossing $crossing \
+        gain_10k [network::gain_at $points 1e4] \
+        inner_crossing $inner_crossing \
+        cascode_pole [expr {$gm_cascode / (2 * acos(-1) * $compensation)}] \
+        gm_ratio [expr {$gm_ota / $gm_cascode}]]
+}
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+proc ldo::loads {} {
+    variable settings
+    set inputs [dict get $settings inputs]
+    return [list [dict get $inputs load_current_min] [dict get $inputs load_current_mid] \
+                 [dict get $inputs load_current_max]]
+}
+
+proc ldo::reserve {} {
+    variable settings
+    set sum 0.0
+    dict for {name value} [dict get $settings inputs] {
+        if {[string match reserve_* $name]} {
+            set sum [expr {$sum + $value}]
+        }
+    }
+    return $sum
+}
+
+# Pass fingers for the largest load at the allowed drive, at the weakest
+# sizing corner, rounded up to whole rows of ten
+proc ldo::pass_units {} {
+    variable settings
+    variable sizing_corners
+    set inputs [dict get $settings inputs]
+    set limits [dict get $settings limits]
+    set weakest ""
+    foreach corner $sizing_corners {
+        set vdd [dict get $limits corners $corner vdd]
+        set current [dict get [devices::point $corner pass [dict get $inputs pass_drive_max] \
+                                   [expr {$vdd - [dict get $limits vout]}]] id]
+        if {$weakest eq "" || $current < $weakest} {
+            set weakest $current
+        }
+    }
+    return [expr {10 * int(ceil([dict get $inputs load_current_max] / $weakest / 10.0))}]
+}
+
+# rppd segments of the beta multiplier for its current at tt, where the
+# narrow and the wide device settle at the same gate
+proc ldo::multiplier_units {} {
+    variable settings
+    set inputs [dict get $settings inputs]
+    set current [dict get $inputs multiplier_current]
+    set ratio [expr {int([dict get $inputs multiplier_ratio])}]
+    set gate [devices::diode tt nmos_short $current]
+    set source 0.0
+    for {set step 0} {$step < 40} {incr step} {
+        set source [expr {$gate - [devices::vgs tt nmos_short [expr {$current / $ratio}] \
+                                       [expr {2.0 - $source}] $source]}]
+    }
+    return [list $ratio [expr {max(1, int(round($source / $current / [rppd_segment_ohm tt])))}]]
+}
+
+# Sizes before the matched banks and the compensation are chosen
+proc ldo::base_sizes {mirror_ratio tail} {
+    variable settings
+    variable tail_fingers
+    variable master_fingers
+    variable rhigh_segment
+    variable sweeps
+    set inputs [dict get $settings inputs]
+    set vout [dict get $settings limits vout]
+
+    set half [expr {$vout / 2 / [dict get $inputs divider_current]}]
+    dict with rhigh_segment {}
+    set divider [expr {max(int(ceil($half / [dict get $sweeps tt rhigh_segment_ohm])), \
+                           int(ceil([dict get $inputs divider_area_min] / ($w * $l))))}]
+    set master [expr {$tail * $master_fingers / $tail_fingers}]
+    set bias [expr {int(round([dict get $inputs reference_voltage] / $master / [rppd_segment_ohm tt]))}]
+    lassign [multiplier_units] ratio multiplier
+
+    return [dict create K [pass_units] mirror_ratio $mirror_ratio tail_target $tail \
+        master_fingers $master_fingers tail_fingers $tail_fingers \
+        pair_fingers 2 load_fingers 2 sink_fingers [expr {2 * $mirror_ratio}] output_fingers 2 \
+        cascode_fingers [expr {4 * $mirror_ratio}] follower_fingers 2 \
+        divider_segments $divider bias_segments $bias level_segments 0 \
+        multiplier_ratio $ratio multiplier_segments $multiplier \
+        feedforward_units 4 compensation_units 12]
+}
+
+# Largest tail, in steps of 0.5 uA, whose Iq with the reserve fits the
+# budget at every sizing corner
+proc ldo::tail_current {mirror_ratio} {
+    variable settings
+    variable sizing_corners
+    set budget [expr {[dict get $settings inputs iq_budget] - [reserve]}]
+    set load [dict get $settings inputs load_current_min]
+    for {set step 30} {$step >= 8} {incr step -1} {
+        set tail [expr {$step * 0.5e-6}]
+        set sizes [base_sizes $mirror_ratio $tail]
+        set fits 1
+        foreach corner $sizing_corners {
+            if {[catch {operating_point $corner $sizes $load} op] || [dict get $op iq] > $budget} {
+                set fits 0
+                break
+            }
+        }
+        if {$fits} {
+            return $tail
+        }
+    }
+    fail "no OTA tail of 4 uA or more fits the Iq budget with B = $mirror_ratio"
+}
+
+# Tap of the bias chain that lifts the follower, and with it the cascode
+# source, to the sink's Vdsat plus the saturation margin at its worst
+# corner, and one segment more. Each segment adds VREF over the count of
+# current-setting segments, whatever the corner.
+proc ldo::level_units {sizes} {
+    variable settings
+    variable saturation_corners
+    set inputs [dict get $settings inputs]
+    set vref [dict get $inputs reference_voltage]
+    set need 0.0
+    foreach corner $saturation_corners {
+        foreach load [list [dict get $inputs load_current_min] [dict get $inputs load_current_max]] {
+            set op [operating_point $corner $sizes $load]
+            set vdsat [dict get $op devices sink_fb point vdsat]
+            set need [expr {max($need, $vdsat + [dict get $inputs saturation_margin])}]
+        }
+    }
+    set step [expr {$vref / [dict get $sizes bias_segments]}]
+    return [expr {max(0, int(ceil(($need - $vref) / $step)) + 1)}]
+}
+
+# True when every listed device keeps its margin at the saturation
+# corners, at the lightest and the heaviest load
+proc ldo::saturated {sizes names} {
+    variable settings
+    variable saturation_corners
+    set inputs [dict get $settings inputs]
+    foreach corner $saturation_corners {
+        foreach load [list [dict get $inputs load_current_min] [dict get $inputs load_current_max]] {
+            set op [operating_point $corner $sizes $load]
+            foreach name $names {
+                if {[dict get $op devices $name margin] < [dict get $inputs saturation_margin]} {
+                    return 0
+                }
+            }
+        }
+    }
+    return 1
+}
+
+# Matched banks: the smallest total area whose OTA offset at VOUT stays
+# within its budget at every sizing corner and whose devices saturate
+proc ldo::matched_banks {sizes} {
+    variable settings
+    variable sizing_corners
+    set budget [dict get $settings inputs ota_offset_budget]
+    set load [dict get $settings inputs load_current_min]
+    set ratio [dict get $sizes mirror_ratio]
+    set candidates {}
+    foreach pair {1 2 3 4 5 6} {
+        foreach diode {1 2 3 4} {
+            foreach output {1 2 3 4} {
+                set area [expr {2 * $pair * 10 + 2 * (1 + $ratio) * $diode * 40 + 2 * $output * 25}]
+                lappend candidates [list $area $pair $diode $output]
+            }
+        }
+    }
+    foreach candidate [lsort -real -index 0 $candidates] {
+        lassign $candidate area pair diode output
+        dict set sizes pair_fingers $pair
+        dict set sizes load_fingers $diode
+        dict set sizes sink_fingers [expr {$diode * $ratio}]
+        dict set sizes output_fingers $output
+        if {[catch {
+            dict set sizes level_segments 0
+            dict set sizes level_segments [level_units $sizes]
+            set fits [saturated $sizes {pair_fb pair_ref load_fb sink_fb sink_ref mirror_diode mirror_out}]
+            foreach corner $sizing_corners {
+                if {!$fits} {
+                    break
+                }
+                set op [operating_point $corner $sizes $load]
+                if {3 * [dict get [offset $op $sizes] ota] > $budget} {
+                    set fits 0
+                }
+            }
+        }]} {
+            set fits 0
+        }
+        if {$fits} {
+            return $sizes
+        }
+    }
+    fail "no matched banks of up to six pair fingers meet the OTA offset budget and saturate"
+}
+
+# Cascode fingers: the fewest, in steps that keep the follower at the
+# cascode's current density, with gm_ota under its ratio of gm_cas
+proc ldo::cascode_banks {sizes} {
+    variable settings
+    variable sizing_corners
+    set limit [dict get $settings inputs cascode_gm_ratio_max]
+    set load [dict get $settings inputs load_current_min]
+    set ratio [dict get $sizes mirror_ratio]
+    set step [expr {$ratio * [dict get $sizes tail_fingers] / (2 * [dict get $sizes master_fingers])}]
+    for {set cascode $step} {$cascode <= 12 * $ratio} {incr cascode $step} {
+        dict set sizes cascode_fingers $cascode
+        dict set sizes follower_fingers [expr {$cascode / $step}]
+        set fits 1
+        foreach corner $sizing_corners {
+            set op [operating_point $corner $sizes $load]
+            if {[dict get [loop $op $sizes] gm_ratio] > $limit} {
+                set fits 0
+                break
+            }
+        }
+        if {$fits} {
+            return $sizes
+        }
+    }
+    fail "no cascode of up to [expr {12 * $ratio}] fingers holds gm_ota under $limit gm_cas"
+}
+
+# Feed-forward units: R1 Cff at least the given ratio of R2 C_FB, with
+# the input device's gate at tt
+proc ldo::feedforward_banks {sizes} {
+    variable settings
+    variable sweeps
+    set inputs [dict get $settings inputs]
+    set op [operating_point tt $sizes [dict get $inputs load_current_min]]
+    set gate [expr {[dict get $op devices pair_fb fingers] * [dict get $op devices pair_fb point cgg]}]
+    set node [expr {$gate + [dict get $inputs fb_wiring_capacitance]}]
+    dict set sizes feedforward_units [expr {int(ceil([dict get $inputs feedforward_ratio] * $node \
+                                                     / [dict get $sweeps tt cmim_unit_f]))}]
+    return $sizes
+}
+
+# Cc: every unit count in the window, held to the cascode pole rule at
+# every corner and load, and the one with the greatest least margin kept
+proc ldo::compensation_banks {sizes} {
+    variable settings
+    variable sizing_corners
+    variable sweeps
+    set inputs [dict get $settings inputs]
+    set unit [dict get $sweeps tt cmim_unit_f]
+    set first [expr {int(ceil([dict get $inputs compensation_min] / $unit))}]
+    set last [expr {int(floor([dict get $inputs compensation_max] / $unit))}]
+    set best ""
+    foreach units [lrange [lseq $first $last] 0 end] {
+        dict set sizes compensation_units $units
+        set least ""
+        set rule 1
+        foreach corner $sizing_corners {
+            foreach load [loads] {
+                set figures [loop [operating_point $corner $sizes $load] $sizes]
+                if {[dict get $figures cascode_pole] < [dict get $inputs cascode_pole_factor] \
+                        * [dict get $figures inner_crossing]} {
+                    set rule 0
+                }
+                if {$least eq "" || [dict get $figures margin] < $least} {
+                    set least [dict get $figures margin]
+                }
+            }
+        }
+        set candidate [list $rule $least $units]
+        if {$best eq "" || [lindex $candidate 0] > [lindex $best 0] \
+                || ([lindex $candidate 0] == [lindex $best 0] && $least > [lindex $best 1])} {
+            set best $candidate
+        }
+    }
+    dict set sizes compensation_units [lindex $best 2]
+    dict set sizes compensation_rule [lindex $best 0]
+    dict set sizes least_margin [lindex $best 1]
+    return $sizes
+}
+
+proc ldo::lseq {first last} {
+    set values {}
+    for {set value $first} {$value <= $last} {incr value} {
+        lappend values $value
+    }
+    return $values
+}
+
+# Whole sizing for one mirror ratio
+proc ldo::size {mirror_ratio} {
+    set sizes [base_sizes $mirror_ratio [tail_current $mirror_ratio]]
+    set sizes [matched_banks $sizes]
+    set sizes [cascode_banks $sizes]
+    set sizes [feedforward_banks $sizes]
+    set sizes [compensation_banks $sizes]
+    return $sizes
+}
+
+# ----------------------------------------------------------------------
+# Predictions and checks
+# ----------------------------------------------------------------------
+
+proc ldo::predict {sizes} {
+    variable settings
+    variable sizing_corners
+    set inputs [dict get $settings inputs]
+    set result [dict create]
+    foreach corner $sizing_corners {
+        set light [operating_point $corner $sizes [dict get $inputs load_current_min]]
+        dict set result $corner iq [expr {[dict get $light iq] + [reserve]}]
+        dict set result $corner iq_built [dict get $light iq]
+        dict set result $corner offset [offset $light $sizes]
+        dict set result $corner currents [dict get $light currents]
+        dict set result $corner nodes [dict get $light nodes]
+        foreach load [loads] {
+            set op [expr {$load == [dict get $inputs load_current_min] ? $light \
+                              : [operating_point $corner $sizes $load]}]
+            dict set result $corner loop $load [loop $op $sizes]
+            dict set result $corner margins $load [dict map {name device} [dict get $op devices] {
+                dict get $device margin
+            }]
+        }
+    }
+    return $result
+}
+
+# Stops when the Iq budget or the saturation margin is missed
+proc ldo::check {predictions} {
+    variable settings
+    variable saturation_corners
+    variable sizing_corners
+    set inputs [dict get $settings inputs]
+    set budget [dict get $inputs iq_budget]
+    set margin [dict get $inputs saturation_margin]
+    set problems {}
+    foreach corner $sizing_corners {
+        set iq [dict get $predictions $corner iq]
+        if {$iq > $budget} {
+            lappend problems [format "Iq %.2f uA at %s is over the budget of %.2f uA" \
+                                  [expr {$iq * 1e6}] $corner [expr {$budget * 1e6}]]
+        }
+    }
+    foreach corner $saturation_corners {
+        foreach load [list [dict get $inputs load_current_min] [dict get $inputs load_current_max]] {
+            dict for {name value} [dict get $predictions $corner margins $load] {
+                if {$name ne "pass" && $value < $margin} {
+                    lappend problems [format "%s has %.3f V above Vdsat at %s and %g mA, under %.3f V" \
+                                          $name $value $corner [expr {$load * 1e3}] $margin]
+                }
+            }
+        }
+    }
+    if {[llength $problems]} {
+        fail [join $problems "\n                "]
+    }
+}
+
+# Corner that gives the extreme of a figure, the first in sizing order
+# on a tie
+proc ldo::worst {predictions key sense} {
+    set worst ""
+    set value ""
+    dict for {corner figures} $predictions {
+        set figure [dict get $figures {*}$key]
+        if {$value eq "" || ($sense eq "max" && $figure > $value) || ($sense eq "min" && $figure < $value)} {
+            set worst $corner
+            set value $figure
+        }
+    }
+    return [list $worst $value]
+}
+
+# ----------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------
+
+proc ldo::number {value} {
+    return [string trimright [string trimright [format %.4f $value] 0] .]
+}
+
+# One bank of unit fingers as one kit device, with the kit's own ng
+proc ldo::mos_line {name unit fingers drain gate source bulk} {
+    variable unit_size
+    set size [dict get $unit_size $unit]
+    return [format "X%-20s %-16s %-16s %-16s %-6s %s w=%su l=%su ng=%d" $name $drain $gate $source $bulk \
+                [dict get $size model] [number [expr {$fingers * [dict get $size w]}]] \
+                [number [dict get $size l]] $fingers]
+}
+
+# Resistor segments in series, one kit device each
+proc ldo::chain {name model segment count from to} {
+    dict with segment {}
+    set lines {}
+    set node $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $to : "${name}_$i"}]
+        lappend lines [format "X%-20s %-16s %-16s %-23s %s w=%su l=%su" ${name}$i $node $next GND $model \
+                           [number $w] [number $l]]
+        set node $next
+    }
+    return $lines
+}
+
+# Capacitor units in parallel, top plate first
+proc ldo::bank {name count top bottom} {
+    variable mim_unit
+    dict with mim_unit {}
+    set lines {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend lines [format "X%-20s %-16s %-40s %s w=%su l=%su" ${name}$i $top $bottom cap_cmim \
+                           [number $w] [number $l]]
+    }
+    return $lines
+}
+
+proc ldo::schematic {path sizes} {
+    variable rhigh_segment
+    variable rppd_segment
+    dict with sizes {}
+    set lines {}
+    lappend lines "* [string repeat - 70]" \
+        "* ldo.spice  Transistor-level schematic of the regulator" \
+        "* [string repeat - 70]" "" \
+        "* Generated by sizing/ldo.tcl from signoff/ldo.limits.toml, sizing/ldo.inputs" \
+        "* and the kit sweeps. Every PMOS names its well net, which is VIN here." "" \
+        ".subckt ldo VIN GND VREF VOUT SENSE PASS" ""
+
+    lappend lines "* pass array, K = $K" \
+        [mos_line pass pass $K VOUT pass_gate VIN VIN] \
+        "* The self-test path and the adaptive tail are later blocks, so both" \
+        "* sense units drain into VOUT until they exist." \
+        [mos_line sense_test pass 1 VOUT pass_gate VIN VIN] \
+        [mos_line sense_tail pass 1 VOUT pass_gate VIN VIN] ""
+
+    lappend lines "* feedback divider and feed-forward" \
+        {*}[chain divider_top rhigh $rhigh_segment $divider_segments SENSE feedback] \
+        {*}[chain divider_bottom rhigh $rhigh_segment $divider_segments feedback GND] \
+        {*}[bank feedforward $feedforward_units SENSE feedback] ""
+
+    lappend lines "* master bias, VREF across rppd" \
+        [mos_line master pmos_unit $master_fingers bias_p bias_p VIN VIN] \
+        [mos_line follower nmos_short $follower_fingers bias_p cascode_gate bias_top GND] \
+        "* The follower stands on a tap above VREF, so that the cascode source" \
+        "* and with it the output sink sit above their Vdsat." \
+        {*}[chain bias_level rppd $rppd_segment $level_segments bias_top bias_tap] \
+        {*}[chain bias rppd $rppd_segment $bias_segments bias_tap GND] ""
+
+    lappend lines "* forcing amplifier" \
+        [mos_line amp_tail pmos_unit 1 amp_source multiplier_p VIN VIN] \
+        [mos_line amp_ref pmos_unit 1 amp_diode VREF amp_source VIN] \
+        [mos_line amp_fb pmos_unit 1 cascode_gate bias_tap amp_source VIN] \
+        [mos_line amp_load_ref nmos_unit 1 amp_diode amp_diode GND GND] \
+        [mos_line amp_load_out nmos_unit 1 cascode_gate amp_diode GND GND] \
+        {*}[bank bias_filter 2 cascode_gate GND] ""
+
+    lappend lines "* beta multiplier and its start-up" \
+        [mos_line multiplier_source pmos_unit 1 multiplier_n multiplier_p VIN VIN] \
+        [mos_line multiplier_diode_p pmos_unit 1 multiplier_p multiplier_p VIN VIN] \
+        [mos_line multiplier_diode_n nmos_short 1 multiplier_n multiplier_n GND GND] \
+        [mos_line multiplier_wide nmos_short $multiplier_ratio multiplier_p multiplier_n multiplier_resistor GND] \
+        {*}[chain multiplier rppd $rppd_segment $multiplier_segments multiplier_resistor GND] \
+        [mos_line startup_bleed bleed 1 startup GND VIN VIN] \
+        [mos_line startup_sense nmos_short 2 startup multiplier_n GND GND] \
+        [mos_line startup_switch nmos_short 1 multiplier_p startup multiplier_n GND] ""
+
+    lappend lines "* error amplifier" \
+        [mos_line tail pmos_unit $tail_fingers pair_source bias_p VIN VIN] \
+        [mos_line pair_fb pmos_unit $pair_fingers diode_fb feedback pair_source VIN] \
+        [mos_line pair_ref pmos_unit $pair_fingers diode_ref VREF pair_source VIN] \
+        [mos_line load_fb nmos_unit $load_fingers diode_fb diode_fb GND GND] \
+        [mos_line load_ref nmos_unit $load_fingers diode_ref diode_ref GND GND] \
+        [mos_line sink_fb nmos_unit $sink_fingers cascode_source diode_fb GND GND] \
+        [mos_line cascode nmos_short $cascode_fingers pass_gate cascode_gate cascode_source GND] \
+        [mos_line sink_ref nmos_unit $sink_fingers mirror_gate diode_ref GND GND] \
+        [mos_line mirror_diode pmos_mirror $output_fingers mirror_gate mirror_gate VIN VIN] \
+        [mos_line mirror_out pmos_mirror $output_fingers pass_gate mirror_gate VIN VIN] ""
+
+    lappend lines "* compensation from SENSE into the cascode source" \
+        {*}[bank compensation $compensation_units SENSE cascode_source] ""
+
+    lappend lines "* The flag logic is a later block, so PASS is held low." \
+        [mos_line flag_low nmos_unit 1 PASS VIN GND GND] "" ".ends"
+
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+proc ldo::rule {title} {
+    puts ""
+    puts $title
+    puts [string repeat - [string length $title]]
+}
+
+proc ldo::report {sizes predictions} {
+    variable settings
+    variable sizing_corners
+    variable saturation_corners
+    variable unit_size
+    variable sweeps
+    set inputs [dict get $settings inputs]
+    set light [dict get $inputs load_current_min]
+    set heavy [dict get $inputs load_current_max]
+    set op [operating_point tt $sizes $light]
+
+    rule "Devices at tt and 0.1 mA"
+    puts [format "%-20s %-14s %8s %6s %7s %10s" device model "W um" "L um" fingers "Id uA"]
+    dict for {name device} [dict get $op devices] {
+        set size [dict get $unit_size [dict get $device unit]]
+        set fingers [dict get $device fingers]
+        puts [format "%-20s %-14s %8s %6s %7d %10.3f" $name [dict get $size model] \
+                  [number [expr {$fingers * [dict get $size w]}]] [number [dict get $size l]] $fingers \
+                  [expr {$fingers * [dict get $device point id] * 1e6}]]
+    }
+
+    rule "Passives at tt"
+    set unit [dict get $sweeps tt cmim_unit_f]
+    puts [format "%-22s %5d segments  %8.1f kohm each half" "divider R1 = R2" \
+              [dict get $sizes divider_segments] [expr {[divider_half_ohm tt $sizes] / 1e3}]]
+    puts [format "%-22s %5d segments  %8.1f kohm" "bias resistor" [dict get $sizes bias_segments] \
+              [expr {[dict get $sizes bias_segments] * [rppd_segment_ohm tt] / 1e3}]]
+    puts [format "%-22s %5d segments  %8.1f kohm" "multiplier resistor" [dict get $sizes multiplier_segments] \
+              [expr {[dict get $sizes multiplier_segments] * [rppd_segment_ohm tt] / 1e3}]]
+    puts [format "%-22s %5d units     %8.3f pF" "Cff" [dict get $sizes feedforward_units] \
+              [expr {[dict get $sizes feedforward_units] * $unit * 1e12}]]
+    puts [format "%-22s %5d units     %8.3f pF" "Cc" [dict get $sizes compensation_units] \
+              [expr {[dict get $sizes compensation_units] * $unit * 1e12}]]
+    puts [format "%-22s %5d" "K" [dict get $sizes K]]
+    puts [format "%-22s %5d" "mirror ratio B" [dict get $sizes mirror_ratio]]
+    puts [format "%-22s %8.2f uA at tt" "OTA tail" [expr {[dict get $op currents tail] * 1e6}]]
+
+    rule "Predicted figures at 0.1 mA"
+    puts [format "%-11s %9s %9s %9s %9s %9s %9s" corner "Iq uA" "built uA" "OTA mV" "div mV" "sys mV" "VOUT mV"]
+    foreach corner $sizing_corners {
+        set offset [dict get $predictions $corner offset]
+        set total [expr {3 * hypot([dict get $offset ota], [dict get $offset divider]) \
+                         + abs([dict get $offset systematic])}]
+        puts [format "%-11s %9.2f %9.2f %9.2f %9.2f %9.2f %9.2f" $corner \
+                  [expr {[dict get $predictions $corner iq] * 1e6}] \
+                  [expr {[dict get $predictions $corner iq_built] * 1e6}] \
+                  [expr {3e3 * [dict get $offset ota]}] [expr {3e3 * [dict get $offset divider]}] \
+                  [expr {1e3 * [dict get $offset systematic]}] [expr {1e3 * $total}]]
+    }
+    puts "Iq counts [format %.1f [expr {[reserve] * 1e6}]] uA reserved for later blocks. The offsets are 3 sigma,"
+    puts "the systematic offset is signed, and the VOUT column adds them as section 5.2 does."
+
+    rule "Predicted loop on the probe that cuts the divider and Cc paths"
+    puts [format "%-11s %8s %10s %10s %9s %9s %11s" corner "load mA" "pm deg" "ugf MHz" "T10k dB" \
+              "gm ratio" "pole/inner"]
+    foreach corner $sizing_corners {
+        foreach load [loads] {
+            set loop [dict get $predictions $corner loop $load]
+            set inner [dict get $loop inner_crossing]
+            puts [format "%-11s %8g %10.1f %10.2f %9.1f %9.3f %11s" $corner [expr {$load * 1e3}] \
+                      [dict get $loop margin] [expr {[dict get $loop crossing] / 1e6}] \
+                      [dict get $loop gain_10k] [dict get $loop gm_ratio] \
+                      [expr {$inner > 0 ? [format %.2f [expr {[dict get $loop cascode_pole] / $inner}]] : "no loop"}]]
+        }
+    }
+    if {![dict get $sizes compensation_rule]} {
+        puts "No Cc in the window puts the cascode pole [number [dict get $inputs cascode_pole_factor]] times above the inner crossover everywhere."
+    }
+
+    rule "Volts above Vdsat"
+    set columns {}
+    foreach corner $saturation_corners {
+        foreach load [list $light $heavy] {
+            lappend columns [list $corner $load]
+        }
+    }
+    puts [format "%-20s %s" device [join [lmap column $columns {
+        format %13s "[lindex $column 0]/[number [expr {[lindex $column 1] * 1e3}]]"}] ""]]
+    foreach name [dict keys [dict get $predictions tt margins $light]] {
+        if {$name eq "pass"} {
+            continue
+        }
+        puts [format "%-20s %s" $name [join [lmap column $columns {
+            format %13.3f [dict get $predictions {*}[lindex $column 0] margins [lindex $column 1] $name]}] ""]]
+    }
+
+    rule "Worst corners"
+    lassign [worst $predictions iq max] corner value
+    puts [format "%-30s %-11s %.2f uA" "highest Iq" $corner [expr {$value * 1e6}]]
+    foreach load [loads] {
+        lassign [worst $predictions [list loop $load margin] min] corner value
+        puts [format "%-30s %-11s %.1f deg" "least margin at [number [expr {$load * 1e3}]] mA" $corner $value]
+    }
+}
+
+proc ldo::write_sizes {path sizes predictions} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# Generated by sizing/ldo.tcl. Sizes and predicted figures of the ldo."
+    puts $channel [list set sizes $sizes]
+    puts $channel [list set predictions $predictions]
+    close $channel
+}
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+proc ldo::main {arguments} {
+    variable settings
+    variable kit
+    set options [options $arguments]
+    set limits [limits [dict get $options -limits]]
+    if {[catch {inputs::read [dict get $options -inputs]} inputs]} {
+        fail $inputs
+    }
+    set settings [dict create limits $limits inputs $inputs]
+    set kit [kit_mismatch]
+    load_sweeps [dict get $options -sweeps]
+
+    # B from the least predicted margin
+    set sizes ""
+    foreach ratio {1 2} {
+        set candidate [size $ratio]
+        if {$sizes eq "" || [dict get $candidate least_margin] > [dict get $sizes least_margin]} {
+            set sizes $candidate
+        }
+    }
+
+    set predictions [predict $sizes]
+    report $sizes $predictions
+    check $predictions
+
+    schematic [dict get $options -schematic] $sizes
+    write_sizes [dict get $options -sizes] $sizes $predictions
+    puts ""
+    puts "wrote [dict get $options -schematic] and [dict get $options -sizes]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {ldo::main $argv} message options]} {
+        if {[dict get $options -errorcode] ne "SIZING"} {
+            puts stderr [dict get $options -errorinfo]
+        }
+        puts stderr "sizing stopped: $message"
+        exit 1
+    }
+}
