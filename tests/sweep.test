@@ -32,10 +32,10 @@ proc data_lines {file} {
 set typical [sweep_run tt]
 set folder  [file join $scratch out tt]
 
-test sweep-1.1 {typical corner runs and writes five device tables and the passives} -body {
+test sweep-1.1 {typical corner runs and writes seven device tables and the passives} -body {
     list [lindex $typical 0] \
          [lsort [glob -nocomplain -tails -directory $folder *.tbl]]
-} -result {0 {nmos_short.tbl nmos_unit.tbl pass.tbl passives.tbl pmos_short.tbl pmos_unit.tbl}}
+} -result {0 {bleed.tbl nmos_short.tbl nmos_unit.tbl pass.tbl passives.tbl pmos_mirror.tbl pmos_short.tbl pmos_unit.tbl}}
 
 test sweep-1.2 {header file holds the typical sections and temperature} -body {
     read_text [file join $folder corner.inc]
