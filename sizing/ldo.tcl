@@ -295,28 +295,28 @@ proc ldo::operating_point {corner sizes load} {
     # Device list: name, unit, fingers, type, drain gate source bulk,
     # vgs, vds, vsb (all magnitudes)
     set list [list \
-        master  pmos_unit  $master_fingers   pmos bias_p bias_p VIN VIN    $vsg_master $vsg_master 0 \
-        follower  nmos_short $follower_fingers nmos bias_p cascode_gate bias_top GND     [expr {$fg - $level}] [expr {$pb - $level}] $level \
-        tail  pmos_unit  $tail_fingers     pmos pair_source bias_p VIN VIN    $vsg_master [expr {$vdd - $cs}] 0 \
-        pair_fb  pmos_unit  $pair_fingers     pmos diode_fb feedback pair_source VIN     [expr {$cs - $vref}] [expr {$cs - $na}] [expr {$vdd - $cs}] \
-        pair_ref  pmos_unit  $pair_fingers     pmos diode_ref VREF pair_source VIN   [expr {$cs - $vref}] [expr {$cs - $na}] [expr {$vdd - $cs}] \
-        load_fb  nmos_unit  $load_fingers     nmos diode_fb diode_fb GND GND    $na $na 0 \
-        load_ref  nmos_unit  $load_fingers     nmos diode_ref diode_ref GND GND    $na $na 0 \
-        sink_fb  nmos_unit  $sink_fingers     nmos cascode_source diode_fb GND GND    $na $xc 0 \
-        cascode  nmos_short $cascode_fingers  nmos pass_gate cascode_gate cascode_source GND     [expr {$fg - $xc}] [expr {$pg - $xc}] $xc \
-        sink_ref  nmos_unit  $sink_fingers     nmos mirror_gate diode_ref GND GND    $na $np 0 \
-        mirror_diode  pmos_mirror  $output_fingers   pmos mirror_gate mirror_gate VIN VIN    [expr {$vdd - $np}] [expr {$vdd - $np}] 0 \
-        mirror_out  pmos_mirror  $output_fingers   pmos pass_gate mirror_gate VIN VIN    [expr {$vdd - $np}] [expr {$vdd - $pg}] 0 \
-        amp_tail  pmos_unit  1                 pmos amp_source multiplier_p VIN VIN  [expr {$vdd - $pbm}] [expr {$vdd - $fcs}] 0 \
-        amp_ref  pmos_unit  1                 pmos amp_diode VREF amp_source VIN  [expr {$fcs - $vref}] [expr {$fcs - $fd}] [expr {$vdd - $fcs}] \
-        amp_fb  pmos_unit  1                 pmos cascode_gate bias_tap amp_source VIN    [expr {$fcs - $vref}] [expr {$fcs - $fg}] [expr {$vdd - $fcs}] \
-        amp_load_ref nmos_unit  1                 nmos amp_diode amp_diode GND GND    $fd $fd 0 \
-        amp_load_out nmos_unit  1                 nmos cascode_gate amp_diode GND GND    $fd $fg 0 \
-        multiplier_source pmos_unit  1                 pmos multiplier_n multiplier_p VIN VIN  [expr {$vdd - $pbm}] [expr {$vdd - $nbm}] 0 \
-        multiplier_diode_p pmos_unit  1                 pmos multiplier_p multiplier_p VIN VIN  [expr {$vdd - $pbm}] [expr {$vdd - $pbm}] 0 \
-        multiplier_diode_n nmos_short 1                 nmos multiplier_n multiplier_n GND GND  $nbm $nbm 0 \
-        multiplier_wide nmos_short $multiplier_ratio nmos multiplier_p multiplier_n multiplier_resistor GND   [expr {$nbm - $bs}] [expr {$pbm - $bs}] $bs \
-        pass  pass       $pass_fingers     pmos VOUT pass_gate VIN VIN  [expr {$vdd - $pg}] [expr {$vdd - $vout}] 0]
+        master              pmos_unit   $master_fingers    pmos bias_p          bias_p          VIN             VIN  $vsg_master $vsg_master 0 \
+        follower            nmos_short  $follower_fingers  nmos bias_p          cascode_gate    bias_top        GND  [expr {$fg - $level}] [expr {$pb - $level}] $level \
+        tail                pmos_unit   $tail_fingers      pmos pair_source     bias_p          VIN             VIN  $vsg_master [expr {$vdd - $cs}] 0 \
+        pair_fb             pmos_unit   $pair_fingers      pmos diode_fb        feedback        pair_source     VIN  [expr {$cs - $vref}] [expr {$cs - $na}] [expr {$vdd - $cs}] \
+        pair_ref            pmos_unit   $pair_fingers      pmos diode_ref       VREF            pair_source     VIN  [expr {$cs - $vref}] [expr {$cs - $na}] [expr {$vdd - $cs}] \
+        load_fb             nmos_unit   $load_fingers      nmos diode_fb        diode_fb        GND             GND  $na $na 0 \
+        load_ref            nmos_unit   $load_fingers      nmos diode_ref       diode_ref       GND             GND  $na $na 0 \
+        sink_fb             nmos_unit   $sink_fingers      nmos cascode_source  diode_fb        GND             GND  $na $xc 0 \
+        cascode             nmos_short  $cascode_fingers   nmos pass_gate       cascode_gate    cascode_source  GND  [expr {$fg - $xc}] [expr {$pg - $xc}] $xc \
+        sink_ref            nmos_unit   $sink_fingers      nmos mirror_gate     diode_ref       GND             GND  $na $np 0 \
+        mirror_diode        pmos_mirror $output_fingers    pmos mirror_gate     mirror_gate     VIN             VIN  [expr {$vdd - $np}] [expr {$vdd - $np}] 0 \
+        mirror_out          pmos_mirror $output_fingers    pmos pass_gate       mirror_gate     VIN             VIN  [expr {$vdd - $np}] [expr {$vdd - $pg}] 0 \
+        amp_tail            pmos_unit   1                  pmos amp_source      multiplier_p    VIN             VIN  [expr {$vdd - $pbm}] [expr {$vdd - $fcs}] 0 \
+        amp_ref             pmos_unit   1                  pmos amp_diode       VREF            amp_source      VIN  [expr {$fcs - $vref}] [expr {$fcs - $fd}] [expr {$vdd - $fcs}] \
+        amp_fb              pmos_unit   1                  pmos cascode_gate    bias_tap        amp_source      VIN  [expr {$fcs - $vref}] [expr {$fcs - $fg}] [expr {$vdd - $fcs}] \
+        amp_load_ref        nmos_unit   1                  nmos amp_diode       amp_diode       GND             GND  $fd $fd 0 \
+        amp_load_out        nmos_unit   1                  nmos cascode_gate    amp_diode       GND             GND  $fd $fg 0 \
+        multiplier_source   pmos_unit   1                  pmos multiplier_n    multiplier_p    VIN             VIN  [expr {$vdd - $pbm}] [expr {$vdd - $nbm}] 0 \
+        multiplier_diode_p  pmos_unit   1                  pmos multiplier_p    multiplier_p    VIN             VIN  [expr {$vdd - $pbm}] [expr {$vdd - $pbm}] 0 \
+        multiplier_diode_n  nmos_short  1                  nmos multiplier_n    multiplier_n    GND             GND  $nbm $nbm 0 \
+        multiplier_wide     nmos_short  $multiplier_ratio  nmos multiplier_p    multiplier_n    multiplier_resistor GND  [expr {$nbm - $bs}] [expr {$pbm - $bs}] $bs \
+        pass                pass        $pass_fingers      pmos VOUT            pass_gate       VIN             VIN  [expr {$vdd - $pg}] [expr {$vdd - $vout}] 0]
     set devices [dict create]
     foreach {name unit fingers type drain gate source bulk vgs vds vsb} $list {
         set point [devices::point $corner $unit $vgs $vds $vsb]
@@ -1046,13 +1046,13 @@ proc ldo::report {sizes predictions} {
         }
     }
     puts [format "%-20s %s" device [join [lmap column $columns {
-        format %13s "[lindex $column 0]/[number [expr {[lindex $column 1] * 1e3}]]"}] ""]]
+        format %15s "[lindex $column 0]/[number [expr {[lindex $column 1] * 1e3}]]"}] ""]]
     foreach name [dict keys [dict get $predictions tt margins $light]] {
         if {$name eq "pass"} {
             continue
         }
         puts [format "%-20s %s" $name [join [lmap column $columns {
-            format %13.3f [dict get $predictions {*}[lindex $column 0] margins [lindex $column 1] $name]}] ""]]
+            format %15.3f [dict get $predictions {*}[lindex $column 0] margins [lindex $column 1] $name]}] ""]]
     }
 
     rule "Worst corners"
