@@ -37,11 +37,12 @@ sections given in the fix column are those of makhv architecture.
      - The master bias is VREF forced across rppd, which stays within 0.90
        to 1.12 times typical over the corners. The beta multiplier biases
        only the forcing amplifier (sections 4.1, 4.5 and 5.1).
-     - Spec row iq at ff_hot and ff_hot_low, and iq_mc at ff_hot. The
+     - Spec row iq at ff_hot and ff_hot_low, and iq_mc at ff_hot, met on
+       the schematic in the sign-off run of doc/sizing.rst, section 7. The
        sizing prediction test, tests/sizing.test, holds the predicted Iq
-       against one simulation. The start-up bench at both ramps and every
-       corner (signoff bench startup) covers the start-up of the new bias.
-     - planned
+       against one simulation and passes. The start-up bench at both ramps
+       and every corner (signoff bench startup) is still planned.
+     - met on the schematic
    * - 2
      - The current of a folded cascode leaves through its folding sinks, so
        a doubled tail moved the OTA supply only from 19.6 to 23.0 uA in
@@ -52,9 +53,12 @@ sections given in the fix column are those of makhv architecture.
        tail adds 20 uA at typical. The patch doubles the tail device alone,
        after the mirror currents are derived (sections 4.1, 4.4, 5.1 and
        8.4).
-     - Planted fault tail_doubled, which must fail spec:iq. A corner at
-       which it is not caught keeps it on the list of misses.
-     - planned
+     - Planted fault tail_doubled, tests/faults/tail_doubled.patch, which
+       must fail spec:iq. Without the later blocks the schematic draws
+       about 11 uA less, and the fault lifts Iq only to 48.8 uA at ff_cold.
+       tests/tail_doubled.test records the miss, and the fault gets its
+       [[fault]] entry once it is caught.
+     - listed miss
    * - 3
      - The PMOS sense cascode has its source at VOUT. With its n-well at
        VIN, 1.8 to 2.4 V of back bias raised its threshold from 0.74 to
@@ -91,9 +95,11 @@ sections given in the fix column are those of makhv architecture.
      - Long, large loads, of which 4/20 brought the loads to 5.0 mV. The
        sizing script computes the offset from every matched pair (section
        5.2).
-     - Spec row vout_mc. The sizing prediction test, tests/sizing.test,
-       holds the predicted OTA offset against the Monte Carlo.
-     - planned
+     - Spec row vout_mc, met on the schematic at 1.1870 to 1.2115 V at 3
+       sigma in the sign-off run of doc/sizing.rst, section 7. The sizing
+       prediction test, tests/sizing.test, holds the predicted offset
+       against 30 mismatch samples and passes.
+     - met on the schematic
    * - 6
      - A fixed source between VOUT and SENSE sets VOUT relative to the
        regulated SENSE. A sample at 1.185 V puts the 1.16 V inside case at
@@ -381,9 +387,10 @@ architecture.
        script stops when any OTA or bias device has less than 0.1 V above
        Vdsat at ss_cold, ss_hot or ff_hot_low (section 4.4).
      - The saturation check of sizing/ldo.tcl at 0.1 mA and at 10 mA,
-       with a case just past its 0.1 V limit in tests/sizing.test. Spec
-       rows vout and iq at every corner.
-     - planned
+       with a case just past its 0.1 V limit in tests/sizing.test, both
+       passing. Spec rows vout and iq, met on the schematic at every
+       corner.
+     - passing
    * - 13
      - Mismatch load steps at three corners make 90 transients. At the
        only cost measured so far, 46 s of CPU for a 25 us window on a toy
@@ -500,12 +507,17 @@ The states used in sections 2 to 5 are defined below.
        not built yet. signoff/pending lists what it waits for.
    * - passing
      - The covering check runs in this release and passes.
+   * - met on the schematic
+     - The covering rows pass on the schematic at every corner they name,
+       and the covering tests pass. The rows stay in signoff/pending until
+       the layout is extracted.
    * - listed miss
      - The covering check runs and does not catch the case. The miss stays
        on the printed list with its reason.
 
-Finding 4 is passing. Findings 1 to 3 and 5 to 18 and case S1 are
-planned. No row is a listed miss.
+Findings 4 and 12 are passing. Findings 1 and 5 are met on the
+schematic. Finding 2 is a listed miss. Findings 3, 6 to 11, 13 to 18 and
+case S1 are planned.
 
 The planted faults of makhv architecture, section 8.4, are listed below
 with the check that must catch each. Those that no finding names are listed
@@ -526,7 +538,7 @@ too.
    * - tail_doubled
      - spec:iq
      - finding 2
-     - planned
+     - listed miss
    * - sense_ratio_halved
      - spec:flag_short
      - finding 10

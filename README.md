@@ -13,9 +13,12 @@ Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in 
 | Passive leaves mim_unit, rhigh_segment and rppd_segment, and the GDS step that adds their implant layers | drawn and written, signed off inside the tiled cells |
 | Pass-array, cap-array, resistor-ladder, mirror and pair tilers | written, with tests, signed-off test instances and planted faults |
 | Centroid check of matched cells | written, with tests and a planted fault, run on the pass array, the mirrors and the pair |
-| Sizing script, the regulator, benches and views | not built, listed in `signoff/pending` |
+| Kit sweeps and the sizing script `sizing/ldo.tcl` | written, with tests |
+| Regulator schematic `ldo`, written by the sizing script | error amplifier, compensation, bias, divider and pass array; the adaptive tail, the self-test path and the flag logic are not built |
+| dc bench `bench/dc.sp` | written, vout and iq met on the schematic at every corner |
+| Other benches, the top layout and the views | not built, listed in `signoff/pending` |
 
-The leaves are described in `doc/leaf_cells.rst`, the tilers, their test instances and the centroid check in `doc/tiled_cells.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
+The leaves are described in `doc/leaf_cells.rst`, the tilers, their test instances and the centroid check in `doc/tiled_cells.rst`, the sizing and the schematic in `doc/sizing.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
 
 ## 2 Prerequisites
 
@@ -37,14 +40,14 @@ The project has two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every layout from source under `build/` and runs `signoff run signoff/ldo.toml` |
-| `make test` | Runs the unit tests, builds, runs the ring and centroid checks and the sign-off, then prints the pending list |
+| `make` | Builds every layout and the regulator schematic from source under `build/` and runs `signoff run signoff/ldo.toml` |
+| `make test` | Sweeps the kit, sizes and writes the schematic, runs the unit tests, builds the layouts, runs the ring and centroid checks and the sign-off, then prints the pending list |
 
 `make study-passives`, run after a sign-off, simulates the extracted passive test instances for the values in `doc/tiled_cells.rst`. It is a study and is not part of `make test`.
 
-`make sweeps` runs the kit sweeps that the sizing script reads, a table per device and the passive values for each of five corners under `build/sizing/sweep`, in about half a minute. It is not part of `make test` either.
+`make sweeps` runs the kit sweeps that the sizing script reads, a table per device and the passive values for each of five corners under `build/sizing/sweep`. `make netlist` runs the sizing script, which writes `build/sizing/ldo.spice` and prints its predicted figures. `make test` runs both first.
 
-`signoff` is a tool that the project needs and does not contain. It judges DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the regulator and its benches are not built yet and every row that waits for them stands in `signoff/pending`.
+`signoff` is a tool that the project needs and does not contain. It judges DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the regulator has no layout and most of its benches are not built yet, and every row that waits for them stands in `signoff/pending`.
 
 ## 4 Specification
 
