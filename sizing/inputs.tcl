@@ -77,7 +77,7 @@ proc inputs::read {path} {
         if {[dict exists $values $name]} {
             error "$path:$number: input '$name' given twice"
         }
-        if {![string is double -strict $number_text]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $number_text]} {
             error "$path:$number: '$number_text' is not a number"
         }
         if {[catch {scale $name $number_text $unit} value]} {

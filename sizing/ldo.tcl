@@ -165,7 +165,8 @@ proc ldo::kit_mismatch {} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {![regexp {\.subckt rhigh .*?\+smm_rsh=([0-9.]+)} $text -> value]} {
+    if {![regexp {\n\.subckt rhigh .*?\n\.ends rhigh} $text block]
+            || ![regexp -line {^\+smm_rsh=([0-9.]+)\s} $block -> value]} {
         fail "$path has no sheet mismatch of rhigh"
     }
     dict set result rhigh $value
@@ -816,7 +817,7 @@ proc ldo::check {predictions} {
         foreach load [list [dict get $inputs load_current_min] [dict get $inputs load_current_max]] {
             dict for {name value} [dict get $predictions $corner margins $load] {
                 if {$name ne "pass" && $value < $margin} {
-                    lappend problems [format "%s has %.3f V above Vdsat at %s and %g mA, under %.3f V" \
+                    lappend problems [format "%s has %.4f V above Vdsat at %s and %g mA, under %.4f V" \
                                           $name $value $corner [expr {$load * 1e3}] $margin]
                 }
             }
@@ -827,8 +828,8 @@ proc ldo::check {predictions} {
     }
 }
 
-# Corner that gives the extreme of a figure, the first in sizing order
-# on a tie
+# Corner that gives the extreme of a figure, the first in the order of
+# the predictions on a tie
 proc ldo::worst {predictions key sense} {
     set worst ""
     set value ""

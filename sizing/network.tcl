@@ -205,7 +205,7 @@ proc network::margin {points} {
         lassign $a fa ma pa
         lassign $b fb mb pb
         if {$ma >= 0 && $mb < 0} {
-            set weight [expr {$ma / ($ma - $mb)}]
+            set weight [expr {double($ma) / ($ma - $mb)}]
             set frequency [expr {exp(log($fa) + $weight * (log($fb) - log($fa)))}]
             set phase [expr {$pa + $weight * ($pb - $pa)}]
             set margin [expr {180 + $phase}]
