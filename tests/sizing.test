@@ -145,11 +145,11 @@ test sizing-2.3 {Iq of 39.9 uA at every corner passes} -body {
 
 test sizing-2.4 {0.0999 V on an OTA device at ss_hot and 10 mA stops and names it} -body {
     check [predictions [list ss_hot margins $heavy sink_fb] 0.0999]
-} -match glob -result {SIZING: sink_fb has * V above Vdsat at ss_hot and 10 mA, under 0.100 V}
+} -match glob -result {SIZING: sink_fb has 0.0999 V above Vdsat at ss_hot and 10 mA, under 0.1000 V}
 
 test sizing-2.5 {0.0999 V at ff_hot_low and 0.1 mA stops and names the device} -body {
     check [predictions [list ff_hot_low margins $light pair_ref] 0.0999]
-} -match glob -result {SIZING: pair_ref has * V above Vdsat at ff_hot_low and 0.1 mA, under 0.100 V}
+} -match glob -result {SIZING: pair_ref has 0.0999 V above Vdsat at ff_hot_low and 0.1 mA, under 0.1000 V}
 
 test sizing-2.6 {0.1001 V on an OTA device at ss_hot and 10 mA passes} -body {
     check [predictions [list ss_hot margins $heavy sink_fb] 0.1001]
