@@ -593,9 +593,28 @@ ff_hot_low at 0.1 or 10 mA, when no matched banks of up to six pair
 fingers meet the offset budget, and when an input, a sweep table or a kit
 mismatch file cannot be read. tests/sizing.test runs a case just past
 each stop. It also holds the predicted Iq and offset at tt against one
-simulation of the written schematic, tests/network.test holds the loop
-model against hand calculations, and tests/dc_bench.test holds the dc
-bench's arithmetic against a stand-in of known figures.
+simulation of the written schematic. Iq must lie within 20 % of the
+prediction, and the spread of VOUT over 30 mismatch samples within 0.6 to
+1.5 times the predicted one sigma. The table below gives the figures that
+the test printed in the run of tests/all.tcl with the schematic of run S.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at tt and 0.1 mA
+     - Predicted
+     - Simulated
+   * - Iq of the built schematic
+     - 24.85 uA
+     - 24.81 uA
+   * - One sigma of VOUT from mismatch
+     - 3.10 mV
+     - 4.13 mV
+
+tests/network.test holds the loop model against hand calculations of one
+and two poles, and tests/dc_bench.test holds the dc bench's arithmetic
+against a stand-in of known figures.
 
 9 Known limits
 ==============
