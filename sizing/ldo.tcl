@@ -65,7 +65,7 @@ proc ldo::options {arguments} {
     return $options
 }
 
-# Limits that the sizing needs from the specification table
+# Limits from the specification table
 proc ldo::limits {path} {
     variable sizing_corners
     if {[catch {toml::read $path} table]} {
@@ -138,7 +138,7 @@ proc ldo::load_sweeps {folder} {
     }
 }
 
-# Mismatch coefficients of the kit's own mismatch sections
+# Kit mismatch coefficients
 proc ldo::kit_mismatch {} {
     set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set models [file join $root ihp-sg13g2 libs.tech ngspice models]
@@ -194,12 +194,12 @@ proc ldo::divider_half_ohm {corner sizes} {
 # Hand operating point
 # ----------------------------------------------------------------------
 
-# Drain current of a bank of fingers at a bias point
+# Current of a finger bank
 proc ldo::current {corner unit fingers vgs vds {vsb 0}} {
     return [expr {$fingers * [dict get [devices::point $corner $unit $vgs $vds $vsb] id]}]
 }
 
-# Beta multiplier current, by bisection on the loop equation
+# Beta multiplier current, by bisection
 proc ldo::multiplier_current {corner sizes vdd} {
     set resistance [expr {[dict get $sizes multiplier_segments] * [rppd_segment_ohm $corner]}]
     set ratio [dict get $sizes multiplier_ratio]
@@ -221,9 +221,7 @@ proc ldo::multiplier_current {corner sizes vdd} {
     return $current
 }
 
-# Node voltages and device bias at one corner and load. Every device is
-# listed with its unit, fingers, nodes and bias, for the margins and for
-# the small-signal model.
+# Hand operating point at one corner and load
 proc ldo::operating_point {corner sizes load} {
     variable settings
     dict with sizes {}
@@ -293,8 +291,7 @@ proc ldo::operating_point {corner sizes load} {
     # start-up bleed, pulled down to ground while the core runs
     set bleed [current $corner bleed 1 $vdd $vdd]
 
-    # Device list: name, unit, fingers, type, drain gate source bulk,
-    # vgs, vds, vsb (all magnitudes)
+    # name, unit, fingers, type, nodes, vgs, vds, vsb
     set list [list \
         master              pmos_unit   $master_fingers    pmos bias_p          bias_p          VIN             VIN  $vsg_master $vsg_master 0 \
         follower            nmos_short  $follower_fingers  nmos bias_p          cascode_gate    bias_top        GND  [expr {$fg - $level}] [expr {$pb - $level}] $level \
@@ -339,7 +336,7 @@ proc ldo::operating_point {corner sizes load} {
 # Offset at VOUT
 # ----------------------------------------------------------------------
 
-# Threshold and current-factor spread of one bank of fingers
+# Spread of one finger bank
 proc ldo::spread {unit fingers} {
     variable unit_size
     variable kit
@@ -350,7 +347,7 @@ proc ldo::spread {unit fingers} {
                  [expr {[dict get $kit $type abeta] / sqrt($area)}]]
 }
 
-# Relative current error of a mirror of two banks, squared
+# Squared current error of a mirror
 proc ldo::mirror_error {op first second} {
     set devices [dict get $op devices]
     set point [dict get $devices $first point]
@@ -364,9 +361,7 @@ proc ldo::mirror_error {op first second} {
     return $sum
 }
 
-# One sigma of the OTA's input offset from every matched pair, the
-# systematic offset from unequal drain voltages, and one sigma of the
-# divider, all referred to VOUT
+# Offsets at VOUT, one sigma and systematic
 proc ldo::offset {op sizes} {
     variable settings
     variable kit
@@ -384,8 +379,7 @@ proc ldo::offset {op sizes} {
                        + [mirror_error $op mirror_diode mirror_out]}]
     set ota [expr {$gain * sqrt($input + $id_over_gm * $id_over_gm * $mirrors)}]
 
-    # Systematic part: the sink at the cascode source and the PMOS source
-    # at the pass gate against their diodes
+    # systematic part
     set corner [dict get $op corner]
     set nodes [dict get $op nodes]
     set vdd [dict get $op vdd]
@@ -410,10 +404,9 @@ proc ldo::offset {op sizes} {
 # Loop gain on the probe between VOUT and SENSE
 # ----------------------------------------------------------------------
 
-# Small-signal network of the OTA, the pass array and the load. SENSE is
-# split into the divider's end sense_divider and the end sense_cc of Cc, so that the main
-# loop drives both and the inner Cc loop drives sense_cc alone. The cut VOUT
-# still carries the divider and Cc as loads.
+# SENSE is split into the ends of the divider and of Cc, so that the
+# main loop drives both and the inner Cc loop the second alone. The cut
+# VOUT still carries both as loads.
 proc ldo::network {op sizes} {
     variable settings
     variable sweeps
@@ -450,6 +443,7 @@ proc ldo::network {op sizes} {
 }
 
 proc ldo::loop {op sizes} {
+    variable sweeps
     set elements [network $op $sizes]
     set nodes {feedback pair_source diode_fb diode_ref mirror_gate cascode_source pass_gate VOUT}
     set points [network::loop_gain $elements $nodes {sense_divider 1.0 sense_cc 1.0} VOUT]
@@ -469,7 +463,7 @@ proc ldo::loop {op sizes} {
     set gm_cascode [expr {$fingers * ([dict get $cascode gm] + [dict get $cascode gmb])}]
     set pair [dict get $op devices pair_fb point]
     set gm_ota [expr {[dict get $op devices pair_fb fingers] * [dict get $pair gm]}]
-    set compensation [expr {[dict get $sizes compensation_units] * [dict get $::ldo::sweeps [dict get $op corner] cmim_unit_f]}]
+    set compensation [expr {[dict get $sizes compensation_units] * [dict get $sweeps [dict get $op corner] cmim_unit_f]}]
     return [dict create margin $margin crossing $crossing \
         gain_10k [network::gain_at $points 1e4] \
         inner_crossing $inner_crossing \
@@ -499,8 +493,7 @@ proc ldo::reserve {} {
     return $sum
 }
 
-# Pass fingers for the largest load at the allowed drive, at the weakest
-# sizing corner, rounded up to whole rows of ten
+# Pass units in rows of ten
 proc ldo::pass_units {} {
     variable settings
     variable sizing_corners
@@ -518,8 +511,7 @@ proc ldo::pass_units {} {
     return [expr {10 * int(ceil([dict get $inputs load_current_max] / $weakest / 10.0))}]
 }
 
-# rppd segments of the beta multiplier for its current at tt, where the
-# narrow and the wide device settle at the same gate
+# Multiplier resistor segments
 proc ldo::multiplier_units {} {
     variable settings
     set inputs [dict get $settings inputs]
@@ -534,7 +526,7 @@ proc ldo::multiplier_units {} {
     return [list $ratio [expr {max(1, int(round($source / $current / [rppd_segment_ohm tt])))}]]
 }
 
-# Sizes before the matched banks and the compensation are chosen
+# Sizes before the banks are chosen
 proc ldo::base_sizes {mirror_ratio tail} {
     variable settings
     variable tail_fingers
@@ -561,8 +553,7 @@ proc ldo::base_sizes {mirror_ratio tail} {
         feedforward_units 4 compensation_units 12]
 }
 
-# Largest tail, in steps of 0.5 uA, whose Iq with the reserve fits the
-# budget at every sizing corner
+# Largest tail within the Iq budget
 proc ldo::tail_current {mirror_ratio} {
     variable settings
     variable sizing_corners
@@ -606,8 +597,7 @@ proc ldo::level_units {sizes} {
     return [expr {max(0, int(ceil(($need - $vref) / $step)) + 1)}]
 }
 
-# True when every listed device keeps its margin at the saturation
-# corners, at the lightest and the heaviest load
+# Margins at the saturation corners
 proc ldo::saturated {sizes names} {
     variable settings
     variable saturation_corners
@@ -625,8 +615,7 @@ proc ldo::saturated {sizes names} {
     return 1
 }
 
-# Matched banks: the smallest total area whose OTA offset at VOUT stays
-# within its budget at every sizing corner and whose devices saturate
+# Smallest matched banks within the offset budget
 proc ldo::matched_banks {sizes} {
     variable settings
     variable sizing_corners
@@ -671,8 +660,8 @@ proc ldo::matched_banks {sizes} {
     fail "no matched banks of up to six pair fingers meet the OTA offset budget and saturate"
 }
 
-# Cascode fingers: the fewest, in steps that keep the follower at the
-# cascode's current density, with gm_ota under its ratio of gm_cas
+# Fewest cascode fingers within the gm ratio. The step keeps the
+# follower at the cascode's current density.
 proc ldo::cascode_banks {sizes} {
     variable settings
     variable sizing_corners
@@ -698,8 +687,7 @@ proc ldo::cascode_banks {sizes} {
     fail "no cascode of up to [expr {12 * $ratio}] fingers holds gm_ota under $limit gm_cas"
 }
 
-# Feed-forward units: R1 Cff at least the given ratio of R2 C_FB, with
-# the input device's gate at tt
+# Feed-forward units
 proc ldo::feedforward_banks {sizes} {
     variable settings
     variable sweeps
@@ -712,8 +700,7 @@ proc ldo::feedforward_banks {sizes} {
     return $sizes
 }
 
-# Cc: every unit count in the window, held to the cascode pole rule at
-# every corner and load, and the one with the greatest least margin kept
+# Cc with the greatest least margin
 proc ldo::compensation_banks {sizes} {
     variable settings
     variable sizing_corners
@@ -723,7 +710,7 @@ proc ldo::compensation_banks {sizes} {
     set first [expr {int(ceil([dict get $inputs compensation_min] / $unit))}]
     set last [expr {int(floor([dict get $inputs compensation_max] / $unit))}]
     set best ""
-    foreach units [lrange [lseq $first $last] 0 end] {
+    foreach units [lseq $first $last] {
         dict set sizes compensation_units $units
         set least ""
         set rule 1
@@ -797,7 +784,7 @@ proc ldo::predict {sizes} {
     return $result
 }
 
-# Stops when the Iq budget or the saturation margin is missed
+# Iq and saturation stops
 proc ldo::check {predictions} {
     variable settings
     variable saturation_corners
@@ -828,8 +815,7 @@ proc ldo::check {predictions} {
     }
 }
 
-# Corner that gives the extreme of a figure, the first in the order of
-# the predictions on a tie
+# Corner of a figure's extreme, the first one on a tie
 proc ldo::worst {predictions key sense} {
     set worst ""
     set value ""
