@@ -5,93 +5,89 @@ makhv run times
 1 Runs
 ======
 
-The times below were measured on this machine, which has 8 cores, in two
-runs of release 1 as it stands with the three guard-ring test cells of the
-transistor leaves and the eight tiled test instances, three faults
-planted. The CI budget is 60
-minutes on 2 cores. Every time is wall-clock time in whole seconds, as
-printed by .ci/run, by `make test` and by signoff.
+The times below were measured on this machine in one run of release 1 as
+it stands at commit df61d96, with the kit sweeps, the sizing script, the
+dc bench on the regulator schematic, the eleven signed-off test cells and
+three planted faults. The CI budget is 60 minutes on 2 cores. Every time
+is wall-clock time in whole seconds, as printed by .ci/run, by `make test`
+and by signoff.
 
-- Run A is .ci/run on a clean clone with an empty HOME and CI=true, held
-  to 2 cores with `taskset -c 0,1`.
-- Run B is `make test` in the working tree, on all 8 cores.
+Run A is .ci/run on a clean clone with an empty HOME and CI=true, held to
+2 cores with `taskset -c 0,1`. It ended with 249 tests passed, 0 failed,
+one listed miss and SIGNOFF OPEN, in 333 s. The run of `make test` in the
+working tree on all cores, run B of the earlier releases, was not repeated.
 
 2 CI steps
 ==========
 
 The table below gives the time of each step of the CI job. The install
-step is part of .ci/run only. check-centroid runs on the pass array, the
-three mirrors and the pair.
+step is part of .ci/run only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 60 20
 
    * - Step
      - Run A (s)
-     - Run B (s)
    * - install (apt-get update and install)
      - 3
-     - not run
+   * - sweeps (sizing/sweep.tcl, five corners)
+     - 29
+   * - netlist (sizing/ldo.tcl)
+     - 54
    * - unit (tests/all.tcl)
-     - 9
-     - 10
+     - 84
    * - layout (Magic build, GDS step)
-     - 3
      - 2
    * - check-ring
      - 1
-     - 1
    * - check-centroid
      - 0
-     - 0
    * - signoff (signoff run signoff/ldo.toml)
-     - 30
-     - 20
+     - 160
    * - pending
      - 0
-     - 0
    * - whole job
-     - 47
-     - 32
+     - 333
+
+The unit step holds tests/tail_doubled.test, which sizes a patched copy
+and simulates it at ten corners in about 70 s, and the 30-sample mismatch
+run of tests/sizing.test.
 
 3 Sign-off checks
 =================
 
-The table below gives the time that signoff printed for each check of the
-same two runs. A check with nothing to judge yet (lef, rebuilt, goals)
-prints no time. The lock check has nothing to compare in a clean clone,
-which holds no lock.
+The table below gives the time that signoff printed for each check of run
+A. A check with nothing to judge yet (lef, rebuilt, goals) prints no time,
+and the lock check has nothing to compare in a clean clone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 60 20
 
    * - Check
      - Run A (s)
-     - Run B (s)
    * - drc, 11 cells
-     - 12
-     - 7
+     - 15
    * - lvs, 11 cells
-     - 9
-     - 1
+     - 8
    * - pex, 11 cells
-     - 9
-     - 1
+     - 8
+   * - spec, the dc bench on the schematic
+     - 142
    * - faults, 3 faults
-     - 18
-     - 12
-   * - spec, 24 rows, none simulated yet
-     - 0
-     - 0
-   * - lock
-     - not applicable
-     - 0
+     - 17
+
+The spec check ran the dc bench 210 times: at both loads of the vout row
+at ten corners, once at each corner for the regulation rows, and 30
+mismatch samples at both loads at tt, ss_cold and ff_hot. That is about
+1.4 s of wall time per run on 2 cores.
 
 4 Outlook
 =========
 
-The spec check will carry nearly all of the time once the benches exist,
-because its rows are simulated over corners and mismatch. This table is
-measured again with each release, and is not an estimate of that time.
+The loop, psrr, load-step, line-step, start-up, noise and flag benches
+are not built yet. Each will add its runs to the spec check, and the load
+steps on the extracted netlist are the ones that section 5.4 of makhv
+architecture watches. This table is measured again with each issue that
+adds a bench.
