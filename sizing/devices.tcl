@@ -141,28 +141,19 @@ proc devices::row_at_vgs {rows vgs} {
     return $result
 }
 
-# vgs that gives the drain current on one grid line
+# vgs that gives the drain current on one grid line, interpolated on
+# the logarithm of the current
 proc devices::vgs_on_line {rows current} {
     set currents [lmap row $rows {lindex $row 3}]
-    set last [expr {[llength $currents] - 1}]
-    if {$current <= [lindex $currents 0] || $current >= [lindex $currents $last]} {
+    if {$current <= [lindex $currents 0] || $current >= [lindex $currents end]} {
         error "devices: current $current A lies outside the sweep"
     }
-    set low 0
-    set high $last
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $currents $middle] <= $current} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set i0 [lindex $currents $low]
-    set i1 [lindex $currents $high]
-    set v0 [lindex $rows $low 1]
-    set v1 [lindex $rows $high 1]
-    set weight [expr {(log($current) - log($i0)) / (log($i1) - log($i0))}]
+    set index [lindex [bracket $currents $current] 0]
+    set i0 [lindex $currents $index]
+    set i1 [lindex $currents [expr {$index + 1}]]
+    set weight [expr {log($current / $i0) / log($i1 / $i0)}]
+    set v0 [lindex $rows $index 1]
+    set v1 [lindex $rows [expr {$index + 1}] 1]
     return [expr {$v0 + $weight * ($v1 - $v0)}]
 }
 

@@ -553,6 +553,18 @@ proc ldo::base_sizes {mirror_ratio tail} {
         feedforward_units 4 compensation_units 12]
 }
 
+# True when the test, a command taking an operating point, holds at
+# every sizing corner at the load
+proc ldo::every_corner {sizes load test} {
+    variable sizing_corners
+    foreach corner $sizing_corners {
+        if {[catch {operating_point $corner $sizes $load} op] || ![{*}$test $op]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Largest tail within the Iq budget
 proc ldo::tail_current {mirror_ratio} {
     variable settings
@@ -562,14 +574,8 @@ proc ldo::tail_current {mirror_ratio} {
     for {set step 30} {$step >= 8} {incr step -1} {
         set tail [expr {$step * 0.5e-6}]
         set sizes [base_sizes $mirror_ratio $tail]
-        set fits 1
-        foreach corner $sizing_corners {
-            if {[catch {operating_point $corner $sizes $load} op] || [dict get $op iq] > $budget} {
-                set fits 0
-                break
-            }
-        }
-        if {$fits} {
+        if {[every_corner $sizes $load [list apply {{budget op} {
+                expr {[dict get $op iq] <= $budget}}} $budget]]} {
             return $tail
         }
     }
@@ -640,16 +646,9 @@ proc ldo::matched_banks {sizes} {
         if {[catch {
             dict set sizes level_segments 0
             dict set sizes level_segments [level_units $sizes]
-            set fits [saturated $sizes {pair_fb pair_ref load_fb sink_fb sink_ref mirror_diode mirror_out}]
-            foreach corner $sizing_corners {
-                if {!$fits} {
-                    break
-                }
-                set op [operating_point $corner $sizes $load]
-                if {3 * [dict get [offset $op $sizes] ota] > $budget} {
-                    set fits 0
-                }
-            }
+            set fits [expr {[saturated $sizes {pair_fb pair_ref load_fb sink_fb sink_ref mirror_diode mirror_out}]
+                            && [every_corner $sizes $load [list apply {{sizes budget op} {
+                                   expr {3 * [dict get [ldo::offset $op $sizes] ota] <= $budget}}} $sizes $budget]]}]
         }]} {
             set fits 0
         }
@@ -672,15 +671,8 @@ proc ldo::cascode_banks {sizes} {
     for {set cascode $step} {$cascode <= 12 * $ratio} {incr cascode $step} {
         dict set sizes cascode_fingers $cascode
         dict set sizes follower_fingers [expr {$cascode / $step}]
-        set fits 1
-        foreach corner $sizing_corners {
-            set op [operating_point $corner $sizes $load]
-            if {[dict get [loop $op $sizes] gm_ratio] > $limit} {
-                set fits 0
-                break
-            }
-        }
-        if {$fits} {
+        if {[every_corner $sizes $load [list apply {{sizes limit op} {
+                expr {[dict get [ldo::loop $op $sizes] gm_ratio] <= $limit}}} $sizes $limit]]} {
             return $sizes
         }
     }
