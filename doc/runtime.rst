@@ -6,7 +6,7 @@ makhv run times
 ======
 
 The times below were measured on this machine in one run of release 1 as
-it stands at commit df61d96, with the kit sweeps, the sizing script, the
+it stands at commit 7087c2b, with the kit sweeps, the sizing script, the
 dc bench on the regulator schematic, the eleven signed-off test cells and
 three planted faults. The CI budget is 60 minutes on 2 cores. Every time
 is wall-clock time in whole seconds, as printed by .ci/run, by `make test`
@@ -14,7 +14,7 @@ and by signoff.
 
 Run A is .ci/run on a clean clone with an empty HOME and CI=true, held to
 2 cores with `taskset -c 0,1`. It ended with 249 tests passed, 0 failed,
-one listed miss and SIGNOFF OPEN, in 333 s. The run of `make test` in the
+one listed miss and SIGNOFF OPEN, in 340 s. The run of `make test` in the
 working tree on all cores, run B of the earlier releases, was not repeated.
 
 2 CI steps
@@ -30,13 +30,13 @@ step is part of .ci/run only.
    * - Step
      - Run A (s)
    * - install (apt-get update and install)
-     - 3
+     - 2
    * - sweeps (sizing/sweep.tcl, five corners)
-     - 29
+     - 31
    * - netlist (sizing/ldo.tcl)
      - 54
    * - unit (tests/all.tcl)
-     - 84
+     - 81
    * - layout (Magic build, GDS step)
      - 2
    * - check-ring
@@ -44,11 +44,11 @@ step is part of .ci/run only.
    * - check-centroid
      - 0
    * - signoff (signoff run signoff/ldo.toml)
-     - 160
+     - 169
    * - pending
      - 0
    * - whole job
-     - 333
+     - 340
 
 The unit step holds tests/tail_doubled.test, which sizes a patched copy
 and simulates it at ten corners in about 70 s, and the 30-sample mismatch
@@ -68,20 +68,20 @@ and the lock check has nothing to compare in a clean clone.
    * - Check
      - Run A (s)
    * - drc, 11 cells
-     - 15
+     - 13
    * - lvs, 11 cells
-     - 8
+     - 14
    * - pex, 11 cells
-     - 8
+     - 14
    * - spec, the dc bench on the schematic
-     - 142
+     - 151
    * - faults, 3 faults
      - 17
 
 The spec check ran the dc bench 210 times: at both loads of the vout row
 at ten corners, once at each corner for the regulation rows, and 30
 mismatch samples at both loads at tt, ss_cold and ff_hot. That is about
-1.4 s of wall time per run on 2 cores.
+0.7 s of wall time, or 1.4 core-seconds, per run.
 
 4 Outlook
 =========
