@@ -84,7 +84,8 @@ proc devices::load {corner device path} {
             }
         }
     }
-    dict set tables $corner $device [dict create vsb $vsb_grid vds $vds_grid rows $rows]
+    set vgs_grid [lmap row [dict get $rows [list [lindex $vsb_grid 0] [lindex $vds_grid 0]]] {lindex $row 1}]
+    dict set tables $corner $device [dict create vsb $vsb_grid vds $vds_grid vgs $vgs_grid rows $rows]
 }
 
 proc devices::table {corner device} {
@@ -124,6 +125,16 @@ proc devices::bracket {grid value} {
     return [list $low [expr {($value - $x0) / ($x1 - $x0)}]]
 }
 
+# Refuses a bias past either end of a grid, which the tables cannot
+# answer. A step of 1 uV past the end is taken as the end.
+proc devices::inside {table device name value} {
+    set grid [dict get $table $name]
+    if {$value < [lindex $grid 0] - 1e-6 || $value > [lindex $grid end] + 1e-6} {
+        return -code error -errorcode {DEVICES RANGE} \
+            "devices: $name $value V of $device lies outside the sweep"
+    }
+}
+
 # Row of every column at one vgs on one grid line
 proc devices::row_at_vgs {rows vgs} {
     set grid [lmap row $rows {lindex $row 1}]
@@ -146,7 +157,7 @@ proc devices::row_at_vgs {rows vgs} {
 proc devices::vgs_on_line {rows current} {
     set currents [lmap row $rows {lindex $row 3}]
     if {$current <= [lindex $currents 0] || $current >= [lindex $currents end]} {
-        error "devices: current $current A lies outside the sweep"
+        return -code error -errorcode {DEVICES RANGE} "devices: current $current A lies outside the sweep"
     }
     set index [lindex [bracket $currents $current] 0]
     set i0 [lindex $currents $index]
@@ -185,6 +196,9 @@ proc devices::blend {table vsb vds script} {
 # Every column at a bias point, as a dict
 proc devices::point {corner device vgs vds {vsb 0}} {
     set table [table $corner $device]
+    inside $table $device vsb $vsb
+    inside $table $device vds $vds
+    inside $table $device vgs $vgs
     set values [blend $table $vsb $vds [list devices::row_at_vgs_of $vgs]]
     set result [dict create]
     foreach column {vsb vgs vds id gm gds gmb vdsat vth cgg cgd} value $values {
@@ -207,6 +221,8 @@ proc devices::vgs_of {current rows} {
 # vgs of one finger that carries the current
 proc devices::vgs {corner device current vds {vsb 0}} {
     set table [table $corner $device]
+    inside $table $device vsb $vsb
+    inside $table $device vds $vds
     return [lindex [blend $table $vsb $vds [list devices::vgs_of $current]] 0]
 }
 

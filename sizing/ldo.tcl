@@ -453,10 +453,10 @@ proc ldo::loop {op sizes} {
     }
     lassign [network::margin $points] margin crossing
     set inner [network::loop_gain $elements $nodes {sense_divider 0.0 sense_cc 1.0} VOUT]
-    if {[catch {network::margin $inner} result]} {
+    try {
+        set inner_crossing [lindex [network::margin $inner] 1]
+    } trap {NETWORK UNCROSSED} {} {
         set inner_crossing 0.0
-    } else {
-        set inner_crossing [lindex $result 1]
     }
     set cascode [dict get $op devices cascode point]
     set fingers [dict get $op devices cascode fingers]
@@ -558,7 +558,12 @@ proc ldo::base_sizes {mirror_ratio tail} {
 proc ldo::every_corner {sizes load test} {
     variable sizing_corners
     foreach corner $sizing_corners {
-        if {[catch {operating_point $corner $sizes $load} op] || ![{*}$test $op]} {
+        try {
+            set op [operating_point $corner $sizes $load]
+        } trap {DEVICES RANGE} {} {
+            return 0
+        }
+        if {![{*}$test $op]} {
             return 0
         }
     }
@@ -643,13 +648,13 @@ proc ldo::matched_banks {sizes} {
         dict set sizes load_fingers $diode
         dict set sizes sink_fingers [expr {$diode * $ratio}]
         dict set sizes output_fingers $output
-        if {[catch {
+        try {
             dict set sizes level_segments 0
             dict set sizes level_segments [level_units $sizes]
             set fits [expr {[saturated $sizes {pair_fb pair_ref load_fb sink_fb sink_ref mirror_diode mirror_out}]
                             && [every_corner $sizes $load [list apply {{sizes budget op} {
                                    expr {3 * [dict get [ldo::offset $op $sizes] ota] <= $budget}}} $sizes $budget]]}]
-        }]} {
+        } trap {DEVICES RANGE} {} {
             set fits 0
         }
         if {$fits} {

@@ -218,7 +218,7 @@ proc network::margin {points} {
         }
     }
     if {$least eq ""} {
-        error "network: the loop gain never crosses 0 dB"
+        return -code error -errorcode {NETWORK UNCROSSED} "network: the loop gain never crosses 0 dB"
     }
     return [list $least $first]
 }

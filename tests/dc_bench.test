@@ -9,13 +9,6 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set scratch [scratch_folder dc_bench]
 set bench   [file join $root bench dc.sp]
 
-# The kit's .spiceinit finds its models through PDK, which the machine
-# may set to another kit, so it is set here as the Makefile does.
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-
 # Deck as signoff builds it, with the title line of the bench first,
 # then the run's parameters and the stand-in, then the rest of the bench
 proc bench_deck {standin} {
@@ -27,27 +20,9 @@ proc bench_deck {standin} {
     join [concat $deck [lrange $lines 1 end]] \n
 }
 
-# Exit code and log of one ngspice run in its own folder
+# Exit code and log of the bench on one stand-in
 proc bench_run {name standin} {
-    set folder [file join $::scratch $name]
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    write_text [file join $folder deck.sp] [bench_deck $standin]
-    set here [pwd]
-    cd $folder
-    try {
-        set status 0
-        if {[catch {exec ngspice -b deck.sp >& deck.log} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                return -options $options $message
-            }
-            set status [lindex $code 2]
-        }
-    } finally {
-        cd $here
-    }
-    list $status [read_text [file join $folder deck.log]]
+    ngspice_status [file join $::scratch $name] [bench_deck $standin]
 }
 
 # Figure lines of a log, as a dict of name and value

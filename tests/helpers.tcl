@@ -76,3 +76,83 @@ proc run_check {script args} {
     }
     return [list 0 $output]
 }
+
+# ----------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------
+
+# The kit's .spiceinit finds its models through PDK, which the machine
+# may set to another kit, so it is set here as the Makefile does.
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+# Exit code and log of one ngspice run of a deck in its own folder
+proc ngspice_status {folder deck} {
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    write_text [file join $folder deck.sp] $deck
+    set here [pwd]
+    cd $folder
+    try {
+        set status 0
+        if {[catch {exec ngspice -b deck.sp >& deck.log} message options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                return -options $options $message
+            }
+            set status [lindex $code 2]
+        }
+    } finally {
+        cd $here
+    }
+    list $status [read_text [file join $folder deck.log]]
+}
+
+# Log of one ngspice run. A run that exits with an error or prints one
+# fails.
+proc ngspice_log {folder deck} {
+    lassign [ngspice_status $folder $deck] status log
+    if {$status != 0} {
+        error "ngspice in $folder exited with $status, see [file join $folder deck.log]"
+    }
+    if {[regexp -nocase -line {^.*\merror\M.*$} $log line]} {
+        error "ngspice in $folder: $line"
+    }
+    return $log
+}
+
+# Number printed as 'name = value' in a log
+proc figure {log name} {
+    if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+        error "ngspice printed no figure $name"
+    }
+    return $value
+}
+
+# Regulator of a schematic with SENSE at VOUT and 100 uA of load through a
+# zero-volt source, at the kit sections, temperature and supply given
+proc regulator_deck {title schematic sections temperature supply control} {
+    set lines [list $title]
+    foreach {file section} $sections {
+        lappend lines ".lib $file $section"
+    }
+    lappend lines \
+        ".temp $temperature" \
+        ".include $schematic" \
+        "" \
+        "Xdut       VIN   0      VREF  VOUT  VOUT  PASS  ldo" \
+        "Vsupply    VIN   0      $supply" \
+        "Vreference VREF  0      0.6" \
+        "Vload      VOUT  load   0" \
+        "Iload      load  0      100u" \
+        "" \
+        ".control" \
+        "set num_threads = 1" \
+        {*}$control \
+        ".endc" \
+        "" \
+        ".end"
+    join $lines \n
+}

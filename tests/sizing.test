@@ -9,13 +9,6 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root sizing ldo.tcl]
 set scratch [scratch_folder sizing]
 
-# The kit's .spiceinit finds its models through PDK, which the machine
-# may set to another kit, so it is set here as the Makefile does.
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-
 proc attempt {script} {
     if {[catch {uplevel 1 $script} result]} {
         return "error: $result"
@@ -256,6 +249,13 @@ test sizing-4.10 {current above and below the table fails} -body {
          [attempt {devices::vgs case devices_small 1e-9 1.0 0}]
 } -result {{error: devices: current 1e-3 A lies outside the sweep} {error: devices: current 1e-9 A lies outside the sweep}}
 
+test sizing-4.11 {bias past the grid fails, at its end it reads} -body {
+    list [attempt {devices::point case devices_small 0.8 1.2 0}] \
+         [attempt {devices::point case devices_small 0.8 1.0 -0.1}] \
+         [attempt {devices::vgs case devices_small 11e-6 0.4 0}] \
+         [dict get [devices::point case devices_small 0.8 1.0 0] vth]
+} -result {{error: devices: vds 1.2 V of devices_small lies outside the sweep} {error: devices: vsb -0.1 V of devices_small lies outside the sweep} {error: devices: vds 0.4 V of devices_small lies outside the sweep} 0.5}
+
 # ----------------------------------------------------------------------
 # Kit mismatch reader
 # ----------------------------------------------------------------------
@@ -307,66 +307,10 @@ proc built_predictions {} {
     }
 }
 
-# Regulator at tt with VIN at 3.3 V, SENSE at VOUT and 100 uA of load
-# through a zero-volt source
-proc regulator_deck {title sections control} {
-    set lines [list $title]
-    foreach {file section} $sections {
-        lappend lines ".lib $file $section"
-    }
-    lappend lines \
-        ".temp 27" \
-        ".include $::schematic" \
-        "" \
-        "Xdut       VIN   0      VREF  VOUT  VOUT  PASS  ldo" \
-        "Vsupply    VIN   0      3.3" \
-        "Vreference VREF  0      0.6" \
-        "Vload      VOUT  load   0" \
-        "Iload      load  0      100u" \
-        "" \
-        ".control" \
-        "set num_threads = 1" \
-        {*}$control \
-        ".endc" \
-        "" \
-        ".end"
-    join $lines \n
-}
-
-# Log of one ngspice run in its own folder. A run that exits with an
-# error or prints one fails.
-proc ngspice_run {name deck} {
-    set folder [file join $::scratch $name]
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    write_text [file join $folder deck.sp] $deck
-    set here [pwd]
-    cd $folder
-    try {
-        exec ngspice -b deck.sp >& deck.log
-    } on error {message} {
-        error "ngspice $name: $message, see [file join $folder deck.log]"
-    } finally {
-        cd $here
-    }
-    set log [read_text [file join $folder deck.log]]
-    if {[regexp -nocase -line {^.*\merror\M.*$} $log line]} {
-        error "ngspice $name: $line"
-    }
-    return $log
-}
-
-proc figure {log name} {
-    if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-        error "ngspice printed no figure $name"
-    }
-    return $value
-}
-
 test sizing-6.1 {simulated Iq at tt and 0.1 mA lies within 20 % of the prediction} -body {
     set predicted [dict get [built_predictions] tt iq_built]
-    set log [ngspice_run iq [regulator_deck "sizing Iq at tt" \
-        {cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} {
+    set log [ngspice_log [file join $scratch iq] [regulator_deck "sizing Iq at tt" $schematic \
+        {cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} 27 3.3 {
             "op"
             "let iq_ua = (-i(Vsupply) - i(Vload)) * 1e6"
             "echo \"iq_ua = $&iq_ua\""
@@ -380,8 +324,8 @@ test sizing-6.1 {simulated Iq at tt and 0.1 mA lies within 20 % of the predictio
 test sizing-6.2 {sigma of VOUT over 30 mismatch samples lies within 0.6 to 1.5 of the prediction} -body {
     set offset [dict get [built_predictions] tt offset]
     set predicted [expr {hypot([dict get $offset ota], [dict get $offset divider])}]
-    set log [ngspice_run offset [regulator_deck "sizing offset at tt" \
-        {cornerMOShv.lib mos_tt_mismatch cornerRES.lib res_typ_mismatch cornerCAP.lib cap_typ_mismatch} {
+    set log [ngspice_log [file join $scratch offset] [regulator_deck "sizing offset at tt" $schematic \
+        {cornerMOShv.lib mos_tt_mismatch cornerRES.lib res_typ_mismatch cornerCAP.lib cap_typ_mismatch} 27 3.3 {
             "setseed 1"
             "let samples = 30"
             "let vout = vector(samples)"

@@ -32,49 +32,22 @@ proc tail_fingers {netlist} {
 
 # Iq in uA of a schematic at one corner of the limits table at 0.1 mA
 proc corner_iq {netlist corner folder} {
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
     set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
-    write_text [file join $folder iq.sp] [join [list \
-        "tail_doubled Iq" \
-        ".lib cornerMOShv.lib mos_[dict get $corner process]" \
-        ".lib cornerRES.lib res_$res" \
-        ".lib cornerCAP.lib cap_$cap" \
-        ".temp [dict get $corner temp]" \
-        ".include $netlist" \
-        "Xdut VIN 0 VREF VOUT VOUT PASS ldo" \
-        "Vsupply VIN 0 [dict get $corner vdd]" \
-        "Vreference VREF 0 0.6" \
-        "Vload VOUT load 0" \
-        "Iload load 0 100u" \
-        ".control" \
-        "set num_threads = 1" \
-        "op" \
-        "let iq_ua = (-i(Vsupply) - i(Vload)) * 1e6" \
-        {echo "iq_ua = $&iq_ua"} \
-        ".endc" ".end"] \n]
-    set here [pwd]
-    cd $folder
-    try {
-        set output [exec ngspice -b iq.sp 2>@1]
-    } finally {
-        cd $here
-    }
-    if {![regexp -line {^iq_ua = (\S+)$} $output -> iq] || [regexp {Error} $output]} {
-        error "ngspice gave no Iq at [dict get $corner name]: $output"
-    }
-    return $iq
+    set sections [list cornerMOShv.lib mos_[dict get $corner process] \
+                       cornerRES.lib res_$res cornerCAP.lib cap_$cap]
+    set log [ngspice_log $folder [regulator_deck "tail_doubled Iq" $netlist $sections \
+        [dict get $corner temp] [dict get $corner vdd] {
+            "op"
+            "let iq_ua = (-i(Vsupply) - i(Vload)) * 1e6"
+            "echo \"iq_ua = $&iq_ua\""
+        }]]
+    return [figure $log iq_ua]
 }
 
 # ----------------------------------------------------------------------
 # Fault in a copy of the sizing script
 # ----------------------------------------------------------------------
-
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} {
-    set ::env(PDK_ROOT) /opt/pdk
-}
 
 test tail_doubled_applies {the patch applies to a copy and doubles the tail bank alone} -body {
     if {![file exists $built] || ![file isdirectory $sweeps]} {
