@@ -14,6 +14,12 @@ Iload     load  0      {iload}
 .control
 set num_threads = 1
 
+* Voltages that a later op needs are kept in the const plot, the plot in
+* use before the first op, because each op opens a plot of its own and a
+* printed copy would keep only six digits.
+let vout_low_supply = 0
+let vout_light      = 0
+
 * figures at the run's load and supply
 op
 let vdd_run  = v(VIN)
@@ -26,22 +32,20 @@ echo "iq_ua = $&iq_ua"
 * line regulation at the run's load
 alter Vsupply dc = 3.0
 op
-let vout_low_supply = v(VOUT)
-set vout_low_supply = "$&vout_low_supply"
+let const.vout_low_supply = v(VOUT)
 alter Vsupply dc = 3.6
 op
-let line_reg_mv_v = abs(v(VOUT) - $vout_low_supply) / 0.6 * 1e3
+let line_reg_mv_v = abs(v(VOUT) - const.vout_low_supply) / 0.6 * 1e3
 echo "line_reg_mv_v = $&line_reg_mv_v"
 
 * load regulation at the run's supply
 alter Vsupply dc = $vdd_run
 alter Iload dc = 100u
 op
-let vout_light = v(VOUT)
-set vout_light = "$&vout_light"
+let const.vout_light = v(VOUT)
 alter Iload dc = 10m
 op
-let load_reg_mv_ma = abs($vout_light - v(VOUT)) * 1e3 / 9.9
+let load_reg_mv_ma = abs(const.vout_light - v(VOUT)) * 1e3 / 9.9
 echo "load_reg_mv_ma = $&load_reg_mv_ma"
 .endc
 

@@ -577,7 +577,7 @@ block has no layout.
      - 0.044 to 0.128 mV/mA
    * - line_regulation, stretch
      - at most 2 mV/V
-     - 0.354 to 0.393 mV/V
+     - 0.354 to 0.394 mV/V
 
 The dc bench runs the regulation rows, which name no load, at 10 mA
 through bench/defaults.spice. signoff writes a row's own load after that
