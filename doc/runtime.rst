@@ -6,15 +6,16 @@ makhv run times
 ======
 
 The times below were measured on this machine in one run of release 1 as
-it stands at commit 7087c2b, with the kit sweeps, the sizing script, the
+it stands at commit d023d00, with the kit sweeps, the sizing script, the
 dc bench on the regulator schematic, the eleven signed-off test cells and
 three planted faults. The CI budget is 60 minutes on 2 cores. Every time
 is wall-clock time in whole seconds, as printed by .ci/run, by `make test`
 and by signoff.
 
 Run A is .ci/run on a clean clone with an empty HOME and CI=true, held to
-2 cores with `taskset -c 0,1`. It ended with 249 tests passed, 0 failed,
-one listed miss and SIGNOFF OPEN, in 340 s. The run of `make test` in the
+2 cores with `taskset -c 0,1`. It ended with 250 tests passed, 0 failed,
+one listed miss and SIGNOFF OPEN. `make test` took 332 s after 2 s of
+install. The run of `make test` in the
 working tree on all cores, run B of the earlier releases, was not repeated.
 
 2 CI steps
@@ -32,23 +33,23 @@ step is part of .ci/run only.
    * - install (apt-get update and install)
      - 2
    * - sweeps (sizing/sweep.tcl, five corners)
-     - 31
+     - 29
    * - netlist (sizing/ldo.tcl)
-     - 54
+     - 58
    * - unit (tests/all.tcl)
-     - 81
+     - 79
    * - layout (Magic build, GDS step)
-     - 2
+     - 3
    * - check-ring
-     - 1
+     - 0
    * - check-centroid
      - 0
    * - signoff (signoff run signoff/ldo.toml)
-     - 169
+     - 163
    * - pending
      - 0
-   * - whole job
-     - 340
+   * - make test, all of the steps above but install
+     - 332
 
 The unit step holds tests/tail_doubled.test, which sizes a patched copy
 and simulates it at ten corners in about 70 s, and the 30-sample mismatch
@@ -68,13 +69,13 @@ and the lock check has nothing to compare in a clean clone.
    * - Check
      - Run A (s)
    * - drc, 11 cells
-     - 13
+     - 14
    * - lvs, 11 cells
-     - 14
+     - 12
    * - pex, 11 cells
-     - 14
+     - 12
    * - spec, the dc bench on the schematic
-     - 151
+     - 146
    * - faults, 3 faults
      - 17
 

@@ -24,7 +24,7 @@ in it yet. Both sense units of the pass array drain into VOUT, the OTA
 tail is fixed, and one NMOS holds PASS low.
 
 Every figure below comes from two runs on this machine with the sizing
-script, the sweeps and the dc bench of commit 7087c2b.
+script, the sweeps and the dc bench of commit d023d00.
 
 - Run S is `make netlist`, which sweeps the kit and runs the sizing script.
 - Run D is `signoff run signoff/ldo.toml`, whose spec check simulates the
