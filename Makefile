@@ -20,7 +20,7 @@ PAIR_CELLS     = pair_p
 TILED_CELLS    = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 CENTROID_CELLS = $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
-.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps netlist study-passives clean
+.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps netlist study-passives plots clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -111,6 +111,33 @@ study-passives:
 	cd build/study/passives && ngspice -b ../../../bench/study/passives.sp > passives.log 2>&1 \
 	  || { tail -n 20 passives.log; exit 1; }
 	@grep -E '^[a-z_0-9]+ = ' build/study/passives/passives.log
+
+# Bode plots of the loop gain at three corners and three loads, after
+# make netlist. The SVGs it writes to doc/loop are committed. Each
+# signoff sim empties its run folder, so the tables of a corner are
+# copied out before the next corner runs.
+# A corner is name:supply:temperature, as in signoff/ldo.limits.toml
+PLOT_CORNERS = tt:3.3:27 ss_cold:3.0:-40 ff_hot:3.6:85
+PLOT_RUNS    = build/signoff/ldo.sim.loop/spec/loop
+
+plots:
+	@test -f build/sizing/ldo.spice || { echo "plots: run make netlist first"; exit 1; }
+	@rm -rf build/plots
+	@for corner in $(PLOT_CORNERS); do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  signoff sim $(CONFIG) loop --corner $$1 --samples 0 || exit 1; \
+	  mkdir -p build/plots/$$1; \
+	  for load in 100u 1m 10m; do \
+	    cp $(PLOT_RUNS)/$$1_iload_$$load/loop_gain.txt build/plots/$$1/$$load.txt || exit 1; \
+	  done; \
+	done
+	@for corner in $(PLOT_CORNERS); do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  $(TCLSH) doc/loop/bode.tcl -title "Loop gain at $$1, $$2 V, $$3 C" -out doc/loop/bode_$$1.svg \
+	    "0.1 mA=build/plots/$$1/100u.txt" "1 mA=build/plots/$$1/1m.txt" "10 mA=build/plots/$$1/10m.txt" \
+	    || exit 1; \
+	  echo "plots: doc/loop/bode_$$1.svg"; \
+	done
 
 # ----------------------------------------------------------------------
 # Test job

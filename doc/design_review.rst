@@ -7,8 +7,8 @@ makhv design review table
 
 This table answers each finding of Design review of the plan, each case of
 the second review of the plan, which is filed as a project issue, and each
-finding of Review of the compensation change and of Review of the adaptive
-bias change. Every row gives the failing case, what the design does about
+finding of Review of the compensation change, of Review of the adaptive
+bias change and of Review of the sized schematic. Every row gives the failing case, what the design does about
 it, the row, fault, test or run that covers it, and its state in this
 release. The design is cited from makhv architecture and the limits from
 the rows of the ldo specification table.
@@ -38,7 +38,7 @@ sections given in the fix column are those of makhv architecture.
        to 1.12 times typical over the corners. The beta multiplier biases
        only the forcing amplifier (sections 4.1, 4.5 and 5.1).
      - Spec row iq at ff_hot and ff_hot_low, and iq_mc at ff_hot, met on
-       the schematic in the sign-off run of doc/sizing.rst, section 7. The
+       the schematic in the sign-off run of doc/sizing.rst, section 8. The
        sizing prediction test, tests/sizing.test, holds the predicted Iq
        against one simulation and passes. The start-up bench at both ramps
        and every corner (signoff bench startup) is still planned.
@@ -53,9 +53,11 @@ sections given in the fix column are those of makhv architecture.
        tail adds 20 uA at typical. The patch doubles the tail device alone,
        after the mirror currents are derived (sections 4.1, 4.4, 5.1 and
        8.4).
-     - Planted fault tail_doubled, tests/faults/tail_doubled.patch, which
-       must fail spec:iq. Without the later blocks the schematic draws
-       about 11 uA less, and the fault lifts Iq only to 48.8 uA at ff_cold.
+     - Planted fault tail_doubled, tests/faults/tail_doubled.patch,
+       which must fail spec:iq. The OTA still draws twice its tail after
+       the change of doc/sizing.rst, section 2. The fixed tail is now
+       4.7 uA, sized for the light-load margin, and without the
+       self-test path the fault lifts Iq only to 36.4 uA at ff_hot.
        tests/tail_doubled.test records the miss, and the fault gets its
        [[fault]] entry once it is caught.
      - listed miss
@@ -92,11 +94,13 @@ sections given in the fix column are those of makhv architecture.
        loads and 12.9 mV from the whole OTA against 8 mV, so the VOUT sum
        reaches about 29 mV against 24 mV.
      - moderate
-     - Long, large loads, of which 4/20 brought the loads to 5.0 mV. The
-       sizing script computes the offset from every matched pair (section
-       5.2).
-     - Spec row vout_mc, met on the schematic at 1.1870 to 1.2115 V at 3
-       sigma in the sign-off run of doc/sizing.rst, section 7. The sizing
+     - Large loads with matched sinks, four fingers of 2/10 um for the
+       load and eight and four for the sinks, and a 40/5 pair. The
+       sizing script computes the offset from the pair and from the
+       relative current error of every mirror device (section 5.2), and
+       its bank search stops at the 8 mV budget.
+     - Spec row vout_mc, met on the schematic at 1.1887 to 1.2084 V at 3
+       sigma in the sign-off run of doc/sizing.rst, section 8. The sizing
        prediction test, tests/sizing.test, holds the predicted offset
        against 30 mismatch samples and passes.
      - met on the schematic
@@ -121,10 +125,14 @@ sections given in the fix column are those of makhv architecture.
      - A feed-forward Cff of cap_cmim across R1, with R1·Cff at least
        R2·C_FB. The phase-margin prediction includes the pole and Cff
        (section 4.4).
-     - Spec row pm at ff_hot and ff_hot_low, and pm_mc at ff_hot. The
-       sizing prediction test, tests/sizing.test, holds the predicted
-       phase margin against one simulation.
-     - planned
+     - Spec rows pm at ff_hot and ff_hot_low, and pm_mc at ff_hot, met
+       on the schematic in run D of doc/sizing.rst at 50.3, 50.8 and
+       49.6 degrees at 0.1 mA. Cff holds R1·Cff equal to R2·C_FB. The
+       loop model carries the feedback node, Cff and the body
+       capacitance of the divider, and tests/sizing.test holds its
+       margin within 10 degrees of the loop bench at tt, ss_cold and
+       ff_hot, where it came within 5 degrees, and passes.
+     - met on the schematic
    * - 8
      - Thirty samples that must all pass show only about 2 sigma. A trip
        point 2 sigma from its test point passes all 30 samples half the
@@ -202,10 +210,15 @@ gives the figures of the loop study of section 3.2.
        schematic. The filed fix meets it. Cc connects to SENSE, so that
        the Tian probe between VOUT and SENSE cuts both paths, and Cc and
        the cascode are sized for 45 degrees on that probe.
-     - Spec rows pm at 0.1, 1 and 10 mA at every corner, and pm_mc, read by
-       the loop bench (signoff bench loop) on a probe that cuts the Cc
-       path. Planted fault no_comp_cap, which must fail spec:pm.
-     - planned
+     - Spec rows pm at 0.1, 1 and 10 mA at every corner, and pm_mc, read
+       by the loop bench bench/loop.sp, whose Tian probe between VOUT
+       and SENSE cuts the divider and the Cc path. Both are met on the
+       schematic in run D, least 49.1 and 49.6 degrees. The planted
+       fault no_comp_cap, tests/faults/no_comp_cap.patch, leaves Cc out
+       and fails spec:pm. The converse case, a probe that cuts both
+       paths while the closed loop rings, was found on the way and is
+       covered in doc/loop.rst.
+     - met on the schematic
 
 3.2 Loop study
 --------------
@@ -363,14 +376,19 @@ architecture.
        bias held only 41 to 45 degrees in the transistor-level loop, so
        the OTA tail grows with the load, as findings 14 to 18 describe
        (section 4.4).
-     - Spec rows pm and pm_mc, read by the loop bench (signoff bench loop)
-       on a probe that cuts both the divider and the Cc path. The margin
-       prediction of the sizing script, sizing/ldo.tcl, held against the
-       loop bench. A second simulation of the margin at 0.1 mA, a small
-       load step and the closed-loop output impedance, whose figures go
-       into doc/loop.rst. Planted fault no_comp_cap, which must fail
+     - Spec rows pm and pm_mc, met on the schematic in run D, least 49.1
+       and 49.6 degrees, on the probe that cuts both paths. Cc is 0.714
+       pF and gm_ota/gm_cas at most 0.248. The cascode pole reaches
+       three times the inner crossover only at 0.1 mA, 1.67 to 2.64
+       times at 1 and 10 mA, and the sizing report says so.
+       tests/sizing.test holds the predicted margin within 10 degrees of
+       the loop bench and passes. The second simulation at tt and 0.1
+       mA, tests/margin_second.test, reads the margin from the
+       closed-loop and the cut output impedance by Blackman's formula
+       within 1.5 degrees of pm_deg and passes; its small load step is a
+       listed miss, see doc/loop.rst. Planted fault no_comp_cap fails
        spec:pm.
-     - planned
+     - met on the schematic
    * - 12
      - The input pair stays in saturation only while its drain is below
        0.6 V plus the magnitude of its threshold. In kit runs at tt, at
@@ -438,9 +456,11 @@ The sections given in the fix column are those of makhv architecture.
      - No current is balanced at the pass gate. The copy enters the OTA
        tail, so every extra current flows through the matched branches of
        the OTA (section 4.4).
-     - Spec rows vout and vout_mc at 10 mA. The offset prediction of
-       sizing/ldo.tcl at 10 mA.
-     - planned
+     - Spec rows vout and vout_mc at 10 mA, met on the schematic in run
+       D at 1.1968 V and 1.1887 to 1.2084 V at 3 sigma. No current is
+       balanced at the gate. The offset prediction of sizing/ldo.tcl is
+       made at 0.1 mA only.
+     - met on the schematic
    * - 15
      - The copy path followed VIN. With the trimmed chain at 10 mA the
        PSRR at 10 kHz was 13.2 to 13.6 dB at tt, at ss and 85 C and at ff
@@ -472,9 +492,12 @@ The sections given in the fix column are those of makhv architecture.
        output sink that carries the same adaptive current. The 0.1 V
        saturation rule applies at 10 mA at ss_hot and ss_cold as well as
        at 0.1 mA (section 4.4).
-     - The saturation check of sizing/ldo.tcl at 10 mA, with its case just
-       past 0.1 V in tests/sizing.test.
-     - planned
+     - The replica stack of doc/sizing.rst, section 2, and the
+       saturation check of sizing/ldo.tcl at 10 mA, with its case just
+       past 0.1 V in tests/sizing.test. The least margin at 10 mA is
+       0.266 V on the sinks at ff_hot_low and 0.269 V on the cascode at
+       ss_hot.
+     - passing
    * - 18
      - For the step from 0.1 to 10 mA the undershoot was 96.5 mV at tt and
        113 mV at ss and 85 C without the copy, and 124.6 mV and 138 mV
@@ -491,10 +514,76 @@ The sections given in the fix column are those of makhv architecture.
 The row undershoot_mc runs at tt and ss_cold, so the undershoot at ss_hot
 named for finding 18 is held at its corner without mismatch.
 
-6 States
+6 Findings of the review of the sized schematic
+===============================================
+
+Review of the sized schematic ran the schematic of the sizing issue
+through a Tian probe between VOUT and SENSE and through the 1 us load
+step, with copies that each changed one thing. Its three findings are
+answered below. The sections given in the fix column are those of makhv
+architecture, and the design is described in doc/sizing.rst, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - State today
+   * - 24
+     - With the fixed tail at the top of the Iq budget, the margins at
+       0.1, 1 and 10 mA were 41, 56 and 41 degrees at tt, 55, 52 and 39
+       at ss_cold and 31, 60 and 44 at ff_hot, against 58 to 93
+       predicted. At ff_hot and 0.1 mA the gain stayed within 10 dB of
+       unity from 3 to 10 MHz.
+     - serious
+     - The fixed tail is 4.7 uA, the largest that the Iq budget allows
+       once the copy is in, and the copy of the second sense unit adds up
+       to 39 uA at 10 mA (section 4.4). The reference half of the pair
+       folds into the cascode source, so that its signal passes no mirror
+       pole, and the loop model carries the current-source load of the
+       benches, the junctions and the divider's body capacitance.
+     - Spec rows pm and pm_mc, met on the schematic in run D of
+       doc/sizing.rst, least 49.1 and 49.6 degrees, with one unity
+       crossing at every corner and load. The 55 degrees that the design
+       aims at are not reached. tests/sizing.test holds the prediction
+       within 10 degrees of the loop bench, and it came within 5.
+     - met on the schematic
+   * - 25
+     - At 0.1 mA, Cc of 0.46 pF gave -14 to -18 degrees and removing Cff
+       about 0 degrees, and Cc of 1.15 pF gave 63 to 72 degrees at
+       0.1 mA but 39 to 48 at 1 and 10 mA.
+     - moderate
+     - Cc and the copy's degeneration are chosen together by the least
+       predicted margin over every corner and load, the largest Cc within
+       3 degrees of the best. Cff holds R1·Cff equal to R2·C_FB (section
+       4.4).
+     - Spec rows pm and pm_mc at every corner they name, met on the
+       schematic with Cc of 0.714 pF and Cff of 0.605 pF. Planted fault
+       no_comp_cap fails spec:pm.
+     - met on the schematic
+   * - 26
+     - A copy of I_load / 400 added to the tail over the 4/20 loads left
+       the loop without gain at 10 mA at ss_hot and 3.0 V, and the load
+       step fell by 1.9 to 2.9 V. At ff_hot the step read 151 mV.
+     - serious
+     - The loads are 2/10 um fingers sized with the copy at 10 mA, the
+       copy is compressed by rppd degeneration, and the replica moves the
+       cascode source with the adaptive current (section 4.4).
+     - The saturation check of sizing/ldo.tcl at 10 mA at ss_hot, ss_cold
+       and ff_hot_low, least 0.266 V, with its case just past 0.1 V in
+       tests/sizing.test. Spec row vout at 10 mA, met on the schematic at
+       1.1968 V and above. Spec rows undershoot and undershoot_mc wait for
+       the load-step bench.
+     - passing
+
+7 States
 ========
 
-The states used in sections 2 to 5 are defined below.
+The states used in sections 2 to 6 are defined below.
 
 .. list-table::
    :header-rows: 1
@@ -515,9 +604,9 @@ The states used in sections 2 to 5 are defined below.
      - The covering check runs and does not catch the case. The miss stays
        on the printed list with its reason.
 
-Findings 4 and 12 are passing. Findings 1 and 5 are met on the
-schematic. Finding 2 is a listed miss. Findings 3, 6 to 11, 13 to 18 and
-case S1 are planned.
+Findings 4, 12, 17 and 26 are passing. Findings 1, 5, 7, 11, 14, 24 and
+25 and case S1 are met on the schematic. Finding 2 is a listed miss.
+Findings 3, 6, 8 to 10, 13, 15, 16 and 18 are planned.
 
 The planted faults of makhv architecture, section 8.4, are listed below
 with the check that must catch each. Those that no finding names are listed
@@ -533,8 +622,8 @@ too.
      - State today
    * - no_comp_cap
      - spec:pm
-     - S1
-     - planned
+     - S1, findings 11 and 25
+     - passing
    * - tail_doubled
      - spec:iq
      - finding 2

@@ -14,23 +14,59 @@ the schematic build/sizing/ldo.spice, a Tcl file of sizes and predictions
 build/sizing/ldo_sizes.tcl, and a report that `make netlist` keeps in
 build/sizing/ldo.report.
 
-The schematic holds the pass array, the feedback divider with Cff, the
-master bias, the forcing amplifier with its beta multiplier and start-up,
-the current-mirror OTA with its cascoded NMOS and PMOS output mirrors, and
-Cc from SENSE into the cascode source. Every device is a kit primitive of
-the 3.3 V set, written as one kit device per bank with the kit's ng, and
-every PMOS names its well net. Three blocks of makhv architecture are not
-in it yet. Both sense units of the pass array drain into VOUT, the OTA
-tail is fixed, and one NMOS holds PASS low.
+The schematic holds the pass array with both sense units, the feedback
+divider with Cff, the master bias, the forcing amplifier with its beta
+multiplier and start-up, the error amplifier with its adaptive tail and
+the replica that sets its cascode gate, and Cc from SENSE into the
+cascode source. Every device is a kit primitive of the 3.3 V set, written
+as one kit device per bank with the kit's ng, and every PMOS names its
+well net. The self-test path and the flag logic are not in it yet. The
+self-test sense unit drains into VOUT, and one NMOS holds PASS low.
 
-Every figure below comes from two runs on this machine with the sizing
-script, the sweeps and the dc bench of commit d023d00.
+Every figure below comes from runs on this machine with the sizing
+script, the sweeps and the benches of commit @COMMIT@.
 
 - Run S is `make netlist`, which sweeps the kit and runs the sizing script.
 - Run D is `signoff run signoff/ldo.toml`, whose spec check simulates the
-  dc bench on the schematic at every corner and with 30 mismatch samples.
+  dc and loop benches on the schematic at every corner and with 30
+  mismatch samples.
+- Run T is `tclsh tests/all.tcl`, whose sizing test runs the loop bench
+  at six points and the schematic with 30 mismatch samples.
 
-2 Inputs
+2 Error amplifier
+=================
+
+The error amplifier is a current-mirror OTA with a PMOS input pair, after
+makhv architecture, section 4.4, with the three changes below.
+
+- The second sense unit of the pass array drains into a diode of the
+  copy mirror. An NMOS mirror with rppd degeneration in its source and a
+  PMOS mirror carry the copy into the OTA tail, so the tail grows with the
+  load. The degeneration compresses the copy at the heavy load, where the
+  NMOS loads would otherwise leave saturation.
+- The cascode gate comes from a replica stack, a diode-connected cascode
+  finger on a diode-connected level finger. It is fed by the master bias
+  and by a branch of the copy, so the cascode source follows the adaptive
+  current as the output sink's Vdsat does.
+- The reference half of the input pair drains straight into the cascode
+  source, and the fb half drives the NMOS diode load. The fb-side sink has
+  twice the load's fingers, and a second cascode on the reference-side sink
+  feeds the PMOS output mirror. The reference half's signal then reaches
+  the pass gate without passing a mirror pole. At balance the sink draws
+  the whole tail, the reference half supplies half of it, and the cascode
+  and the PMOS mirror each carry half, so the OTA still draws twice its
+  tail and a doubled tail still shows in Iq (makhv architecture, finding
+  2). The matching cascode on the reference side gives both sinks the same
+  drain voltage, which removed a systematic offset of up to 7 mV.
+
+The reason for the folded reference half is the speed of the NMOS
+mirror. Loads large enough for the offset budget put the mirror pole
+near the crossover at 0.1 mA, and the closed loop then rang at 4 MHz
+with a damping of 0.2, although the probe between VOUT and SENSE read 67
+degrees. doc/loop.rst gives the study, the probes and the second
+simulations.
+
+3 Inputs
 ========
 
 The inputs that the specification table does not hold are listed below.
@@ -65,8 +101,8 @@ unit, with a unit of the wrong kind, with an unknown name or twice.
    * - ota_offset_budget, divider_offset_budget
      - 8 mV, 7 mV
      - 3 sigma budgets at VOUT of section 5.2
-   * - reserve_* (five lines)
-     - 11.1 uA in all
+   * - reserve_* (four lines)
+     - 9.4 uA in all
      - Worst-corner currents of section 5.1 for the blocks not built yet
    * - pass_drive_max
      - 1.6 V
@@ -74,8 +110,11 @@ unit, with a unit of the wrong kind, with an unknown name or twice.
    * - divider_current, divider_area_min
      - 2 uA, 400 um2
      - Divider current at tt and body area of each half
+   * - bias_current
+     - 2.3 uA
+     - Master bias current, VREF across the bias rppd
    * - feedforward_ratio, fb_wiring_capacitance
-     - 2, 20 fF
+     - 1, 20 fF
      - R1·Cff over R2·C_FB, and wiring at the feedback node
    * - multiplier_current, multiplier_ratio
      - 0.5 uA, 4
@@ -86,16 +125,26 @@ unit, with a unit of the wrong kind, with an unknown name or twice.
    * - compensation_min, compensation_max
      - 0.5 pF, 0.9 pF
      - Window of Cc
+   * - margin_target
+     - 55 deg
+     - Margin the tail search aims at
+   * - margin_tolerance
+     - 3 deg
+     - Band below the best predicted margin in which the largest Cc is kept
 
-3 Kit sweeps
+The reserve of the adaptive tail is gone from the table, because the
+copy is now in the schematic and in the predicted Iq.
+
+4 Kit sweeps
 ============
 
 `make sweeps` runs sizing/sweep.tcl, which runs the decks sizing/nmos.sp,
 sizing/pmos.sp and sizing/passives.sp at tt, ss_cold, ss_hot, ff_hot and
 ff_hot_low, one folder and one ngspice thread per corner. Each transistor
 table holds one finger over source-referred vgs, vds and back bias, with
-its drain current, gm, gds, gmb, Vdsat, threshold, cgg and cgd. The units
-swept are listed below.
+its drain current, gm, gds, gmb, Vdsat, threshold, cgg, cgd, and the
+drain and source junction capacitances cjd and cjs of the ng = 1 finger.
+The units swept are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -112,11 +161,11 @@ swept are listed below.
    * - pmos_unit
      - sg13_hv_pmos
      - 5/2
-     - Master, tail, input pair, forcing amplifier, multiplier
+     - Master, tail, copy mirror, forcing amplifier, multiplier
    * - pmos_mirror
      - sg13_hv_pmos
      - 5/5
-     - PMOS output mirror of the OTA
+     - Input pair, PMOS output mirror, replica feed
    * - pmos_short
      - sg13_hv_pmos
      - 5/0.5
@@ -128,20 +177,29 @@ swept are listed below.
    * - nmos_unit
      - sg13_hv_nmos
      - 2/20
-     - Loads, sinks and forcing amplifier loads
+     - Forcing amplifier loads, PASS pull-down
    * - nmos_short
      - sg13_hv_nmos
      - 5/0.5
-     - Cascode, follower, multiplier, start-up switches
+     - Cascodes, replica, follower, multiplier, start-up switches
+   * - nmos_load
+     - sg13_hv_nmos
+     - 2/10
+     - OTA load and sinks
+   * - nmos_copy
+     - sg13_hv_nmos
+     - 5/2
+     - Mirror of the adaptive-tail copy
 
 The passive table holds the sheet and end resistance of rhigh at 1.6 um
 and of rppd at 0.5 and 2 um, the resistance of the rhigh and rppd
-segments, and the area, edge and unit capacitance of cap_cmim. pmos_mirror,
-pmos_short, bleed and nmos_short have no leaf cell yet. The kit states an
-NMOS length range up to 10 um, so nmos_unit at 20 um lies outside it, as
-makhv architecture chose it.
+segments, the capacitance of one rhigh segment to its body, and the area,
+edge and unit capacitance of cap_cmim. The units pmos_mirror, pmos_short,
+bleed, nmos_short, nmos_load and nmos_copy have no leaf cell yet. The kit
+states an NMOS length range up to 10 um, which nmos_load meets and
+nmos_unit at 20 um does not.
 
-4 Derivation
+5 Derivation
 ============
 
 The script derives the sizes in the order below, and holds each step to
@@ -152,38 +210,50 @@ the rule given.
    gives K = 90 main units and two sense units.
 2. Each divider half gets the rhigh segments for 2 uA at tt, and at least
    400 um2 of body. This gives 34 segments of 9.05 kohm.
-3. The beta multiplier's rppd gets the segments at which a 1:4 pair of
-   nmos_short fingers settles at 0.5 uA at tt.
-4. The OTA tail is the largest multiple of 0.5 uA whose predicted Iq,
-   with the 11.1 uA reserve, stays within 40 uA at every sizing corner.
-   The master bias is a quarter of the tail, and its rppd carries VREF.
-5. The input pair, the NMOS loads and sinks and the PMOS output mirror
+3. The master bias rppd gets the segments for 2.3 uA at tt, and the beta
+   multiplier's rppd the segments at which a 1:4 pair of nmos_short fingers
+   settles at 0.5 uA at tt.
+4. The fixed OTA tail is tried at four to one master fingers, the largest
+   first. A tail is skipped when its predicted Iq with the reserve passes
+   40 uA at a sizing corner. For each tail, the steps 5 to 8 run with Cc
+   in the middle of its window, and the first tail whose least predicted
+   margin over the sizing corners and the three loads reaches 55 degrees
+   is kept. When none does, the tail with the greatest least margin is
+   kept.
+5. The input pair, the NMOS load with its sinks and the PMOS output mirror
    get the smallest area whose 3 sigma OTA offset at VOUT stays within
    8 mV at every corner and whose devices keep 0.1 V above Vdsat at
-   ss_cold, ss_hot and ff_hot_low at 0.1 and 10 mA. The offset counts the
-   pair and the three mirror ratios that set the output current (section
-   5.2), with the kit's mismatch coefficients.
-6. The follower of the master bias stands on a tap of the bias chain above
-   VREF, so that the cascode source sits at the sink's Vdsat plus the
-   margin at its worst corner, and one segment more. The follower and the
-   cascode share the current density and the back bias, so the cascode
-   source follows the tap over the corners.
-7. The cascode gets the fewest fingers that hold gm_ota at or below 0.3
-   times gm_cas at every corner.
-8. Cff gets the MIM units for R1·Cff of twice R2·C_FB, where C_FB is the
+   ss_cold, ss_hot and ff_hot_low at 0.1 and 10 mA, with the copy
+   included. The offset counts the pair and the relative current errors
+   of the load, both sinks and the PMOS mirror, each with the kit's
+   mismatch coefficients and its own area.
+6. The cascode gets the fewest fingers, in pairs, that hold gm_ota at or
+   below 0.3 times gm_cas at every corner at 0.1 mA and saturate at both
+   loads. It is then widened to one to six times that count, to the width
+   with the greatest least predicted margin, because the rule alone leaves
+   the cascode pole low at the heavy loads.
+7. Cff gets the MIM units for R1·Cff equal to R2·C_FB, where C_FB is the
    input device's gate and the wiring.
-9. Cc is tried at every unit count in the 0.5 to 0.9 pF window. The count
-   that meets the cascode pole rule everywhere is kept, and among those,
-   or among all when none meets it, the one with the greatest least
-   predicted margin.
-10. The whole derivation runs for B = 1 and B = 2, and the ratio with the
-    greater least predicted margin is kept.
+8. Cc is tried at every unit count in the 0.5 to 0.9 pF window, with one,
+   two and three rppd segments of copy degeneration. Among the choices
+   whose loop crosses unity once at every corner and load, the largest Cc
+   whose least predicted margin lies within 3 degrees of the greatest is
+   kept, because Cc's direct path answers a load step first.
 
-5 Devices
+The loop model is a small-signal network of every OTA, copy and replica
+device at its hand operating point, with its gm, gds, gmb, cgg, cgd and
+junction capacitances, the pass array with its junctions and gate-drain
+capacitance, the divider as two tees with the body capacitance of its
+rhigh at their middles, Cff, Cc, the cascode gate filter and 30 pF. The
+load is a current source, as in the benches, so it adds no conductance
+at VOUT. The probe drives the divider's end and Cc's end of SENSE
+together.
+
+6 Devices
 =========
 
 Run S sized the devices below. The current is that of the whole bank at
-tt and 0.1 mA.
+tt and 0.1 mA, as the hand operating point gives it.
 
 .. list-table::
    :header-rows: 1
@@ -201,14 +271,14 @@ tt and 0.1 mA.
      - 360
      - 0.45
      - 90
-     - 99.7
+     - 100.8
      - pass array
    * - sense_test, sense_tail
      - sg13_hv_pmos
      - 4
      - 0.45
      - 1 each
-     - 1.1 each
+     - 1.17 each
      - pass array
    * - master
      - sg13_hv_pmos
@@ -222,50 +292,92 @@ tt and 0.1 mA.
      - 15
      - 0.5
      - 3
-     - 2.93
+     - 3.29
      - master bias
    * - tail
      - sg13_hv_pmos
-     - 20
+     - 10
      - 2
-     - 4
-     - 9.35
-     - OTA
-   * - pair_fb, pair_ref
-     - sg13_hv_pmos
-     - 20
-     - 2
-     - 4
-     - 5.19
-     - OTA
-   * - load_fb, load_ref
-     - sg13_hv_nmos
-     - 4
-     - 20
      - 2
      - 4.67
      - OTA
-   * - sink_fb, sink_ref
-     - sg13_hv_nmos
-     - 4
+   * - copy_tail
+     - sg13_hv_pmos
      - 20
      - 2
-     - 4.66, 4.68
+     - 4
+     - 1.81
      - OTA
-   * - cascode
+   * - pair_fb, pair_ref
+     - sg13_hv_pmos
+     - 40
+     - 5
+     - 8
+     - 3.63
+     - OTA
+   * - load_fb
      - sg13_hv_nmos
-     - 30
+     - 8
+     - 10
+     - 4
+     - 3.24
+     - OTA
+   * - sink_fb, sink_ref
+     - sg13_hv_nmos
+     - 16, 8
+     - 10
+     - 8, 4
+     - 6.47, 3.24
+     - OTA
+   * - cascode, cascode_ref
+     - sg13_hv_nmos
+     - 120
      - 0.5
-     - 6
-     - 5.79
+     - 24
+     - 5.06, 5.16
      - OTA
    * - mirror_diode, mirror_out
      - sg13_hv_pmos
+     - 15
+     - 5
+     - 3
+     - 3.24
+     - OTA
+   * - replica_fixed
+     - sg13_hv_pmos
+     - 5
+     - 5
+     - 1
+     - 0.86
+     - replica
+   * - copy_replica
+     - sg13_hv_pmos
      - 10
+     - 2
+     - 2
+     - 0.91
+     - replica
+   * - replica_cascode, replica_level
+     - sg13_hv_nmos
+     - 5
+     - 0.5
+     - 1
+     - 2.27, 1.77
+     - replica
+   * - copy_diode, copy_sink
+     - sg13_hv_nmos
      - 5
      - 2
-     - 4.67, 4.66
-     - OTA
+     - 1
+     - 1.17, 0.94
+     - copy
+   * - copy_mirror
+     - sg13_hv_pmos
+     - 10
+     - 2
+     - 2
+     - 0.90
+     - copy
    * - amp_tail
      - sg13_hv_pmos
      - 5
@@ -330,11 +442,36 @@ tt and 0.1 mA.
      - 0
      - PASS held low
 
-The currents of the follower, the cascode and multiplier_wide are the
-sweep's values at the hand operating point. They differ from the
-currents that feed them by the tables' interpolation and by the drain
-voltages, which the hand model does not close. The passives are listed
-below.
+The report lists the pass bank of the model as 91 units, the main units
+and the self-test sense unit that share VOUT. The currents of the
+follower, the cascodes and the replica pair are the sweep's values at the
+hand operating point. They differ from the currents that feed them by the
+tables' interpolation and by the drain voltages, which the hand model
+does not close. The OTA currents at tt are listed below for the three
+loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Load
+     - Fixed tail (uA)
+     - Copy (uA)
+     - Each branch (uA)
+   * - 0.1 mA
+     - 4.67
+     - 1.81
+     - 3.24
+   * - 1 mA
+     - 4.67
+     - 9.34
+     - 7.01
+   * - 10 mA
+     - 4.67
+     - 39.22
+     - 21.95
+
+The passives are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -345,33 +482,39 @@ below.
      - Value at tt
    * - Divider R1 and R2, rhigh 1.6/10 um
      - 34 segments each
-     - 307.6 kohm each
+     - 307.6 kohm each half
    * - Bias chain, rppd 0.5/20 um
-     - 25 segments below the tap
+     - 25 segments
      - 257.4 kohm, 2.33 uA
-   * - Bias level, rppd 0.5/20 um
-     - 6 segments above the tap
-     - Tap to follower source, 0.144 V
    * - Multiplier resistor, rppd 0.5/20 um
      - 12 segments
      - 123.6 kohm
+   * - Copy degeneration, rppd 0.5/20 um
+     - 2 segments
+     - 20.6 kohm
    * - Cff, cap_cmim 6/6 um
-     - 6 units
-     - 0.330 pF
+     - 11 units
+     - 0.605 pF
    * - Cc, cap_cmim 6/6 um
-     - 14 units
-     - 0.769 pF
-   * - Bias filter at the cascode gate, cap_cmim 6/6 um
+     - 13 units
+     - 0.714 pF
+   * - Cascode gate filter, cap_cmim 6/6 um
+     - 10 units
+     - 0.550 pF
+   * - Bias filter at the follower gate, cap_cmim 6/6 um
      - 2 units
      - 0.110 pF
 
-6 Predicted figures
+The follower now stands on VREF itself. Its six level segments of the
+earlier schematic set the cascode gate, which the replica does now.
+
+7 Predicted figures
 ===================
 
-6.1 Quiescent current and offset
+7.1 Quiescent current and offset
 --------------------------------
 
-Run S predicted the figures below at 0.1 mA. Iq counts the 11.1 uA
+Run S predicted the figures below at 0.1 mA. Iq counts the 9.4 uA
 reserved for later blocks, and the built column leaves it out. The
 offsets are 3 sigma at VOUT, the systematic offset is signed, and the
 VOUT column adds them as section 5.2 of makhv architecture does.
@@ -388,170 +531,143 @@ VOUT column adds them as section 5.2 of makhv architecture does.
      - Systematic (mV)
      - VOUT (mV)
    * - tt
-     - 35.95
-     - 24.85
-     - 7.52
+     - 32.37
+     - 22.97
+     - 7.83
      - 5.46
-     - -0.65
-     - 9.94
+     - -0.11
+     - 9.65
    * - ss_cold
-     - 33.09
-     - 21.99
-     - 7.64
+     - 29.81
+     - 20.41
+     - 8.00
      - 5.46
-     - -0.45
+     - -0.16
      - 9.84
    * - ss_hot
-     - 33.51
-     - 22.41
-     - 7.45
+     - 30.66
+     - 21.26
+     - 7.65
      - 5.46
-     - -0.96
-     - 10.19
+     - -0.03
+     - 9.42
    * - ff_hot
-     - 39.65
-     - 28.55
-     - 7.37
+     - 35.62
+     - 26.22
+     - 7.49
      - 5.46
-     - -1.14
-     - 10.31
+     - -0.03
+     - 9.29
    * - ff_hot_low
-     - 39.31
-     - 28.21
-     - 7.29
+     - 35.18
+     - 25.78
+     - 7.27
      - 5.46
-     - -0.92
-     - 10.03
+     - -0.06
+     - 9.15
 
-6.2 Loop
+The OTA offset at ss_cold sits on the 8 mV budget, which is what stopped
+the bank search at eight pair fingers.
+
+7.2 Loop
 --------
 
-The script models the loop as a small-signal network of the OTA, the pass
-array, the divider with Cff, Cc and the load, on a probe that drives the
-divider's end and Cc's end of SENSE together. The bias lines count as ac
-ground, and junction capacitances are left out. Run S predicted the
-figures below. T10k is the loop gain at 10 kHz, and pole/inner is the
-cascode pole gm_cas/Cc over the crossover of the inner Cc loop alone.
+Run S predicted the margins below on the probe that cuts the divider and
+Cc paths. Every loop crosses unity once.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 14 12 14 20
+   :widths: 20 16 16 16 16 16
 
    * - Corner
-     - Load (mA)
-     - PM (deg)
-     - UGF (MHz)
-     - T10k (dB)
+     - 0.1 mA (deg)
+     - 1 mA (deg)
+     - 10 mA (deg)
      - gm_ota/gm_cas
      - Pole/inner
    * - tt
-     - 0.1, 1, 10
-     - 70.6, 62.7, 82.3
-     - 7.1, 30.3, 50.0
-     - 71.2, 67.6, 60.7
-     - 0.277
-     - 3.03, 1.09, 0.68
+     - 54.6
+     - 52.4
+     - 57.8
+     - 0.195
+     - 4.02, 1.99, 2.00
    * - ss_cold
-     - 0.1, 1, 10
-     - 77.0, 58.6, 75.2
-     - 10.5, 35.3, 58.6
-     - 72.6, 69.0, 61.9
-     - 0.257
-     - 2.65, 1.00, 0.61
+     - 50.4
+     - 55.1
+     - 56.1
+     - 0.248
+     - 2.77, 2.07, 1.79
    * - ss_hot
-     - 0.1, 1, 10
-     - 74.6, 56.8, 86.1
-     - 8.8, 27.3, 39.1
-     - 69.3, 65.5, 57.9
-     - 0.293
-     - 2.23, 0.86, 0.61
+     - 51.1
+     - 49.9
+     - 54.8
+     - 0.237
+     - 2.74, 1.67, 1.68
    * - ff_hot
-     - 0.1, 1, 10
-     - 58.4, 68.7, 90.9
-     - 5.6, 26.4, 42.6
-     - 68.6, 66.0, 59.5
-     - 0.286
-     - 3.74, 1.27, 0.81
+     - 54.3
+     - 56.2
+     - 60.1
+     - 0.197
+     - 4.80, 2.56, 2.33
    * - ff_hot_low
-     - 0.1, 1, 10
-     - 58.3, 68.8, 92.8
-     - 5.5, 26.3, 41.5
-     - 68.6, 66.0, 59.2
-     - 0.288
-     - 3.73, 1.28, 0.83
+     - 54.9
+     - 56.8
+     - 60.6
+     - 0.196
+     - 4.85, 2.64, 2.35
 
-The gm ratio in the table is the one at 0.1 mA. No Cc in the window meets
-the cascode pole rule at 1 and 10 mA with a fixed tail, which is the case
-for the adaptive tail of section 4.4. The margin prediction is not yet held
-against a loop bench, and signoff/pending keeps it open.
+The gm ratio is the one at 0.1 mA. Pole/inner is the cascode pole
+gm_cas/Cc over the crossover of the inner Cc loop alone, at 0.1, 1 and
+10 mA. It reaches the factor of 3 of section 4.4 only at 0.1 mA, and the
+report says so. The least predicted margin, 49.9 degrees at ss_hot and
+1 mA, misses the 55 degrees of the target, so the tail search kept two
+fingers, the largest within the Iq budget; three fingers would pass the
+40 uA budget by 0.7 uA at ff_hot.
 
-6.3 Saturation
+7.3 Saturation
 --------------
 
-Run S found every OTA and bias device at least 0.1 V above Vdsat at
-ss_cold, ss_hot and ff_hot_low, at 0.1 and at 10 mA. The table below gives
-the least margin of each device over those six points.
+Run S found every OTA, copy, replica and bias device at least 0.1 V above
+Vdsat at ss_cold, ss_hot and ff_hot_low, at 0.1 and at 10 mA. The table
+below gives the devices with the least margin over those six points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 30 20
+   :widths: 40 20 40
 
    * - Device
      - Least (V)
-     - Device
-     - Least (V)
-   * - master
-     - 0.579
-     - amp_tail
-     - 1.032
-   * - follower
-     - 1.182
-     - amp_ref
-     - 0.780
-   * - tail
-     - 0.887
-     - amp_fb
-     - 0.131
-   * - pair_fb, pair_ref
-     - 0.298
-     - amp_load_ref
-     - 0.495
-   * - load_fb, load_ref
-     - 0.698
-     - amp_load_out
-     - 1.115
-   * - sink_fb
-     - 0.137
-     - multiplier_source
-     - 2.205
-   * - cascode
-     - 0.564
-     - multiplier_diode_p
-     - 0.482
-   * - sink_ref
-     - 1.352
-     - multiplier_diode_n
-     - 0.352
-   * - mirror_diode
-     - 0.677
-     - multiplier_wide
-     - 2.024
+     - Where
+   * - sink_fb, sink_ref
+     - 0.266
+     - ff_hot_low, 10 mA
    * - mirror_out
-     - 0.184
-     -
-     -
+     - 0.268
+     - ff_hot_low, 0.1 mA
+   * - cascode
+     - 0.269
+     - ss_hot, 10 mA
+   * - pair_fb
+     - 0.286
+     - ff_hot_low, 10 mA
+   * - amp_fb
+     - 0.307
+     - ss_hot
+   * - cascode_ref
+     - 0.366
+     - ss_hot, 10 mA
 
 The start-up devices are switches and are not held to the margin. The
 pass array is left out too, because it is no OTA or bias device.
 
-7 Figures on the schematic
+8 Figures on the schematic
 ==========================
 
-Run D simulated the dc bench, bench/dc.sp, on build/sizing/ldo.spice at
-all ten corners of the specification and with 30 mismatch samples at the
+Run D simulated the dc and loop benches on build/sizing/ldo.spice at all
+ten corners of the specification and with 30 mismatch samples at the
 corners of the _mc rows. Its figures are listed below. Every binding row
-is met on the schematic, and the rows stay in signoff/pending because the
-block has no layout.
+that these benches serve is met on the schematic, and the rows stay in
+signoff/pending because the block has no layout.
 
 .. list-table::
    :header-rows: 1
@@ -562,72 +678,105 @@ block has no layout.
      - Run D
    * - vout
      - 1.176 to 1.224 V at 0.1 and 10 mA
-     - 1.1982 to 1.1997 V
+     - 1.1968 to 1.2001 V
    * - iq
      - at most 50 uA at 0.1 mA
-     - 21.95 to 28.50 uA, highest at ff_hot
+     - 20.36 to 26.18 uA, highest at ff_hot
    * - vout_mc
      - 1.176 to 1.224 V at 3 sigma
-     - 1.1870 to 1.2115 V
+     - 1.1887 to 1.2084 V
    * - iq_mc
      - at most 50 uA at 3 sigma
-     - 29.35 uA at ff_hot
+     - 27.50 uA at ff_hot
+   * - pm
+     - at least 45 deg at 0.1, 1 and 10 mA
+     - 49.1 deg at ff_slowpassives and 0.1 mA, and at most 65.9 deg
+   * - pm_mc
+     - at least 45 deg at 3 sigma
+     - 49.6 deg at ff_hot and 0.1 mA
    * - load_regulation, stretch
      - at most 0.5 mV/mA
-     - 0.044 to 0.128 mV/mA
+     - 0.137 to 0.307 mV/mA
    * - line_regulation, stretch
      - at most 2 mV/V
-     - 0.354 to 0.394 mV/V
+     - 0.181 to 0.561 mV/V
 
 The dc bench runs the regulation rows, which name no load, at 10 mA
 through bench/defaults.spice. signoff writes a row's own load after that
-file, so the rows that name a load keep it.
+file, so the rows that name a load keep it. The margins at every corner
+and load are in doc/loop.rst.
 
-8 Stops and tests
+9 Stops and tests
 =================
 
 The script stops with a message, and writes no schematic, when the
 predicted Iq with the reserve passes 40 uA at a sizing corner, when an
-OTA or bias device has less than 0.1 V above Vdsat at ss_cold, ss_hot or
-ff_hot_low at 0.1 or 10 mA, when no matched banks of up to six pair
-fingers meet the offset budget, and when an input, a sweep table or a kit
-mismatch file cannot be read. tests/sizing.test runs a case just past
-each stop. It also holds the predicted Iq and offset at tt against one
-simulation of the written schematic. Iq must lie within 20 % of the
-prediction, and the spread of VOUT over 30 mismatch samples within 0.6 to
-1.5 times the predicted one sigma. The table below gives the figures that
-the test printed in the run of tests/all.tcl with the schematic of run S.
+OTA, copy, replica or bias device has less than 0.1 V above Vdsat at
+ss_cold, ss_hot or ff_hot_low at 0.1 or 10 mA, when no fixed tail sizes
+its banks, when no matched banks of up to twelve pair fingers meet the
+offset budget and saturate, when no cascode of up to 40 fingers meets
+the gm rule, when no copy degeneration keeps the copy saturated, and when
+an input, a sweep table or a kit mismatch file cannot be read.
+tests/sizing.test runs a case just past each stop. It also holds the
+predictions against simulations of the written schematic. Iq at tt and
+0.1 mA must lie within 20 % of the prediction, the spread of VOUT over 30
+mismatch samples within 0.6 to 1.5 times the predicted one sigma, and the
+margin on the loop bench at tt, ss_cold and ff_hot, at 0.1 and 10 mA,
+within 10 degrees of the prediction, with its crossing within 1.4 times
+the predicted one. The table below gives the figures that run T printed.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Figure at tt and 0.1 mA
+   * - Figure
      - Predicted
      - Simulated
-   * - Iq of the built schematic
-     - 24.85 uA
-     - 24.81 uA
-   * - One sigma of VOUT from mismatch
-     - 3.10 mV
-     - 4.13 mV
+   * - Iq of the built schematic at tt and 0.1 mA
+     - 22.97 uA
+     - 22.90 uA
+   * - One sigma of VOUT from mismatch at tt and 0.1 mA
+     - 3.18 mV
+     - 3.03 mV
+   * - Margin at tt, 0.1 and 10 mA
+     - 54.6, 57.8 deg
+     - 51.0, 61.5 deg
+   * - Margin at ss_cold, 0.1 and 10 mA
+     - 50.4, 56.1 deg
+     - 52.2, 58.1 deg
+   * - Margin at ff_hot, 0.1 and 10 mA
+     - 54.3, 60.1 deg
+     - 50.3, 65.1 deg
+   * - Crossing at tt, 0.1 and 10 mA
+     - 9.20, 87.2 MHz
+     - 8.45, 81.7 MHz
 
-tests/network.test holds the loop model against hand calculations of one
-and two poles, and tests/dc_bench.test holds the dc bench's arithmetic
-against a stand-in of known figures.
+The model reads the light load 2 to 4 degrees high and the heavy load 2
+to 5 degrees low. tests/network.test holds the loop model against hand
+calculations of one and two poles and of crossings in both orders, and
+tests/dc_bench.test holds the dc bench's arithmetic against a stand-in of
+known figures.
 
-9 Known limits
-==============
+10 Known limits
+===============
 
-The planted fault tail_doubled doubles the tail after sizing. On this
-schematic it raises Iq to 48.8 uA at ff_cold, under the 50 uA of the iq
-row, so it is not caught yet. The later blocks add about 11 uA, after
-which the same fault passes the row's limit. tests/tail_doubled.test
-records the miss, and signoff/pending lists the fault.
+The planted fault tail_doubled doubles the fixed tail after sizing. On
+this schematic it raises Iq to 36.4 uA at ff_hot, under the 50 uA of the
+iq row, so it is not caught yet. The fixed tail is 4.7 uA now, sized for
+the light-load margin, and doubling it adds about 10 uA. The self-test
+path adds its current later. tests/tail_doubled.test records the miss,
+and signoff/pending lists the fault.
 
-The bleed device of the start-up draws 0.14 to 0.25 uA at the sizing
-corners of run S while the core runs, and the Iq figures count it. The
-switch that starts the core carries no current then.
+The light-load predictions of the loop model read 2 to 4 degrees above
+the bench, and its figures for a probe that leaves Cc on VOUT read 10 to
+40 degrees high near 10 MHz, where the devices of the OTA's slow path
+work close to their transit frequency and the model's reciprocal
+capacitances no longer hold. The sizing therefore does not use that
+probe, and doc/loop.rst gives its figures from simulation.
+
+The bleed device of the start-up draws 0.14 to 0.25 uA while the core
+runs, and the Iq figures count it. The switch that starts the core then
+carries no current.
 
 K is 90 here, where the pass-array test instance of the tiled cells holds
 100 units.

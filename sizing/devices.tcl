@@ -8,7 +8,7 @@
 
 namespace eval devices {
     variable tables [dict create]
-    variable columns {vsb vgs vds id gm gds gmb vdsat vth cgg cgd}
+    variable columns {vsb vgs vds id gm gds gmb vdsat vth cgg cgd cjd cjs}
 }
 
 # ----------------------------------------------------------------------
@@ -137,12 +137,13 @@ proc devices::inside {table device name value} {
 
 # Row of every column at one vgs on one grid line
 proc devices::row_at_vgs {rows vgs} {
+    variable columns
     set grid [lmap row $rows {lindex $row 1}]
     lassign [bracket $grid $vgs] index weight
     set lower [lindex $rows $index]
     set upper [lindex $rows [expr {$index + 1}]]
     set result {}
-    foreach a $lower b $upper column {vsb vgs vds id gm gds gmb vdsat vth cgg cgd} {
+    foreach a $lower b $upper column $columns {
         if {$column in {id gm} && $a > 0 && $b > 0} {
             lappend result [expr {exp(log($a) + $weight * (log($b) - log($a)))}]
         } else {
@@ -195,13 +196,14 @@ proc devices::blend {table vsb vds script} {
 
 # Every column at a bias point, as a dict
 proc devices::point {corner device vgs vds {vsb 0}} {
+    variable columns
     set table [table $corner $device]
     inside $table $device vsb $vsb
     inside $table $device vds $vds
     inside $table $device vgs $vgs
     set values [blend $table $vsb $vds [list devices::row_at_vgs_of $vgs]]
     set result [dict create]
-    foreach column {vsb vgs vds id gm gds gmb vdsat vth cgg cgd} value $values {
+    foreach column $columns value $values {
         dict set result $column $value
     }
     dict set result vgs $vgs

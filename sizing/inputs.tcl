@@ -12,14 +12,14 @@ namespace eval inputs {
         iq_budget A             saturation_margin V
         ota_offset_budget V     divider_offset_budget V
         reserve_window_ladder A reserve_sense_amplifier A
-        reserve_sense_current A reserve_adaptive_tail A
-        reserve_comparators A
+        reserve_sense_current A reserve_comparators A
         pass_drive_max V        divider_current A
         divider_area_min um2    feedforward_ratio x
         fb_wiring_capacitance F multiplier_current A
         multiplier_ratio x      cascode_gm_ratio_max x
         cascode_pole_factor x   compensation_min F
-        compensation_max F
+        compensation_max F      bias_current A
+        margin_target deg       margin_tolerance deg
     }
 
     variable prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1 k 1e3 M 1e6}
@@ -33,7 +33,7 @@ proc inputs::scale {name number unit} {
     variable kinds
     variable prefixes
     set kind [dict get $kinds $name]
-    if {$kind in {x um2}} {
+    if {$kind in {x um2 deg}} {
         if {$unit ne $kind} {
             error "input $name: unit '$unit' given, '$kind' expected"
         }

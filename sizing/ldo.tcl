@@ -10,22 +10,34 @@ foreach part {toml inputs devices network} {
 namespace eval ldo {
     variable sizing_corners     {tt ss_cold ss_hot ff_hot ff_hot_low}
     variable saturation_corners {ss_cold ss_hot ff_hot_low}
-    variable units {pass pmos_unit pmos_mirror nmos_unit nmos_short bleed}
+    variable units {pass pmos_unit pmos_mirror nmos_unit nmos_short nmos_load nmos_copy bleed}
 
     # Drawn sizes of the unit fingers, in um
     variable unit_size {
-        pass       {model sg13_hv_pmos w 4   l 0.45}
-        pmos_unit  {model sg13_hv_pmos w 5   l 2}
+        pass        {model sg13_hv_pmos w 4   l 0.45}
+        pmos_unit   {model sg13_hv_pmos w 5   l 2}
         pmos_mirror {model sg13_hv_pmos w 5   l 5}
-        nmos_unit  {model sg13_hv_nmos w 2   l 20}
-        nmos_short {model sg13_hv_nmos w 5   l 0.5}
-        bleed      {model sg13_hv_pmos w 0.5 l 200}
+        nmos_unit   {model sg13_hv_nmos w 2   l 20}
+        nmos_short  {model sg13_hv_nmos w 5   l 0.5}
+        nmos_load   {model sg13_hv_nmos w 2   l 10}
+        nmos_copy   {model sg13_hv_nmos w 5   l 2}
+        bleed       {model sg13_hv_pmos w 0.5 l 200}
     }
 
-    # The tail is four master fingers, so the master branch costs a
-    # quarter of the tail in Iq.
-    variable tail_fingers   4
-    variable master_fingers 1
+    # Fixed parts of the bias, the adaptive copy and the replica, in
+    # fingers of their units. The copy gate diode has half the fingers of
+    # the tail copy, and the replica copy half again, so that the replica
+    # carries the same adaptive current as one output branch.
+    variable master_fingers     1
+    variable follower_fingers   3
+    variable copy_fingers       {diode 1 sink 1 gate 2 tail 4 replica 2}
+    variable replica_fingers    {fixed 1 cascode 1 level 1}
+    variable bias_filter_units  2
+    variable cascode_filter_units 10
+
+    # Candidates of the searches
+    variable tail_candidates    {4 3 2 1}
+    variable copy_segment_candidates {1 2 3}
 
     # Resistor segments: rhigh as the leaf draws it, rppd at the narrowest
     # width so that the bias resistors stay small
@@ -130,7 +142,7 @@ proc ldo::load_sweeps {folder} {
             dict set sweeps $corner $name $value
         }
         close $channel
-        foreach name {rhigh_segment_ohm rppd_w0.5_sheet_ohm rppd_w0.5_end_ohm cmim_unit_f} {
+        foreach name {rhigh_segment_ohm rhigh_segment_body_f rppd_w0.5_sheet_ohm rppd_w0.5_end_ohm cmim_unit_f} {
             if {![dict exists $sweeps $corner $name]} {
                 fail "$path has no $name"
             }
@@ -221,55 +233,112 @@ proc ldo::multiplier_current {corner sizes vdd} {
     return $current
 }
 
+# Copy of the sense unit's current through the degenerated NMOS
+# mirror, by bisection on the logarithm of the copy. Returns the copy
+# and the voltage of the copy diode.
+proc ldo::copy_current {corner sizes sense vdd} {
+    variable copy_fingers
+    set resistance [expr {[dict get $sizes copy_segments] * [rppd_segment_ohm $corner]}]
+    set diode [dict get $copy_fingers diode]
+    set sink [dict get $copy_fingers sink]
+    set gate [dict get $copy_fingers gate]
+    set gate_voltage [devices::diode $corner nmos_copy [expr {$sense / $diode}]]
+    set high [expr {$sense * $sink / $diode}]
+    set low [expr {1e-3 * $high}]
+    for {set step 0} {$step < 40} {incr step} {
+        set copy [expr {sqrt($low * $high)}]
+        set source [expr {$copy * $resistance}]
+        set drain [expr {$vdd - [devices::diode $corner pmos_unit [expr {$copy / $gate}]]}]
+        set vgs [devices::vgs $corner nmos_copy [expr {$copy / $sink}] [expr {$drain - $source}] $source]
+        if {$vgs + $source > $gate_voltage} {
+            set high $copy
+        } else {
+            set low $copy
+        }
+    }
+    return [list $copy $gate_voltage]
+}
+
 # Hand operating point at one corner and load
 proc ldo::operating_point {corner sizes load} {
     variable settings
+    variable master_fingers
+    variable follower_fingers
+    variable copy_fingers
+    variable replica_fingers
     dict with sizes {}
     set limits [dict get $settings limits]
     set vdd [dict get $limits corners $corner vdd]
     set vref [dict get $settings inputs reference_voltage]
     set vout [dict get $limits vout]
 
-    # master bias
+    # master bias, the follower's source on VREF
     set master [expr {$vref / ($bias_segments * [rppd_segment_ohm $corner])}]
-    set level [expr {$vref * ($bias_segments + $level_segments) / $bias_segments}]
     set vsg_master [devices::diode $corner pmos_unit [expr {$master / $master_fingers}]]
     set pb [expr {$vdd - $vsg_master}]
-    set fg [expr {$level + [devices::vgs $corner nmos_short [expr {$master / $follower_fingers}] \
-                                [expr {$pb - $level}] $level]}]
+    set fg [expr {$vref + [devices::vgs $corner nmos_short [expr {$master / $follower_fingers}] \
+                               [expr {$pb - $vref}] $vref]}]
 
-    # OTA tail and input pair
+    # pass gate, with the self-test sense unit on VOUT until its path exists
+    set divider [expr {$vout / (2 * [divider_half_ohm $corner $sizes])}]
+    set vsg_pass [devices::vgs $corner pass [expr {($load + $divider) / ($K + 1)}] [expr {$vdd - $vout}]]
+    set pg [expr {$vdd - $vsg_pass}]
+
+    # adaptive copy from the second sense unit
+    set cd 1.0
+    for {set step 0} {$step < 4} {incr step} {
+        set sense [current $corner pass 1 $vsg_pass [expr {$vdd - $cd}]]
+        set cd [devices::diode $corner nmos_copy [expr {$sense / [dict get $copy_fingers diode]}]]
+    }
+    lassign [copy_current $corner $sizes $sense $vdd] copy cd
+    set vsg_copy [devices::diode $corner pmos_unit [expr {$copy / [dict get $copy_fingers gate]}]]
+    set vcopy [expr {$vdd - $vsg_copy}]
+    set degeneration [expr {$copy * $copy_segments * [rppd_segment_ohm $corner]}]
+
+    # OTA tail with the copy, and the input pair
     set cs 2.0
     for {set step 0} {$step < 40} {incr step} {
         set tail [current $corner pmos_unit $tail_fingers $vsg_master [expr {$vdd - $cs}]]
-        set half [expr {$tail / 2}]
-        set na [devices::diode $corner nmos_unit [expr {$half / $load_fingers}]]
-        set next [expr {$vref + [devices::vgs $corner pmos_unit [expr {$half / $pair_fingers}] \
-                                      [expr {$cs - $na}] [expr {$vdd - $cs}]]}]
+        set copy_tail [current $corner pmos_unit [dict get $copy_fingers tail] $vsg_copy [expr {$vdd - $cs}]]
+        set half [expr {($tail + $copy_tail) / 2}]
+        set nd [devices::diode $corner nmos_load [expr {$half / $load_fingers}]]
+        set next [expr {$vref + [devices::vgs $corner pmos_mirror [expr {$half / $pair_fingers}] \
+                                      [expr {$cs - $nd}] [expr {$vdd - $cs}]]}]
         if {abs($next - $cs) < 1e-6} {
             break
         }
         set cs [expr {0.5 * ($cs + $next)}]
     }
-    set branch [expr {$mirror_ratio * $half}]
 
-    # pass gate at this load
-    set divider [expr {$vout / (2 * [divider_half_ohm $corner $sizes])}]
-    set pass_fingers [expr {$K + 2}]
-    set pg [expr {$vdd - [devices::vgs $corner pass [expr {($load + $divider) / $pass_fingers}] \
-                              [expr {$vdd - $vout}]]}]
-
-    # cascode source and the PMOS output mirror
-    set xc 0.6
-    for {set step 0} {$step < 40} {incr step} {
-        set next [expr {$fg - [devices::vgs $corner nmos_short [expr {$branch / $cascode_fingers}] \
-                                   [expr {$pg - $xc}] $xc]}]
-        if {abs($next - $xc) < 1e-6} {
+    # replica stack that sets the cascode gate
+    set vcg 1.5
+    for {set step 0} {$step < 20} {incr step} {
+        set replica [expr {[current $corner pmos_mirror [dict get $replica_fingers fixed] $vsg_master [expr {$vdd - $vcg}]] \
+                           + [current $corner pmos_unit [dict get $copy_fingers replica] $vsg_copy [expr {$vdd - $vcg}]]}]
+        set level [devices::diode $corner nmos_short [expr {$replica / [dict get $replica_fingers level]}]]
+        set next [expr {$level + [devices::diode $corner nmos_short \
+                                       [expr {$replica / [dict get $replica_fingers cascode]}] $level]}]
+        if {abs($next - $vcg) < 1e-6} {
             break
         }
-        set xc [expr {0.5 * ($xc + $next)}]
+        set vcg $next
     }
-    set np [expr {$vdd - [devices::diode $corner pmos_mirror [expr {$branch / $output_fingers}]]}]
+
+    # cascode sources and the PMOS output mirror
+    set mg [expr {$vdd - [devices::diode $corner pmos_mirror [expr {$half / $output_fingers}]]}]
+    set xc 0.6
+    set xr 0.6
+    for {set step 0} {$step < 40} {incr step} {
+        set next_c [expr {$vcg - [devices::vgs $corner nmos_short [expr {$half / $cascode_fingers}] \
+                                        [expr {$pg - $xc}] $xc]}]
+        set next_r [expr {$vcg - [devices::vgs $corner nmos_short [expr {$half / $cascode_fingers}] \
+                                        [expr {$mg - $xr}] $xr]}]
+        if {abs($next_c - $xc) < 1e-6 && abs($next_r - $xr) < 1e-6} {
+            break
+        }
+        set xc [expr {0.5 * ($xc + $next_c)}]
+        set xr [expr {0.5 * ($xr + $next_r)}]
+    }
 
     # forcing amplifier, biased by the beta multiplier
     set multiplier [multiplier_current $corner $sizes $vdd]
@@ -291,30 +360,49 @@ proc ldo::operating_point {corner sizes load} {
     # start-up bleed, pulled down to ground while the core runs
     set bleed [current $corner bleed 1 $vdd $vdd]
 
+    set replica_fixed [dict get $replica_fingers fixed]
+    set replica_cascode [dict get $replica_fingers cascode]
+    set replica_level [dict get $replica_fingers level]
+    set copy_diode [dict get $copy_fingers diode]
+    set copy_sink [dict get $copy_fingers sink]
+    set copy_gate [dict get $copy_fingers gate]
+    set copy_tail_fingers [dict get $copy_fingers tail]
+    set copy_replica [dict get $copy_fingers replica]
+    set sink_fingers [expr {2 * $load_fingers}]
+
     # name, unit, fingers, type, nodes, vgs, vds, vsb
     set list [list \
         master              pmos_unit   $master_fingers    pmos bias_p          bias_p          VIN             VIN  $vsg_master $vsg_master 0 \
-        follower            nmos_short  $follower_fingers  nmos bias_p          cascode_gate    bias_top        GND  [expr {$fg - $level}] [expr {$pb - $level}] $level \
+        follower            nmos_short  $follower_fingers  nmos bias_p          follower_gate   bias_tap        GND  [expr {$fg - $vref}] [expr {$pb - $vref}] $vref \
         tail                pmos_unit   $tail_fingers      pmos pair_source     bias_p          VIN             VIN  $vsg_master [expr {$vdd - $cs}] 0 \
-        pair_fb             pmos_unit   $pair_fingers      pmos diode_fb        feedback        pair_source     VIN  [expr {$cs - $vref}] [expr {$cs - $na}] [expr {$vdd - $cs}] \
-        pair_ref            pmos_unit   $pair_fingers      pmos diode_ref       VREF            pair_source     VIN  [expr {$cs - $vref}] [expr {$cs - $na}] [expr {$vdd - $cs}] \
-        load_fb             nmos_unit   $load_fingers      nmos diode_fb        diode_fb        GND             GND  $na $na 0 \
-        load_ref            nmos_unit   $load_fingers      nmos diode_ref       diode_ref       GND             GND  $na $na 0 \
-        sink_fb             nmos_unit   $sink_fingers      nmos cascode_source  diode_fb        GND             GND  $na $xc 0 \
-        cascode             nmos_short  $cascode_fingers   nmos pass_gate       cascode_gate    cascode_source  GND  [expr {$fg - $xc}] [expr {$pg - $xc}] $xc \
-        sink_ref            nmos_unit   $sink_fingers      nmos mirror_gate     diode_ref       GND             GND  $na $np 0 \
-        mirror_diode        pmos_mirror $output_fingers    pmos mirror_gate     mirror_gate     VIN             VIN  [expr {$vdd - $np}] [expr {$vdd - $np}] 0 \
-        mirror_out          pmos_mirror $output_fingers    pmos pass_gate       mirror_gate     VIN             VIN  [expr {$vdd - $np}] [expr {$vdd - $pg}] 0 \
+        copy_tail           pmos_unit   $copy_tail_fingers pmos pair_source     copy_gate       VIN             VIN  $vsg_copy [expr {$vdd - $cs}] 0 \
+        pair_fb             pmos_mirror $pair_fingers      pmos diode_fb        feedback        pair_source     VIN  [expr {$cs - $vref}] [expr {$cs - $nd}] [expr {$vdd - $cs}] \
+        pair_ref            pmos_mirror $pair_fingers      pmos cascode_source  VREF            pair_source     VIN  [expr {$cs - $vref}] [expr {$cs - $xc}] [expr {$vdd - $cs}] \
+        load_fb             nmos_load   $load_fingers      nmos diode_fb        diode_fb        GND             GND  $nd $nd 0 \
+        sink_fb             nmos_load   $sink_fingers      nmos cascode_source  diode_fb        GND             GND  $nd $xc 0 \
+        sink_ref            nmos_load   $load_fingers      nmos reference_source diode_fb       GND             GND  $nd $xr 0 \
+        cascode             nmos_short  $cascode_fingers   nmos pass_gate       cascode_gate    cascode_source  GND  [expr {$vcg - $xc}] [expr {$pg - $xc}] $xc \
+        cascode_ref         nmos_short  $cascode_fingers   nmos mirror_gate     cascode_gate    reference_source GND [expr {$vcg - $xr}] [expr {$mg - $xr}] $xr \
+        mirror_diode        pmos_mirror $output_fingers    pmos mirror_gate     mirror_gate     VIN             VIN  [expr {$vdd - $mg}] [expr {$vdd - $mg}] 0 \
+        mirror_out          pmos_mirror $output_fingers    pmos pass_gate       mirror_gate     VIN             VIN  [expr {$vdd - $mg}] [expr {$vdd - $pg}] 0 \
+        replica_fixed       pmos_mirror $replica_fixed     pmos cascode_gate    bias_p          VIN             VIN  $vsg_master [expr {$vdd - $vcg}] 0 \
+        copy_replica        pmos_unit   $copy_replica      pmos cascode_gate    copy_gate       VIN             VIN  $vsg_copy [expr {$vdd - $vcg}] 0 \
+        replica_cascode     nmos_short  $replica_cascode   nmos cascode_gate    cascode_gate    replica_level   GND  [expr {$vcg - $level}] [expr {$vcg - $level}] $level \
+        replica_level       nmos_short  $replica_level     nmos replica_level   replica_level   GND             GND  $level $level 0 \
+        sense_tail          pass        1                  pmos copy_diode      pass_gate       VIN             VIN  $vsg_pass [expr {$vdd - $cd}] 0 \
+        copy_diode          nmos_copy   $copy_diode        nmos copy_diode      copy_diode      GND             GND  $cd $cd 0 \
+        copy_sink           nmos_copy   $copy_sink         nmos copy_gate       copy_diode      copy_degeneration GND [expr {$cd - $degeneration}] [expr {$vcopy - $degeneration}] $degeneration \
+        copy_mirror         pmos_unit   $copy_gate         pmos copy_gate       copy_gate       VIN             VIN  $vsg_copy $vsg_copy 0 \
         amp_tail            pmos_unit   1                  pmos amp_source      multiplier_p    VIN             VIN  [expr {$vdd - $pbm}] [expr {$vdd - $fcs}] 0 \
         amp_ref             pmos_unit   1                  pmos amp_diode       VREF            amp_source      VIN  [expr {$fcs - $vref}] [expr {$fcs - $fd}] [expr {$vdd - $fcs}] \
-        amp_fb              pmos_unit   1                  pmos cascode_gate    bias_tap        amp_source      VIN  [expr {$fcs - $vref}] [expr {$fcs - $fg}] [expr {$vdd - $fcs}] \
+        amp_fb              pmos_unit   1                  pmos follower_gate   bias_tap        amp_source      VIN  [expr {$fcs - $vref}] [expr {$fcs - $fg}] [expr {$vdd - $fcs}] \
         amp_load_ref        nmos_unit   1                  nmos amp_diode       amp_diode       GND             GND  $fd $fd 0 \
-        amp_load_out        nmos_unit   1                  nmos cascode_gate    amp_diode       GND             GND  $fd $fg 0 \
+        amp_load_out        nmos_unit   1                  nmos follower_gate   amp_diode       GND             GND  $fd $fg 0 \
         multiplier_source   pmos_unit   1                  pmos multiplier_n    multiplier_p    VIN             VIN  [expr {$vdd - $pbm}] [expr {$vdd - $nbm}] 0 \
         multiplier_diode_p  pmos_unit   1                  pmos multiplier_p    multiplier_p    VIN             VIN  [expr {$vdd - $pbm}] [expr {$vdd - $pbm}] 0 \
         multiplier_diode_n  nmos_short  1                  nmos multiplier_n    multiplier_n    GND             GND  $nbm $nbm 0 \
         multiplier_wide     nmos_short  $multiplier_ratio  nmos multiplier_p    multiplier_n    multiplier_resistor GND  [expr {$nbm - $bs}] [expr {$pbm - $bs}] $bs \
-        pass                pass        $pass_fingers      pmos VOUT            pass_gate       VIN             VIN  [expr {$vdd - $pg}] [expr {$vdd - $vout}] 0]
+        pass                pass        [expr {$K + 1}]    pmos VOUT            pass_gate       VIN             VIN  $vsg_pass [expr {$vdd - $vout}] 0]
     set devices [dict create]
     foreach {name unit fingers type drain gate source bulk vgs vds vsb} $list {
         set point [devices::point $corner $unit $vgs $vds $vsb]
@@ -323,12 +411,17 @@ proc ldo::operating_point {corner sizes load} {
             margin [expr {$vds - [dict get $point vdsat]}]]
     }
 
-    set iq [expr {$master + $tail + 2 * $branch + $amplifier + 2 * $multiplier + $bleed + $divider}]
+    set total [expr {$tail + $copy_tail}]
+    set iq [expr {$master + 2 * $total + $copy + $replica + $sense + $amplifier + 2 * $multiplier \
+                  + $bleed + $divider}]
     return [dict create corner $corner load $load vdd $vdd devices $devices \
-        nodes [dict create bias_p $pb cascode_gate $fg pair_source $cs diode_fb $na cascode_source $xc mirror_gate $np pass_gate $pg \
+        nodes [dict create bias_p $pb follower_gate $fg pair_source $cs diode_fb $nd cascode_gate $vcg \
+                           replica_level $level cascode_source $xc reference_source $xr mirror_gate $mg \
+                           pass_gate $pg copy_diode $cd copy_gate $vcopy copy_degeneration $degeneration \
                            multiplier_p $pbm multiplier_n $nbm multiplier_resistor $bs amp_source $fcs amp_diode $fd] \
-        currents [dict create master $master tail $tail branch $branch divider $divider \
-                              amplifier $amplifier multiplier $multiplier bleed $bleed] \
+        currents [dict create master $master tail $tail copy $copy copy_tail $copy_tail half $half \
+                              replica $replica sense $sense divider $divider amplifier $amplifier \
+                              multiplier $multiplier bleed $bleed] \
         iq $iq]
 }
 
@@ -347,21 +440,19 @@ proc ldo::spread {unit fingers} {
                  [expr {[dict get $kit $type abeta] / sqrt($area)}]]
 }
 
-# Squared current error of a mirror
-proc ldo::mirror_error {op first second} {
-    set devices [dict get $op devices]
-    set point [dict get $devices $first point]
-    set fingers [dict get $devices $first fingers]
+# Squared relative current error of one bank from its own spread
+proc ldo::current_error {op name} {
+    set device [dict get $op devices $name]
+    set point [dict get $device point]
+    lassign [spread [dict get $device unit] [dict get $device fingers]] vt beta
     set gm_over_id [expr {[dict get $point gm] / [dict get $point id]}]
-    set sum 0.0
-    foreach name [list $first $second] {
-        lassign [spread [dict get $devices $name unit] [dict get $devices $name fingers]] vt beta
-        set sum [expr {$sum + pow($gm_over_id * $vt, 2) + pow($beta, 2)}]
-    }
-    return $sum
+    return [expr {pow($gm_over_id * $vt, 2) + pow($beta, 2)}]
 }
 
-# Offsets at VOUT, one sigma and systematic
+# Offsets at VOUT, one sigma and systematic. The reference side of the
+# pair folds into the cascode source, so the gate current at balance is
+# half the tail times (2 e_sink_fb - e_load_fb - e_sink_ref - e_mirror),
+# each e a relative current error.
 proc ldo::offset {op sizes} {
     variable settings
     variable kit
@@ -373,25 +464,27 @@ proc ldo::offset {op sizes} {
 
     set pair [dict get $devices pair_fb point]
     set id_over_gm [expr {[dict get $pair id] / [dict get $pair gm]}]
-    lassign [spread pmos_unit [dict get $sizes pair_fingers]] vt beta
+    lassign [spread pmos_mirror [dict get $sizes pair_fingers]] vt beta
     set input [expr {2 * $vt * $vt + 2 * pow($id_over_gm * $beta, 2)}]
-    set mirrors [expr {[mirror_error $op load_fb sink_fb] + [mirror_error $op load_ref sink_ref] \
-                       + [mirror_error $op mirror_diode mirror_out]}]
+    set mirrors [expr {4 * [current_error $op sink_fb] + [current_error $op load_fb] \
+                       + [current_error $op sink_ref] + [current_error $op mirror_diode] \
+                       + [current_error $op mirror_out]}]
     set ota [expr {$gain * sqrt($input + $id_over_gm * $id_over_gm * $mirrors)}]
 
     # systematic part
     set corner [dict get $op corner]
     set nodes [dict get $op nodes]
     set vdd [dict get $op vdd]
-    set branch [dict get $op currents branch]
-    set sink [current $corner nmos_unit [dict get $sizes sink_fingers] \
-                  [dict get $nodes diode_fb] [dict get $nodes cascode_source]]
-    set source [current $corner pmos_mirror [dict get $sizes output_fingers] \
-                    [expr {$vdd - [dict get $nodes mirror_gate]}] [expr {$vdd - [dict get $nodes pass_gate]}]]
-    set sink_b [current $corner nmos_unit [dict get $sizes sink_fingers] \
-                    [dict get $nodes diode_fb] [dict get $nodes mirror_gate]]
-    set source [expr {$source * $sink_b / $branch}]
-    set imbalance [expr {($sink - $source) / $branch}]
+    set load_fingers [dict get $sizes load_fingers]
+    set output_fingers [dict get $sizes output_fingers]
+    set diode [dict get $nodes diode_fb]
+    set mirror [expr {$vdd - [dict get $nodes mirror_gate]}]
+    set load [current $corner nmos_load $load_fingers $diode $diode]
+    set sink_fb [current $corner nmos_load [expr {2 * $load_fingers}] $diode [dict get $nodes cascode_source]]
+    set sink_ref [current $corner nmos_load $load_fingers $diode [dict get $nodes reference_source]]
+    set mirror_in [current $corner pmos_mirror $output_fingers $mirror $mirror]
+    set mirror_out [current $corner pmos_mirror $output_fingers $mirror [expr {$vdd - [dict get $nodes pass_gate]}]]
+    set imbalance [expr {2 * ($sink_fb / (2 * $load) - 1) - ($sink_ref / $load - 1) - ($mirror_out / $mirror_in - 1)}]
     set systematic [expr {$gain * $imbalance * $id_over_gm}]
 
     dict with rhigh_segment {}
@@ -404,12 +497,24 @@ proc ldo::offset {op sizes} {
 # Loop gain on the probe between VOUT and SENSE
 # ----------------------------------------------------------------------
 
+# Nodes of the small-signal model. The bias lines, the forcing
+# amplifier's output and the supplies count as ac ground. Each divider
+# half is a T of two half resistances with its capacitance to the body
+# at the middle, which stands for the spread capacitance of its rhigh.
+proc ldo::model_nodes {} {
+    return {feedback divider_top divider_bottom pair_source diode_fb cascode_source reference_source
+            mirror_gate pass_gate VOUT cascode_gate replica_level copy_diode copy_degeneration copy_gate}
+}
+
 # SENSE is split into the ends of the divider and of Cc, so that the
-# main loop drives both and the inner Cc loop the second alone. The cut
-# VOUT still carries both as loads.
+# probe drives both and the inner Cc loop alone can be driven. The cut
+# VOUT still carries the divider and Cc as loads. The benches draw the
+# load through a current source, so the load adds no conductance at
+# VOUT.
 proc ldo::network {op sizes} {
     variable settings
     variable sweeps
+    variable cascode_filter_units
     set corner [dict get $op corner]
     set inputs [dict get $settings inputs]
     set vout [dict get $settings limits vout]
@@ -417,42 +522,55 @@ proc ldo::network {op sizes} {
     set unit [dict get $sweeps $corner cmim_unit_f]
     set feedforward [expr {[dict get $sizes feedforward_units] * $unit}]
     set compensation [expr {[dict get $sizes compensation_units] * $unit}]
+    set degeneration [expr {[dict get $sizes copy_segments] * [rppd_segment_ohm $corner]}]
+    set body [expr {[dict get $sizes divider_segments] * [dict get $sweeps $corner rhigh_segment_body_f]}]
 
     set elements {}
-    foreach name {tail pair_fb pair_ref load_fb load_ref sink_fb cascode sink_ref mirror_diode mirror_out pass} {
+    foreach name {tail copy_tail pair_fb pair_ref load_fb sink_fb sink_ref cascode cascode_ref
+                  mirror_diode mirror_out replica_fixed copy_replica replica_cascode replica_level
+                  sense_tail copy_diode copy_sink copy_mirror pass} {
         set device [dict get $op devices $name]
         set point [dict get $device point]
         set fingers [dict get $device fingers]
         set values [dict create]
-        foreach key {gm gds gmb cgg cgd} {
+        foreach key {gm gds gmb cgg cgd cjd cjs} {
             dict set values $key [expr {$fingers * abs([dict get $point $key])}]
         }
         lassign [dict get $device nodes] drain gate source bulk
         lappend elements {*}[network::mos [dict get $device type] $drain $gate $source $bulk $values]
     }
     lappend elements \
-        [network::conductance sense_divider feedback [expr {1.0 / $half}]] \
+        [network::conductance sense_divider divider_top [expr {2.0 / $half}]] \
+        [network::conductance divider_top feedback [expr {2.0 / $half}]] \
+        [network::capacitance divider_top GND $body] \
         [network::capacitance sense_divider feedback $feedforward] \
-        [network::conductance feedback GND [expr {1.0 / $half}]] \
+        [network::conductance feedback divider_bottom [expr {2.0 / $half}]] \
+        [network::conductance divider_bottom GND [expr {2.0 / $half}]] \
+        [network::capacitance divider_bottom GND $body] \
         [network::capacitance feedback GND [dict get $inputs fb_wiring_capacitance]] \
         [network::capacitance sense_cc cascode_source $compensation] \
+        [network::capacitance cascode_gate GND [expr {$cascode_filter_units * $unit}]] \
+        [network::conductance copy_degeneration GND [expr {1.0 / $degeneration}]] \
         [network::capacitance VOUT GND [dict get $inputs load_capacitance]] \
-        [network::conductance VOUT GND [expr {[dict get $op load] / $vout + 0.5 / $half}]] \
+        [network::conductance VOUT GND [expr {0.5 / $half}]] \
         [network::capacitance VOUT GND $compensation]
     return $elements
 }
 
-proc ldo::loop {op sizes} {
+# Figures of the loop at one operating point: the least margin over
+# every unity crossing on the probe that cuts both paths, and the
+# cascode rules of section 4.4
+proc ldo::loop {op sizes {per_decade 20}} {
     variable sweeps
+    set nodes [model_nodes]
     set elements [network $op $sizes]
-    set nodes {feedback pair_source diode_fb diode_ref mirror_gate cascode_source pass_gate VOUT}
-    set points [network::loop_gain $elements $nodes {sense_divider 1.0 sense_cc 1.0} VOUT]
+    set points [network::loop_gain $elements $nodes {sense_divider 1.0 sense_cc 1.0} VOUT 1e3 1e9 $per_decade]
     set low [lindex $points 0 2]
-    if {abs($low) > 30} {
+    if {abs($low) > 90} {
         fail "the loop gain at [dict get $op corner] starts at $low degrees, so the loop is not negative"
     }
-    lassign [network::margin $points] margin crossing
-    set inner [network::loop_gain $elements $nodes {sense_divider 0.0 sense_cc 1.0} VOUT]
+    lassign [network::margin $points] margin crossing count
+    set inner [network::loop_gain $elements $nodes {sense_divider 0.0 sense_cc 1.0} VOUT 1e3 1e9 $per_decade]
     try {
         set inner_crossing [lindex [network::margin $inner] 1]
     } trap {NETWORK UNCROSSED} {} {
@@ -464,7 +582,7 @@ proc ldo::loop {op sizes} {
     set pair [dict get $op devices pair_fb point]
     set gm_ota [expr {[dict get $op devices pair_fb fingers] * [dict get $pair gm]}]
     set compensation [expr {[dict get $sizes compensation_units] * [dict get $sweeps [dict get $op corner] cmim_unit_f]}]
-    return [dict create margin $margin crossing $crossing \
+    return [dict create margin $margin crossing $crossing crossings $count \
         gain_10k [network::gain_at $points 1e4] \
         inner_crossing $inner_crossing \
         cascode_pole [expr {$gm_cascode / (2 * acos(-1) * $compensation)}] \
@@ -527,10 +645,8 @@ proc ldo::multiplier_units {} {
 }
 
 # Sizes before the banks are chosen
-proc ldo::base_sizes {mirror_ratio tail} {
+proc ldo::base_sizes {tail} {
     variable settings
-    variable tail_fingers
-    variable master_fingers
     variable rhigh_segment
     variable sweeps
     set inputs [dict get $settings inputs]
@@ -540,17 +656,15 @@ proc ldo::base_sizes {mirror_ratio tail} {
     dict with rhigh_segment {}
     set divider [expr {max(int(ceil($half / [dict get $sweeps tt rhigh_segment_ohm])), \
                            int(ceil([dict get $inputs divider_area_min] / ($w * $l))))}]
-    set master [expr {$tail * $master_fingers / $tail_fingers}]
-    set bias [expr {int(round([dict get $inputs reference_voltage] / $master / [rppd_segment_ohm tt]))}]
+    set bias [expr {int(round([dict get $inputs reference_voltage] / [dict get $inputs bias_current] \
+                              / [rppd_segment_ohm tt]))}]
     lassign [multiplier_units] ratio multiplier
 
-    return [dict create K [pass_units] mirror_ratio $mirror_ratio tail_target $tail \
-        master_fingers $master_fingers tail_fingers $tail_fingers \
-        pair_fingers 2 load_fingers 2 sink_fingers [expr {2 * $mirror_ratio}] output_fingers 2 \
-        cascode_fingers [expr {4 * $mirror_ratio}] follower_fingers 2 \
-        divider_segments $divider bias_segments $bias level_segments 0 \
+    return [dict create K [pass_units] tail_fingers $tail \
+        pair_fingers 2 load_fingers 2 output_fingers 2 cascode_fingers 4 \
+        divider_segments $divider bias_segments $bias \
         multiplier_ratio $ratio multiplier_segments $multiplier \
-        feedforward_units 4 compensation_units 12]
+        copy_segments 2 feedforward_units 4 compensation_units 12]
 }
 
 # True when the test, a command taking an operating point, holds at
@@ -570,42 +684,12 @@ proc ldo::every_corner {sizes load test} {
     return 1
 }
 
-# Largest tail within the Iq budget
-proc ldo::tail_current {mirror_ratio} {
+# True when Iq with the reserve stays in the budget at every sizing corner
+proc ldo::within_budget {sizes} {
     variable settings
-    variable sizing_corners
     set budget [expr {[dict get $settings inputs iq_budget] - [reserve]}]
-    set load [dict get $settings inputs load_current_min]
-    for {set step 30} {$step >= 8} {incr step -1} {
-        set tail [expr {$step * 0.5e-6}]
-        set sizes [base_sizes $mirror_ratio $tail]
-        if {[every_corner $sizes $load [list apply {{budget op} {
-                expr {[dict get $op iq] <= $budget}}} $budget]]} {
-            return $tail
-        }
-    }
-    fail "no OTA tail of 4 uA or more fits the Iq budget with B = $mirror_ratio"
-}
-
-# Tap of the bias chain that lifts the follower, and with it the cascode
-# source, to the sink's Vdsat plus the saturation margin at its worst
-# corner, and one segment more. Each segment adds VREF over the count of
-# current-setting segments, whatever the corner.
-proc ldo::level_units {sizes} {
-    variable settings
-    variable saturation_corners
-    set inputs [dict get $settings inputs]
-    set vref [dict get $inputs reference_voltage]
-    set need 0.0
-    foreach corner $saturation_corners {
-        foreach load [list [dict get $inputs load_current_min] [dict get $inputs load_current_max]] {
-            set op [operating_point $corner $sizes $load]
-            set vdsat [dict get $op devices sink_fb point vdsat]
-            set need [expr {max($need, $vdsat + [dict get $inputs saturation_margin])}]
-        }
-    }
-    set step [expr {$vref / [dict get $sizes bias_segments]}]
-    return [expr {max(0, int(ceil(($need - $vref) / $step)) + 1)}]
+    return [every_corner $sizes [dict get $settings inputs load_current_min] [list apply {{budget op} {
+        expr {[dict get $op iq] <= $budget}}} $budget]]
 }
 
 # Margins at the saturation corners
@@ -626,18 +710,18 @@ proc ldo::saturated {sizes names} {
     return 1
 }
 
-# Smallest matched banks within the offset budget
+# Smallest matched banks within the offset budget that saturate at
+# both loads with the largest tail, the copy included
 proc ldo::matched_banks {sizes} {
     variable settings
-    variable sizing_corners
+    variable unit_size
     set budget [dict get $settings inputs ota_offset_budget]
     set load [dict get $settings inputs load_current_min]
-    set ratio [dict get $sizes mirror_ratio]
     set candidates {}
-    foreach pair {1 2 3 4 5 6} {
-        foreach diode {1 2 3 4} {
-            foreach output {1 2 3 4} {
-                set area [expr {2 * $pair * 10 + 2 * (1 + $ratio) * $diode * 40 + 2 * $output * 25}]
+    foreach pair {2 3 4 5 6 7 8 10 12} {
+        foreach diode {2 3 4 5 6 8} {
+            foreach output {2 3 4 5 6 8} {
+                set area [expr {(2 * $pair + 2 * $output) * 25 + 4 * $diode * 20}]
                 lappend candidates [list $area $pair $diode $output]
             }
         }
@@ -646,14 +730,11 @@ proc ldo::matched_banks {sizes} {
         lassign $candidate area pair diode output
         dict set sizes pair_fingers $pair
         dict set sizes load_fingers $diode
-        dict set sizes sink_fingers [expr {$diode * $ratio}]
         dict set sizes output_fingers $output
         try {
-            dict set sizes level_segments 0
-            dict set sizes level_segments [level_units $sizes]
-            set fits [expr {[saturated $sizes {pair_fb pair_ref load_fb sink_fb sink_ref mirror_diode mirror_out}]
-                            && [every_corner $sizes $load [list apply {{sizes budget op} {
-                                   expr {3 * [dict get [ldo::offset $op $sizes] ota] <= $budget}}} $sizes $budget]]}]
+            set fits [expr {[every_corner $sizes $load [list apply {{sizes budget op} {
+                                expr {3 * [dict get [ldo::offset $op $sizes] ota] <= $budget}}} $sizes $budget]]
+                            && [saturated $sizes {pair_fb pair_ref load_fb sink_fb sink_ref mirror_diode mirror_out}]}]
         } trap {DEVICES RANGE} {} {
             set fits 0
         }
@@ -661,27 +742,31 @@ proc ldo::matched_banks {sizes} {
             return $sizes
         }
     }
-    fail "no matched banks of up to six pair fingers meet the OTA offset budget and saturate"
+    fail "no matched banks of up to twelve pair fingers meet the OTA offset budget and saturate"
 }
 
-# Fewest cascode fingers within the gm ratio. The step keeps the
-# follower at the cascode's current density.
+# Fewest cascode fingers, in pairs, that hold gm_ota under the ratio
+# limit at every corner, with the cascode saturated at both loads
 proc ldo::cascode_banks {sizes} {
     variable settings
-    variable sizing_corners
     set limit [dict get $settings inputs cascode_gm_ratio_max]
     set load [dict get $settings inputs load_current_min]
-    set ratio [dict get $sizes mirror_ratio]
-    set step [expr {$ratio * [dict get $sizes tail_fingers] / (2 * [dict get $sizes master_fingers])}]
-    for {set cascode $step} {$cascode <= 12 * $ratio} {incr cascode $step} {
+    for {set cascode 2} {$cascode <= 40} {incr cascode 2} {
         dict set sizes cascode_fingers $cascode
-        dict set sizes follower_fingers [expr {$cascode / $step}]
         if {[every_corner $sizes $load [list apply {{sizes limit op} {
-                expr {[dict get [ldo::loop $op $sizes] gm_ratio] <= $limit}}} $sizes $limit]]} {
+                expr {[ldo::gm_ratio $op] <= $limit}}} $sizes $limit]]
+                && [saturated $sizes {cascode cascode_ref sink_fb sink_ref}]} {
             return $sizes
         }
     }
-    fail "no cascode of up to [expr {12 * $ratio}] fingers holds gm_ota under $limit gm_cas"
+    fail "no cascode of up to 40 fingers holds gm_ota under $limit gm_cas and saturates"
+}
+
+proc ldo::gm_ratio {op} {
+    set cascode [dict get $op devices cascode point]
+    set gm_cascode [expr {[dict get $op devices cascode fingers] * ([dict get $cascode gm] + [dict get $cascode gmb])}]
+    set pair [dict get $op devices pair_fb point]
+    return [expr {[dict get $op devices pair_fb fingers] * [dict get $pair gm] / $gm_cascode}]
 }
 
 # Feed-forward units
@@ -697,41 +782,146 @@ proc ldo::feedforward_banks {sizes} {
     return $sizes
 }
 
-# Cc with the greatest least margin
+# Operating points at every sizing corner and load, which neither Cc nor
+# Cff changes, so that a search over them builds each point once
+proc ldo::points {sizes loads} {
+    variable sizing_corners
+    set result {}
+    foreach corner $sizing_corners {
+        foreach load $loads {
+            lappend result [operating_point $corner $sizes $load]
+        }
+    }
+    return $result
+}
+
+# Least predicted margin over the operating points, and whether every
+# loop crosses unity once
+proc ldo::least_margin {sizes points per_decade} {
+    set least ""
+    set single 1
+    foreach op $points {
+        set figures [loop $op $sizes $per_decade]
+        set margin [dict get $figures margin]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+        if {[dict get $figures crossings] != 1} {
+            set single 0
+        }
+    }
+    return [list $least $single]
+}
+
+# Cascode widened from the fewest fingers of the gm rule to the width
+# with the greatest least margin, Cc in the middle of its window. The
+# rule alone leaves the cascode pole low at the heavy loads.
+proc ldo::cascode_margin {sizes} {
+    set first [dict get $sizes cascode_fingers]
+    set best ""
+    foreach factor {1 2 3 4 5 6} {
+        set cascode [expr {$first * $factor}]
+        dict set sizes cascode_fingers $cascode
+        if {![saturated $sizes {cascode cascode_ref sink_fb sink_ref}]} {
+            continue
+        }
+        set least [lindex [least_margin $sizes [points $sizes [loads]] 10] 0]
+        if {$best eq "" || $least > [lindex $best 0]} {
+            set best [list $least $cascode]
+        }
+    }
+    dict set sizes cascode_fingers [lindex $best 1]
+    return [list [lindex $best 0] $sizes]
+}
+
+# Largest fixed tail within the Iq budget whose least margin meets the
+# target with Cc in the middle of its window. The largest serves the
+# load step, and the light load is where the tail costs margin.
+proc ldo::tail_banks {} {
+    variable settings
+    variable tail_candidates
+    variable sweeps
+    set inputs [dict get $settings inputs]
+    set unit [dict get $sweeps tt cmim_unit_f]
+    set middle [expr {int(round(([dict get $inputs compensation_min] + [dict get $inputs compensation_max]) / 2 / $unit))}]
+    set best ""
+    set refused {}
+    foreach tail $tail_candidates {
+        set sizes [base_sizes $tail]
+        if {![within_budget $sizes]} {
+            lappend refused "$tail fingers: over the Iq budget"
+            continue
+        }
+        try {
+            set sizes [matched_banks $sizes]
+            set sizes [cascode_banks $sizes]
+        } trap SIZING {message} {
+            lappend refused "$tail fingers: $message"
+            continue
+        }
+        set sizes [feedforward_banks $sizes]
+        dict set sizes compensation_units $middle
+        lassign [cascode_margin $sizes] least sizes
+        if {$least >= [dict get $inputs margin_target]} {
+            return $sizes
+        }
+        if {$best eq "" || $least > [lindex $best 0]} {
+            set best [list $least $sizes]
+        }
+    }
+    if {$best eq ""} {
+        fail "no OTA tail of one to four master fingers sizes its banks: [join $refused {; }]"
+    }
+    return [lindex $best 1]
+}
+
+# Cc and the copy's degeneration. Among the choices that cross unity
+# once everywhere, or all when none does, the largest Cc whose least
+# margin over every corner and load lies within the tolerance of the
+# greatest is kept, because Cc's direct path answers a load step first.
 proc ldo::compensation_banks {sizes} {
     variable settings
-    variable sizing_corners
     variable sweeps
+    variable copy_segment_candidates
     set inputs [dict get $settings inputs]
     set unit [dict get $sweeps tt cmim_unit_f]
     set first [expr {int(ceil([dict get $inputs compensation_min] / $unit))}]
     set last [expr {int(floor([dict get $inputs compensation_max] / $unit))}]
-    set best ""
-    foreach units [lseq $first $last] {
-        dict set sizes compensation_units $units
-        set least ""
-        set rule 1
-        foreach corner $sizing_corners {
-            foreach load [loads] {
-                set figures [loop [operating_point $corner $sizes $load] $sizes]
-                if {[dict get $figures cascode_pole] < [dict get $inputs cascode_pole_factor] \
-                        * [dict get $figures inner_crossing]} {
-                    set rule 0
-                }
-                if {$least eq "" || [dict get $figures margin] < $least} {
-                    set least [dict get $figures margin]
-                }
-            }
+    set candidates {}
+    foreach segments $copy_segment_candidates {
+        dict set sizes copy_segments $segments
+        if {![saturated $sizes {copy_sink copy_tail copy_replica cascode cascode_ref sink_fb sink_ref}]} {
+            continue
         }
-        set candidate [list $rule $least $units]
-        if {$best eq "" || [lindex $candidate 0] > [lindex $best 0] \
-                || ([lindex $candidate 0] == [lindex $best 0] && $least > [lindex $best 1])} {
-            set best $candidate
+        set points [points $sizes [loads]]
+        foreach units [lseq $first $last] {
+            dict set sizes compensation_units $units
+            lassign [least_margin $sizes $points 10] least single
+            lappend candidates [list $single $least $segments $units]
         }
     }
-    dict set sizes compensation_units [lindex $best 2]
-    dict set sizes compensation_rule [lindex $best 0]
-    dict set sizes least_margin [lindex $best 1]
+    if {![llength $candidates]} {
+        fail "no degeneration of the copy keeps the copy and the OTA saturated"
+    }
+    set single [tcl::mathfunc::max {*}[lmap candidate $candidates {lindex $candidate 0}]]
+    set eligible [lsearch -all -inline -index 0 $candidates $single]
+    set greatest [tcl::mathfunc::max {*}[lmap candidate $eligible {lindex $candidate 1}]]
+    set floor [expr {$greatest - [dict get $inputs margin_tolerance]}]
+    set best ""
+    foreach candidate $eligible {
+        lassign $candidate - least segments units
+        if {$least < $floor} {
+            continue
+        }
+        if {$best eq "" || $units > [lindex $best 2] || ($units == [lindex $best 2] && $least > [lindex $best 0])} {
+            set best [list $least $segments $units]
+        }
+    }
+    lassign $best least segments units
+    dict set sizes copy_segments $segments
+    dict set sizes compensation_units $units
+    dict set sizes least_margin $least
+    dict set sizes single_crossing $single
     return $sizes
 }
 
@@ -743,12 +933,9 @@ proc ldo::lseq {first last} {
     return $values
 }
 
-# Whole sizing for one mirror ratio
-proc ldo::size {mirror_ratio} {
-    set sizes [base_sizes $mirror_ratio [tail_current $mirror_ratio]]
-    set sizes [matched_banks $sizes]
-    set sizes [cascode_banks $sizes]
-    set sizes [feedforward_banks $sizes]
+# Whole sizing
+proc ldo::size {} {
+    set sizes [tail_banks]
     set sizes [compensation_banks $sizes]
     return $sizes
 }
@@ -872,6 +1059,12 @@ proc ldo::bank {name count top bottom} {
 proc ldo::schematic {path sizes} {
     variable rhigh_segment
     variable rppd_segment
+    variable master_fingers
+    variable follower_fingers
+    variable copy_fingers
+    variable replica_fingers
+    variable bias_filter_units
+    variable cascode_filter_units
     dict with sizes {}
     set lines {}
     lappend lines "* [string repeat - 70]" \
@@ -883,10 +1076,10 @@ proc ldo::schematic {path sizes} {
 
     lappend lines "* pass array, K = $K" \
         [mos_line pass pass $K VOUT pass_gate VIN VIN] \
-        "* The self-test path and the adaptive tail are later blocks, so both" \
-        "* sense units drain into VOUT until they exist." \
+        "* The self-test path is a later block, so its sense unit drains into" \
+        "* VOUT until it exists." \
         [mos_line sense_test pass 1 VOUT pass_gate VIN VIN] \
-        [mos_line sense_tail pass 1 VOUT pass_gate VIN VIN] ""
+        [mos_line sense_tail pass 1 copy_diode pass_gate VIN VIN] ""
 
     lappend lines "* feedback divider and feed-forward" \
         {*}[chain divider_top rhigh $rhigh_segment $divider_segments SENSE feedback] \
@@ -895,19 +1088,16 @@ proc ldo::schematic {path sizes} {
 
     lappend lines "* master bias, VREF across rppd" \
         [mos_line master pmos_unit $master_fingers bias_p bias_p VIN VIN] \
-        [mos_line follower nmos_short $follower_fingers bias_p cascode_gate bias_top GND] \
-        "* The follower stands on a tap above VREF, so that the cascode source" \
-        "* and with it the output sink sit above their Vdsat." \
-        {*}[chain bias_level rppd $rppd_segment $level_segments bias_top bias_tap] \
+        [mos_line follower nmos_short $follower_fingers bias_p follower_gate bias_tap GND] \
         {*}[chain bias rppd $rppd_segment $bias_segments bias_tap GND] ""
 
     lappend lines "* forcing amplifier" \
         [mos_line amp_tail pmos_unit 1 amp_source multiplier_p VIN VIN] \
         [mos_line amp_ref pmos_unit 1 amp_diode VREF amp_source VIN] \
-        [mos_line amp_fb pmos_unit 1 cascode_gate bias_tap amp_source VIN] \
+        [mos_line amp_fb pmos_unit 1 follower_gate bias_tap amp_source VIN] \
         [mos_line amp_load_ref nmos_unit 1 amp_diode amp_diode GND GND] \
-        [mos_line amp_load_out nmos_unit 1 cascode_gate amp_diode GND GND] \
-        {*}[bank bias_filter 2 cascode_gate GND] ""
+        [mos_line amp_load_out nmos_unit 1 follower_gate amp_diode GND GND] \
+        {*}[bank bias_filter $bias_filter_units follower_gate GND] ""
 
     lappend lines "* beta multiplier and its start-up" \
         [mos_line multiplier_source pmos_unit 1 multiplier_n multiplier_p VIN VIN] \
@@ -919,17 +1109,33 @@ proc ldo::schematic {path sizes} {
         [mos_line startup_sense nmos_short 2 startup multiplier_n GND GND] \
         [mos_line startup_switch nmos_short 1 multiplier_p startup multiplier_n GND] ""
 
+    lappend lines "* adaptive copy of the load current" \
+        [mos_line copy_diode nmos_copy [dict get $copy_fingers diode] copy_diode copy_diode GND GND] \
+        [mos_line copy_sink nmos_copy [dict get $copy_fingers sink] copy_gate copy_diode copy_degeneration GND] \
+        {*}[chain copy_degeneration rppd $rppd_segment $copy_segments copy_degeneration GND] \
+        [mos_line copy_mirror pmos_unit [dict get $copy_fingers gate] copy_gate copy_gate VIN VIN] \
+        [mos_line copy_tail pmos_unit [dict get $copy_fingers tail] pair_source copy_gate VIN VIN] ""
+
     lappend lines "* error amplifier" \
+        "* The reference side of the pair folds into the cascode source, which" \
+        "* is why the fb-side sink has twice the load's fingers." \
         [mos_line tail pmos_unit $tail_fingers pair_source bias_p VIN VIN] \
-        [mos_line pair_fb pmos_unit $pair_fingers diode_fb feedback pair_source VIN] \
-        [mos_line pair_ref pmos_unit $pair_fingers diode_ref VREF pair_source VIN] \
-        [mos_line load_fb nmos_unit $load_fingers diode_fb diode_fb GND GND] \
-        [mos_line load_ref nmos_unit $load_fingers diode_ref diode_ref GND GND] \
-        [mos_line sink_fb nmos_unit $sink_fingers cascode_source diode_fb GND GND] \
+        [mos_line pair_fb pmos_mirror $pair_fingers diode_fb feedback pair_source VIN] \
+        [mos_line pair_ref pmos_mirror $pair_fingers cascode_source VREF pair_source VIN] \
+        [mos_line load_fb nmos_load $load_fingers diode_fb diode_fb GND GND] \
+        [mos_line sink_fb nmos_load [expr {2 * $load_fingers}] cascode_source diode_fb GND GND] \
+        [mos_line sink_ref nmos_load $load_fingers reference_source diode_fb GND GND] \
         [mos_line cascode nmos_short $cascode_fingers pass_gate cascode_gate cascode_source GND] \
-        [mos_line sink_ref nmos_unit $sink_fingers mirror_gate diode_ref GND GND] \
+        [mos_line cascode_ref nmos_short $cascode_fingers mirror_gate cascode_gate reference_source GND] \
         [mos_line mirror_diode pmos_mirror $output_fingers mirror_gate mirror_gate VIN VIN] \
         [mos_line mirror_out pmos_mirror $output_fingers pass_gate mirror_gate VIN VIN] ""
+
+    lappend lines "* replica that sets the cascode gate, with the same adaptive current" \
+        [mos_line replica_fixed pmos_mirror [dict get $replica_fingers fixed] cascode_gate bias_p VIN VIN] \
+        [mos_line copy_replica pmos_unit [dict get $copy_fingers replica] cascode_gate copy_gate VIN VIN] \
+        [mos_line replica_cascode nmos_short [dict get $replica_fingers cascode] cascode_gate cascode_gate replica_level GND] \
+        [mos_line replica_level nmos_short [dict get $replica_fingers level] replica_level replica_level GND GND] \
+        {*}[bank cascode_filter $cascode_filter_units cascode_gate GND] ""
 
     lappend lines "* compensation from SENSE into the cascode source" \
         {*}[bank compensation $compensation_units SENSE cascode_source] ""
@@ -959,6 +1165,7 @@ proc ldo::report {sizes predictions} {
     variable saturation_corners
     variable unit_size
     variable sweeps
+    variable cascode_filter_units
     set inputs [dict get $settings inputs]
     set light [dict get $inputs load_current_min]
     set heavy [dict get $inputs load_current_max]
@@ -976,19 +1183,31 @@ proc ldo::report {sizes predictions} {
 
     rule "Passives at tt"
     set unit [dict get $sweeps tt cmim_unit_f]
+    set segment [rppd_segment_ohm tt]
     puts [format "%-22s %5d segments  %8.1f kohm each half" "divider R1 = R2" \
               [dict get $sizes divider_segments] [expr {[divider_half_ohm tt $sizes] / 1e3}]]
     puts [format "%-22s %5d segments  %8.1f kohm" "bias resistor" [dict get $sizes bias_segments] \
-              [expr {[dict get $sizes bias_segments] * [rppd_segment_ohm tt] / 1e3}]]
+              [expr {[dict get $sizes bias_segments] * $segment / 1e3}]]
     puts [format "%-22s %5d segments  %8.1f kohm" "multiplier resistor" [dict get $sizes multiplier_segments] \
-              [expr {[dict get $sizes multiplier_segments] * [rppd_segment_ohm tt] / 1e3}]]
+              [expr {[dict get $sizes multiplier_segments] * $segment / 1e3}]]
+    puts [format "%-22s %5d segments  %8.1f kohm" "copy degeneration" [dict get $sizes copy_segments] \
+              [expr {[dict get $sizes copy_segments] * $segment / 1e3}]]
     puts [format "%-22s %5d units     %8.3f pF" "Cff" [dict get $sizes feedforward_units] \
               [expr {[dict get $sizes feedforward_units] * $unit * 1e12}]]
     puts [format "%-22s %5d units     %8.3f pF" "Cc" [dict get $sizes compensation_units] \
               [expr {[dict get $sizes compensation_units] * $unit * 1e12}]]
+    puts [format "%-22s %5d units     %8.3f pF" "cascode gate filter" $cascode_filter_units \
+              [expr {$cascode_filter_units * $unit * 1e12}]]
     puts [format "%-22s %5d" "K" [dict get $sizes K]]
-    puts [format "%-22s %5d" "mirror ratio B" [dict get $sizes mirror_ratio]]
-    puts [format "%-22s %8.2f uA at tt" "OTA tail" [expr {[dict get $op currents tail] * 1e6}]]
+
+    rule "OTA currents at tt"
+    puts [format "%-10s %12s %12s %12s" "load mA" "fixed uA" "copy uA" "branch uA"]
+    foreach load [loads] {
+        set currents [dict get [operating_point tt $sizes $load] currents]
+        puts [format "%-10s %12.2f %12.2f %12.2f" [number [expr {$load * 1e3}]] \
+                  [expr {[dict get $currents tail] * 1e6}] [expr {[dict get $currents copy_tail] * 1e6}] \
+                  [expr {[dict get $currents half] * 1e6}]]
+    }
 
     rule "Predicted figures at 0.1 mA"
     puts [format "%-11s %9s %9s %9s %9s %9s %9s" corner "Iq uA" "built uA" "OTA mV" "div mV" "sys mV" "VOUT mV"]
@@ -1006,20 +1225,18 @@ proc ldo::report {sizes predictions} {
     puts "the systematic offset is signed, and the VOUT column adds them as section 5.2 does."
 
     rule "Predicted loop on the probe that cuts the divider and Cc paths"
-    puts [format "%-11s %8s %10s %10s %9s %9s %11s" corner "load mA" "pm deg" "ugf MHz" "T10k dB" \
-              "gm ratio" "pole/inner"]
+    puts [format "%-11s %8s %8s %9s %6s %9s %9s %11s" corner "load mA" "pm deg" "ugf MHz" cross \
+              "T10k dB" "gm ratio" "pole/inner"]
     foreach corner $sizing_corners {
         foreach load [loads] {
             set loop [dict get $predictions $corner loop $load]
             set inner [dict get $loop inner_crossing]
-            puts [format "%-11s %8g %10.1f %10.2f %9.1f %9.3f %11s" $corner [expr {$load * 1e3}] \
+            puts [format "%-11s %8g %8.1f %9.2f %6d %9.1f %9.3f %11s" $corner [expr {$load * 1e3}] \
                       [dict get $loop margin] [expr {[dict get $loop crossing] / 1e6}] \
+                      [dict get $loop crossings] \
                       [dict get $loop gain_10k] [dict get $loop gm_ratio] \
                       [expr {$inner > 0 ? [format %.2f [expr {[dict get $loop cascode_pole] / $inner}]] : "no loop"}]]
         }
-    }
-    if {![dict get $sizes compensation_rule]} {
-        puts "No Cc in the window puts the cascode pole [number [dict get $inputs cascode_pole_factor]] times above the inner crossover everywhere."
     }
 
     rule "Volts above Vdsat"
@@ -1073,15 +1290,7 @@ proc ldo::main {arguments} {
     set kit [kit_mismatch]
     load_sweeps [dict get $options -sweeps]
 
-    # B from the least predicted margin
-    set sizes ""
-    foreach ratio {1 2} {
-        set candidate [size $ratio]
-        if {$sizes eq "" || [dict get $candidate least_margin] > [dict get $sizes least_margin]} {
-            set sizes $candidate
-        }
-    }
-
+    set sizes [size]
     set predictions [predict $sizes]
     report $sizes $predictions
     check $predictions

@@ -25,8 +25,11 @@ proc network::vccs {from to plus minus value} {
     return [list vccs $from $to $plus $minus $value]
 }
 
-# One transistor from its summed small-signal values
+# One transistor from its summed small-signal values. The junction
+# capacitances cjd and cjs are optional and go to the bulk.
 proc network::mos {type drain gate source bulk values} {
+    set cjd 0.0
+    set cjs 0.0
     dict with values {}
     if {$type eq "nmos"} {
         set elements [list \
@@ -41,15 +44,22 @@ proc network::mos {type drain gate source bulk values} {
     }
     lappend elements [capacitance $gate $source [expr {max($cgg - $cgd, 0.0)}]]
     lappend elements [capacitance $gate $drain $cgd]
+    if {$cjd > 0} {
+        lappend elements [capacitance $drain $bulk $cjd]
+    }
+    if {$cjs > 0} {
+        lappend elements [capacitance $source $bulk $cjs]
+    }
     return $elements
 }
 
 # ----------------------------------------------------------------------
-# Solution at one frequency
+# Assembly
 # ----------------------------------------------------------------------
 
-# Returns the complex node voltages as a dict of {real imaginary}
-proc network::solve {elements nodes drives frequency} {
+# Conductance and capacitance matrices and the right sides of the
+# drives, built once so that each frequency only adds and solves
+proc network::assemble {elements nodes drives} {
     set size [llength $nodes]
     set index [dict create]
     set i 0
@@ -57,13 +67,11 @@ proc network::solve {elements nodes drives frequency} {
         dict set index $node $i
         incr i
     }
-    set omega [expr {2 * acos(-1) * $frequency}]
-
-    # Matrix rows of real and imaginary parts, right side last
-    for {set r 0} {$r < $size} {incr r} {
-        set re($r) [lrepeat [expr {$size + 1}] 0.0]
-        set im($r) [lrepeat [expr {$size + 1}] 0.0]
-    }
+    set zero [lrepeat $size 0.0]
+    set conductances [lrepeat $size $zero]
+    set capacitances [lrepeat $size $zero]
+    set drive_g $zero
+    set drive_c $zero
 
     foreach element $elements {
         switch [lindex $element 0] {
@@ -71,15 +79,18 @@ proc network::solve {elements nodes drives frequency} {
                 lassign $element - a b value
                 set pairs [list $a $a $value $a $b [expr {-$value}] \
                                 $b $a [expr {-$value}] $b $b $value]
-                set part im
-                set scale $omega
+                set matrix capacitances
+                set side drive_c
             }
             vccs {
                 lassign $element - from to plus minus value
                 set pairs [list $from $plus $value $from $minus [expr {-$value}] \
                                 $to $plus [expr {-$value}] $to $minus $value]
-                set part re
-                set scale 1.0
+                set matrix conductances
+                set side drive_g
+            }
+            default {
+                error "network: unknown element [lindex $element 0]"
             }
         }
         foreach {row column value} $pairs {
@@ -87,20 +98,33 @@ proc network::solve {elements nodes drives frequency} {
                 continue
             }
             set r [dict get $index $row]
-            set term [expr {$value * $scale}]
             if {[dict exists $index $column]} {
                 set c [dict get $index $column]
-                lset ${part}($r) $c [expr {[lindex [set ${part}($r)] $c] + $term}]
+                lset $matrix $r $c [expr {[lindex [set $matrix] $r $c] + $value}]
             } elseif {[dict exists $drives $column]} {
-                set drive [dict get $drives $column]
-                set last $size
-                if {$part eq "re"} {
-                    lset re($r) $last [expr {[lindex $re($r) $last] - $term * $drive}]
-                } else {
-                    lset im($r) $last [expr {[lindex $im($r) $last] - $term * $drive}]
-                }
+                lset $side $r [expr {[lindex [set $side] $r] - $value * [dict get $drives $column]}]
             }
         }
+    }
+    return [list $nodes $conductances $capacitances $drive_g $drive_c]
+}
+
+# ----------------------------------------------------------------------
+# Solution at one frequency
+# ----------------------------------------------------------------------
+
+# Complex node voltages of an assembled network, as a dict of
+# {real imaginary}
+proc network::solve_assembled {assembled frequency} {
+    lassign $assembled nodes conductances capacitances drive_g drive_c
+    set size [llength $nodes]
+    set omega [expr {2 * acos(-1) * $frequency}]
+
+    # Rows of real and imaginary parts, right side last
+    for {set r 0} {$r < $size} {incr r} {
+        set re($r) [concat [lindex $conductances $r] [list [lindex $drive_g $r]]]
+        set im($r) [concat [lmap value [lindex $capacitances $r] {expr {$omega * $value}}] \
+                           [list [expr {$omega * [lindex $drive_c $r]}]]]
     }
 
     # Elimination with row pivoting
@@ -121,8 +145,10 @@ proc network::solve {elements nodes drives frequency} {
             set swap $re($k); set re($k) $re($best); set re($best) $swap
             set swap $im($k); set im($k) $im($best); set im($best) $swap
         }
-        set pr [lindex $re($k) $k]
-        set pi [lindex $im($k) $k]
+        set pivot_re $re($k)
+        set pivot_im $im($k)
+        set pr [lindex $pivot_re $k]
+        set pi [lindex $pivot_im $k]
         set norm [expr {$pr * $pr + $pi * $pi}]
         for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
             set ar [lindex $re($r) $k]
@@ -132,12 +158,16 @@ proc network::solve {elements nodes drives frequency} {
             }
             set fr [expr {($ar * $pr + $ai * $pi) / $norm}]
             set fi [expr {($ai * $pr - $ar * $pi) / $norm}]
+            set row_re $re($r)
+            set row_im $im($r)
             for {set c $k} {$c <= $size} {incr c} {
-                set br [lindex $re($k) $c]
-                set bi [lindex $im($k) $c]
-                lset re($r) $c [expr {[lindex $re($r) $c] - ($fr * $br - $fi * $bi)}]
-                lset im($r) $c [expr {[lindex $im($r) $c] - ($fr * $bi + $fi * $br)}]
+                set br [lindex $pivot_re $c]
+                set bi [lindex $pivot_im $c]
+                lset row_re $c [expr {[lindex $row_re $c] - ($fr * $br - $fi * $bi)}]
+                lset row_im $c [expr {[lindex $row_im $c] - ($fr * $bi + $fi * $br)}]
             }
+            set re($r) $row_re
+            set im($r) $row_im
         }
     }
     set result [dict create]
@@ -161,6 +191,10 @@ proc network::solve {elements nodes drives frequency} {
     return $result
 }
 
+proc network::solve {elements nodes drives frequency} {
+    return [solve_assembled [assemble $elements $nodes $drives] $frequency]
+}
+
 # ----------------------------------------------------------------------
 # Loop gain
 # ----------------------------------------------------------------------
@@ -168,6 +202,7 @@ proc network::solve {elements nodes drives frequency} {
 # Loop gain -v(output) over frequency, with the drives applied. Returns
 # a list of {frequency magnitude_db phase_deg}, the phase unwrapped.
 proc network::loop_gain {elements nodes drives output {start 1e3} {stop 1e9} {per_decade 20}} {
+    set assembled [assemble $elements $nodes $drives]
     set points {}
     set decades [expr {log10($stop / $start)}]
     set count [expr {int(round($decades * $per_decade))}]
@@ -175,7 +210,7 @@ proc network::loop_gain {elements nodes drives output {start 1e3} {stop 1e9} {pe
     set offset 0.0
     for {set i 0} {$i <= $count} {incr i} {
         set frequency [expr {$start * pow(10.0, double($i) / $per_decade)}]
-        set voltages [solve $elements $nodes $drives $frequency]
+        set voltages [solve_assembled $assembled $frequency]
         lassign [dict get $voltages $output] vr vi
         set gain_re [expr {-$vr}]
         set gain_im [expr {-$vi}]
@@ -196,31 +231,31 @@ proc network::loop_gain {elements nodes drives output {start 1e3} {stop 1e9} {pe
     return $points
 }
 
-# Least margin over every downward unity crossing, and the frequency of
-# the first. A curve that never crosses gives an error.
+# Least margin over every unity crossing, falling or rising, the
+# frequency where it falls and the count of crossings, as the loop
+# bench reads them. A curve that never crosses gives an error.
 proc network::margin {points} {
     set least ""
-    set first ""
+    set where ""
+    set count 0
     foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
         lassign $a fa ma pa
         lassign $b fb mb pb
-        if {$ma >= 0 && $mb < 0} {
+        if {($ma >= 0 && $mb < 0) || ($ma < 0 && $mb >= 0)} {
+            incr count
             set weight [expr {double($ma) / ($ma - $mb)}]
             set frequency [expr {exp(log($fa) + $weight * (log($fb) - log($fa)))}]
-            set phase [expr {$pa + $weight * ($pb - $pa)}]
-            set margin [expr {180 + $phase}]
-            if {$first eq ""} {
-                set first $frequency
-            }
+            set margin [expr {180 + $pa + $weight * ($pb - $pa)}]
             if {$least eq "" || $margin < $least} {
                 set least $margin
+                set where $frequency
             }
         }
     }
     if {$least eq ""} {
         return -code error -errorcode {NETWORK UNCROSSED} "network: the loop gain never crosses 0 dB"
     }
-    return [list $least $first]
+    return [list $least $where $count]
 }
 
 # Gain in dB at one frequency, from the nearest points

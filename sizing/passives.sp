@@ -24,6 +24,11 @@ Irppd_05_20 0  rppd_05_20  1u
 Irppd_2_10  0  rppd_2_10   1u
 Irppd_2_20  0  rppd_2_20   1u
 
+* One divider segment with both ends driven, for its capacitance to
+* the body, which spreads along the divider
+Xrhigh_body rhigh_body rhigh_body 0 rhigh w=1.6u l=10u
+Vrhigh_body rhigh_body 0  dc 0.9 ac 1
+
 * ----------------------------------------------------------------------
 * MIM capacitors, top plate driven, bottom plate grounded
 * ----------------------------------------------------------------------
@@ -75,5 +80,8 @@ let cmim_edge = (cmim_6 - 36 * cmim_area) / 24
 echo "cmim_area_f_um2 = $&cmim_area"
 echo "cmim_edge_f_um = $&cmim_edge"
 echo "cmim_unit_f = $&cmim_6"
+
+let rhigh_body = -imag(i(Vrhigh_body)) / (2 * pi * 1Meg)
+echo "rhigh_segment_body_f = $&rhigh_body"
 .endc
 .end

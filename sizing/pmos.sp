@@ -40,6 +40,7 @@ foreach device $devices
   save @n.x{$device}.{$model}[gmb]  @n.x{$device}.{$model}[vdss] @n.x{$device}.{$model}[vth]
   save @n.x{$device}.{$model}[cgg]  @n.x{$device}.{$model}[cgd]
   save @n.x{$device}.{$model}[cgsol] @n.x{$device}.{$model}[cgdol] @n.x{$device}.{$model}[lp_cgbov]
+  save @n.x{$device}.{$model}[cjd]  @n.x{$device}.{$model}[cjs]
 end
 
 * Grid, rows by vsb, then vds, then vgs
@@ -54,11 +55,15 @@ foreach vsb 0 0.4 0.8 1.2 1.6 2.0 2.4
     * id is the channel current ids, without junction leakage. The
     * kit's PSP reports cgg and cgd without the overlaps, so they are
     * added here. cgd is then -dQg/dVd, which an ac run matched.
+    * cjd and cjs are the whole drain and source junctions, bottom,
+    * STI and gate edges together, of the ng = 1 diffusions that the
+    * kit's subcircuit computes. An unknown name such as cjdb draws
+    * no error, and wrdata then writes no file at all.
     foreach device $devices
       let id  = abs(@n.x{$device}.{$model}[ids])
       let cgg = @n.x{$device}.{$model}[cgg] + @n.x{$device}.{$model}[cgsol] + @n.x{$device}.{$model}[cgdol] + @n.x{$device}.{$model}[lp_cgbov]
       let cgd = @n.x{$device}.{$model}[cgd] + @n.x{$device}.{$model}[cgdol]
-      wrdata {$device}.dat vsb_column vds_column id @n.x{$device}.{$model}[gm] @n.x{$device}.{$model}[gds] @n.x{$device}.{$model}[gmb] @n.x{$device}.{$model}[vdss] @n.x{$device}.{$model}[vth] cgg cgd
+      wrdata {$device}.dat vsb_column vds_column id @n.x{$device}.{$model}[gm] @n.x{$device}.{$model}[gds] @n.x{$device}.{$model}[gmb] @n.x{$device}.{$model}[vdss] @n.x{$device}.{$model}[vth] cgg cgd @n.x{$device}.{$model}[cjd] @n.x{$device}.{$model}[cjs]
     end
     destroy
   end

@@ -20,6 +20,9 @@ namespace eval sweep {
     variable vgs_step   0.025
     variable vgs_count  145
 
+    # Columns of a device table. A raw row has as many, vgs first.
+    variable table_columns {vsb vgs vds id gm gds gmb vdsat vth cgg cgd cjd cjs}
+
     variable device_decks {nmos.sp pmos.sp}
     variable passive_deck passives.sp
     variable passive_names {
@@ -27,6 +30,7 @@ namespace eval sweep {
         rppd_w0.5_sheet_ohm   rppd_w0.5_end_ohm
         rppd_w2_sheet_ohm     rppd_w2_end_ohm     rppd_segment_ohm
         cmim_area_f_um2       cmim_edge_f_um      cmim_unit_f
+        rhigh_segment_body_f
     }
 }
 
@@ -175,12 +179,13 @@ proc sweep::is_number {text} {
 
 # Reads the raw rows of one device, checks them against the grid and
 # returns them as table lines. Each raw row is vgs, vsb, vds, then the
-# eight values of the table.
+# ten values of the table.
 proc sweep::device_rows {file} {
     variable vsb_values
     variable vds_values
     variable vgs_step
     variable vgs_count
+    variable table_columns
 
     if {![file isfile $file]} {
         fail "no output $file"
@@ -194,15 +199,16 @@ proc sweep::device_rows {file} {
         fail "$file has [llength $lines] rows, not $expected"
     }
 
-    set rows {}
+    set width  [llength $table_columns]
+    set rows   {}
     set number 0
     foreach vsb $vsb_values {
         foreach vds $vds_values {
             for {set step 0} {$step < $vgs_count} {incr step} {
                 set fields [lindex $lines $number]
                 incr number
-                if {[llength $fields] != 11} {
-                    fail "$file:$number: [llength $fields] columns, not 11"
+                if {[llength $fields] != $width} {
+                    fail "$file:$number: [llength $fields] columns, not $width"
                 }
                 foreach field $fields {
                     if {![is_number $field]} {
@@ -230,12 +236,13 @@ proc sweep::device_rows {file} {
 # The raw file is removed once its table is written, which holds the
 # same values in half the space.
 proc sweep::write_device_table {folder device corner temp} {
+    variable table_columns
     lassign $device name model w l
     set raw  [file join $folder $name.dat]
     set rows [device_rows $raw]
     set channel [open [file join $folder $name.tbl] w]
     puts $channel "# device $name model $model w $w l $l corner $corner temp $temp"
-    puts $channel "# vsb vgs vds id gm gds gmb vdsat vth cgg cgd"
+    puts $channel "# $table_columns"
     puts $channel [join $rows \n]
     close $channel
     file delete $raw

@@ -156,3 +156,16 @@ proc regulator_deck {title schematic sections temperature supply control} {
         ".end"
     join $lines \n
 }
+
+# Deck of one bench as signoff builds it: the bench's title line, then
+# the run's parameters, kit sections and schematic, then the rest of the
+# bench
+proc bench_deck_at {bench schematic sections temperature supply load} {
+    set lines [split [read_text [file join $::root bench $bench]] \n]
+    set deck [list [lindex $lines 0] ".param vdd=$supply" ".param iload=$load"]
+    foreach {file section} $sections {
+        lappend deck ".lib $file $section"
+    }
+    lappend deck ".temp $temperature" ".include $schematic"
+    join [concat $deck [lrange $lines 1 end]] \n
+}

@@ -86,33 +86,40 @@ test network-2.2 {two poles cross at 7.86 MHz with the hand margin of 51.9 degre
 # ----------------------------------------------------------------------
 
 # Two downward crossings at 10^3.5 and 10^5.5 Hz, each from the level
-# down to its negative with the phase flat across it, and an upward
-# crossing between them that is not counted
+# down to its negative with the phase flat across it, and a rising
+# crossing at 10^4.5 Hz between them, where the phase is the mean of
+# the two, so that its margin lies between theirs
 proc crossings {level first_phase second_phase} {
     list [list 1e3 $level $first_phase] [list 1e4 -$level $first_phase] \
          [list 1e5 $level $second_phase] [list 1e6 -$level $second_phase]
 }
 
-test network-3.1 {second crossing worse gives its margin and the first frequency} -body {
-    lassign [network::margin [crossings 10 -120 -150]] margin crossing
-    list $margin [within $crossing [expr {pow(10, 3.5)}] 1e-6]
-} -result {30.0 ok}
+test network-3.1 {second crossing worse gives its margin, frequency and three crossings} -body {
+    lassign [network::margin [crossings 10 -120 -150]] margin crossing count
+    list $margin [within $crossing [expr {pow(10, 5.5)}] 1e-3] $count
+} -result {30.0 ok 3}
 
-test network-3.2 {first crossing worse gives its margin} -body {
-    lassign [network::margin [crossings 10 -150 -120]] margin crossing
-    list $margin [within $crossing [expr {pow(10, 3.5)}] 1e-6]
-} -result {30.0 ok}
+test network-3.2 {first crossing worse gives its margin and frequency} -body {
+    lassign [network::margin [crossings 10 -150 -120]] margin crossing count
+    list $margin [within $crossing [expr {pow(10, 3.5)}] 1e-6] $count
+} -result {30.0 ok 3}
 
 # loop_gain gives its levels as real numbers, as these do
 test network-3.3 {second crossing worse, at levels written as real numbers} -body {
     lassign [network::margin [crossings 10.0 -120 -150]] margin crossing
-    list $margin [within $crossing [expr {pow(10, 3.5)}] 1e-6]
+    list $margin [within $crossing [expr {pow(10, 5.5)}] 1e-3]
 } -result {30.0 ok}
 
 test network-3.4 {first crossing worse, at levels written as real numbers} -body {
     lassign [network::margin [crossings 10.0 -150 -120]] margin crossing
     list $margin [within $crossing [expr {pow(10, 3.5)}] 1e-6]
 } -result {30.0 ok}
+
+# A rising crossing at -170 degrees between two falling ones at -100
+test network-3.7 {rising crossing worse than both falling ones sets the margin} -body {
+    lassign [network::margin {{1e3 10 -100} {1e4 -10 -100} {1e5 -10 -170} {1e6 10 -170} {1e7 -10 -100}}] margin crossing count
+    list $margin [within $crossing [expr {pow(10, 5.5)}] 1e-3] $count
+} -result {10.0 ok 3}
 
 test network-3.5 {list that stays above 0 dB fails} -body {
     attempt {network::margin {{1e3 40 -90} {1e4 20 -90} {1e5 1 -90}}}

@@ -38,15 +38,21 @@ proc read_case {name} {
     attempt {inputs::read [file join $::cases $name]}
 }
 
-test sizing-1.1 {project inputs read all 27 names with their units applied} -body {
+test sizing-1.1 {project inputs read all 29 names with their units applied} -body {
     set values [inputs::read [file join $root sizing ldo.inputs]]
     list [dict size $values] \
          [expr {[lsort [dict keys $values]] eq [lsort [dict keys $inputs::kinds]]}] \
          [within [dict get $values load_capacitance] 30e-12 1e-24] \
          [within [dict get $values iq_budget] 40e-6 1e-18] \
          [within [dict get $values ota_offset_budget] 8e-3 1e-15] \
-         [dict get $values divider_area_min] [dict get $values multiplier_ratio]
-} -result {27 1 ok ok ok 400 4}
+         [within [dict get $values bias_current] 2.3e-6 1e-18] \
+         [dict get $values divider_area_min] [dict get $values multiplier_ratio] \
+         [dict get $values margin_target]
+} -result {29 1 ok ok ok ok 400 4 55}
+
+test sizing-1.11 {margin given in rad fails} -body {
+    read_case inputs_margin_rad.inputs
+} -match glob -result {error: */inputs_margin_rad.inputs:7: input margin_target: unit 'rad' given, 'deg' expected}
 
 test sizing-1.2 {missing file fails} -body {
     read_case inputs_absent.inputs
@@ -238,7 +244,7 @@ test sizing-4.7 {value that is no number fails with its line} -body {
 
 test sizing-4.8 {row with too few columns fails with its line} -body {
     load_case devices_short_row
-} -match glob -result {error: */devices_short_row.tbl:18: 10 values for 11 columns}
+} -match glob -result {error: */devices_short_row.tbl:18: 12 values for 13 columns}
 
 test sizing-4.9 {grid short of one row fails} -body {
     load_case devices_incomplete
@@ -346,6 +352,47 @@ test sizing-6.2 {sigma of VOUT over 30 mismatch samples lies within 0.6 to 1.5 o
               [expr {$predicted * 1e3}] [figure $log samples] [expr {$simulated * 1e3}]]
     list [figure $log samples] [between [expr {$simulated / $predicted}] 0.6 1.5]
 } -result {30 ok}
+
+# Kit sections, temperature and supply of the three corners the loop
+# prediction is held at
+set loop_corners {
+    tt      {{cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} 27  3.3}
+    ss_cold {{cornerMOShv.lib mos_ss cornerRES.lib res_wcs cornerCAP.lib cap_wcs} -40 3.0}
+    ff_hot  {{cornerMOShv.lib mos_ff cornerRES.lib res_bcs cornerCAP.lib cap_bcs} 85  3.6}
+}
+
+# Margin and crossing that the loop bench and its reader give
+proc bench_loop {corner load} {
+    lassign [dict get $::loop_corners $corner] sections temperature supply
+    set folder [file join $::scratch loop_${corner}_$load]
+    ngspice_log $folder [bench_deck_at loop.sp $::schematic $sections $temperature $supply $load]
+    lassign [run_check [file join $::root bench loop_margin.tcl] [file join $folder loop_gain.txt]] code output
+    if {$code != 0} {
+        error "loop_margin.tcl at $corner and $load exited with $code: $output"
+    }
+    list [figure $output pm_deg] [figure $output ugf_hz]
+}
+
+# The sizing chooses Cc on its own margins, so they must stay within 10
+# degrees of the bench, and its crossing within a factor that a factor
+# of 2 would pass.
+test sizing-6.3 {predicted margin within 10 degrees and crossing within 1.4 times of the bench} -body {
+    set predictions [built_predictions]
+    set results {}
+    foreach corner [dict keys $loop_corners] {
+        foreach {load current} {100u 1e-4 10m 1e-2} {
+            set key [lsearch -inline -exact -real [dict keys [dict get $predictions $corner loop]] $current]
+            set loop [dict get $predictions $corner loop $key]
+            lassign [bench_loop $corner $load] margin crossing
+            puts [format "loop at %s and %s: predicted %.1f deg at %.2f MHz, bench %.1f deg at %.2f MHz" \
+                      $corner $load [dict get $loop margin] [expr {[dict get $loop crossing] / 1e6}] \
+                      $margin [expr {$crossing / 1e6}]]
+            lappend results [within [dict get $loop margin] $margin 10.0] \
+                            [between [expr {[dict get $loop crossing] / $crossing}] [expr {1 / 1.4}] 1.4]
+        }
+    }
+    set results
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok}
 
 file delete -force $scratch
 cleanupTests

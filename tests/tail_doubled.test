@@ -70,9 +70,9 @@ test tail_doubled_applies {the patch applies to a copy and doubles the tail bank
          [regexp -all {sg13_hv_} [read_text $built]]
 } -match glob -result {1 * *}
 
-# The design's Iq sits near 29 uA at the fast corners, and the doubled
-# tail adds about 20 uA, so the fault is caught only by a margin of the
-# order of the later blocks' current.
+# The design's Iq sits near 26 uA at the fast corners, and doubling the
+# fixed tail of 4.7 uA adds about 10 uA, so the fault is caught only
+# once the later blocks add their current.
 test tail_doubled_caught {the doubled tail lifts Iq over the iq row at some corner} -body {
     set greatest 0.0
     set worst ""

@@ -14,11 +14,12 @@ Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in 
 | Pass-array, cap-array, resistor-ladder, mirror and pair tilers | written, with tests, signed-off test instances and planted faults |
 | Centroid check of matched cells | written, with tests and a planted fault, run on the pass array, the mirrors and the pair |
 | Kit sweeps and the sizing script `sizing/ldo.tcl` | written, with tests |
-| Regulator schematic `ldo`, written by the sizing script | error amplifier, compensation, bias, divider and pass array; the adaptive tail, the self-test path and the flag logic are not built |
+| Regulator schematic `ldo`, written by the sizing script | error amplifier with its adaptive tail, compensation, bias, divider and pass array; the self-test path and the flag logic are not built |
 | dc bench `bench/dc.sp` | written, vout and iq met on the schematic at every corner |
+| Loop bench `bench/loop.sp` and its margin reader | written, with tests, the pm row met on the schematic at every corner and load, and a planted fault |
 | Other benches, the top layout and the views | not built, listed in `signoff/pending` |
 
-The leaves are described in `doc/leaf_cells.rst`, the tilers, their test instances and the centroid check in `doc/tiled_cells.rst`, the sizing and the schematic in `doc/sizing.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
+The leaves are described in `doc/leaf_cells.rst`, the tilers, their test instances and the centroid check in `doc/tiled_cells.rst`, the sizing and the schematic in `doc/sizing.rst`, the loop gain and its Bode plots in `doc/loop.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
 
 ## 2 Prerequisites
 
@@ -44,6 +45,8 @@ The project has two commands.
 | `make test` | Sweeps the kit, sizes and writes the schematic, runs the unit tests, builds the layouts, runs the ring and centroid checks and the sign-off, then prints the pending list |
 
 `make study-passives`, run after a sign-off, simulates the extracted passive test instances for the values in `doc/tiled_cells.rst`. It is a study and is not part of `make test`.
+
+`make plots`, run after `make netlist`, simulates the loop bench at tt, ss_cold and ff_hot and redraws the Bode plots of `doc/loop.rst` from the tables. It is not part of `make test` either.
 
 `make sweeps` runs the kit sweeps that the sizing script reads, a table per device and the passive values for each of five corners under `build/sizing/sweep`. `make netlist` runs the sizing script, which writes `build/sizing/ldo.spice` and prints its predicted figures. `make test` runs both first.
 
