@@ -36,7 +36,7 @@ phase that never crosses -180 degrees.
    * - crossings
      - Number of unity crossings
 
-Every figure below comes from runs on this machine of commit @COMMIT@.
+Every figure below comes from runs on this machine of commit c2a936d.
 
 - Run D is `signoff run signoff/ldo.toml`, whose spec check ran the loop
   bench on the schematic at ten corners and three loads, and with 30

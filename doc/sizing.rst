@@ -24,7 +24,7 @@ well net. The self-test path and the flag logic are not in it yet. The
 self-test sense unit drains into VOUT, and one NMOS holds PASS low.
 
 Every figure below comes from runs on this machine with the sizing
-script, the sweeps and the benches of commit @COMMIT@.
+script, the sweeps and the benches of commit c2a936d.
 
 - Run S is `make netlist`, which sweeps the kit and runs the sizing script.
 - Run D is `signoff run signoff/ldo.toml`, whose spec check simulates the
