@@ -40,7 +40,9 @@ Every figure below comes from runs on this machine of commit c2a936d.
 
 - Run D is `signoff run signoff/ldo.toml`, whose spec check ran the loop
   bench on the schematic at ten corners and three loads, and with 30
-  mismatch samples at tt, ss_cold and ff_hot.
+  mismatch samples at tt, ss_cold and ff_hot at each load. The sign-off
+  step of run A of doc/runtime.rst, on a clean clone, printed the same
+  figures.
 - Run T is `tclsh tests/all.tcl`, whose sizing and second-simulation tests
   ran the loop bench and the closed-loop benches at six points.
 - Run P is `make plots`, which drew the Bode plots of section 3.
@@ -107,6 +109,14 @@ The gain margin lies between 35.6 dB at ss_cold and 10 mA and 54.5 dB at
 ff_hot_low and 0.1 mA. The mismatch samples of run D moved the margin by
 a sigma of 0.16 to 0.33 degrees. The least of the pm_mc row, the mean
 less three sigma, is 49.6 degrees at ff_hot and 0.1 mA.
+
+In run A of doc/runtime.rst, one of the 270 mismatch runs of the loop
+bench, sample 19 at tt and 0.1 mA, found its operating point only by
+ngspice's transient fallback after gmin stepping. Its margin of 50.8
+degrees with one crossing lies among those of the other samples. The dc
+bench needed the same fallback once in its 180 mismatch runs, at sample
+22 at tt and 10 mA, where
+VOUT read 1.2009 V. signoff prints a note for each bench that needed it.
 
 3 Bode plots
 ============

@@ -6,15 +6,16 @@ makhv run times
 ======
 
 The times below were measured on this machine in one run of release 1 as
-it stands at commit d023d00, with the kit sweeps, the sizing script, the
-dc bench on the regulator schematic, the eleven signed-off test cells and
-three planted faults. The CI budget is 60 minutes on 2 cores. Every time
+it stands at commit fe474e5, whose code is that of commit c2a936d, with
+the kit sweeps, the sizing script, the dc and loop benches on the
+regulator schematic, the eleven signed-off test cells and four planted
+faults. The CI budget is 60 minutes on 2 cores. Every time
 is wall-clock time in whole seconds, as printed by .ci/run, by `make test`
 and by signoff.
 
 Run A is .ci/run on a clean clone with an empty HOME and CI=true, held to
-2 cores with `taskset -c 0,1`. It ended with 250 tests passed, 0 failed,
-one listed miss and SIGNOFF OPEN. `make test` took 332 s after 2 s of
+2 cores with `taskset -c 0,1`. It ended with 326 tests passed, 0 failed,
+two listed misses and SIGNOFF OPEN. `make test` took 600 s after 3 s of
 install. The run of `make test` in the
 working tree on all cores, run B of the earlier releases, was not repeated.
 
@@ -31,29 +32,30 @@ step is part of .ci/run only.
    * - Step
      - Run A (s)
    * - install (apt-get update and install)
-     - 2
-   * - sweeps (sizing/sweep.tcl, five corners)
-     - 29
-   * - netlist (sizing/ldo.tcl)
-     - 58
-   * - unit (tests/all.tcl)
-     - 79
-   * - layout (Magic build, GDS step)
      - 3
+   * - sweeps (sizing/sweep.tcl, five corners)
+     - 54
+   * - netlist (sizing/ldo.tcl)
+     - 57
+   * - unit (tests/all.tcl)
+     - 102
+   * - layout (Magic build, GDS step)
+     - 2
    * - check-ring
-     - 0
+     - 1
    * - check-centroid
-     - 0
+     - 1
    * - signoff (signoff run signoff/ldo.toml)
-     - 163
+     - 383
    * - pending
      - 0
    * - make test, all of the steps above but install
-     - 332
+     - 600
 
 The unit step holds tests/tail_doubled.test, which sizes a patched copy
-and simulates it at ten corners in about 70 s, and the 30-sample mismatch
-run of tests/sizing.test.
+and simulates it at ten corners, the 30-sample mismatch run and the loop
+prediction of tests/sizing.test, and the closed-loop runs of
+tests/margin_second.test.
 
 3 Sign-off checks
 =================
@@ -71,24 +73,27 @@ and the lock check has nothing to compare in a clean clone.
    * - drc, 11 cells
      - 14
    * - lvs, 11 cells
-     - 12
+     - 11
    * - pex, 11 cells
-     - 12
-   * - spec, the dc bench on the schematic
-     - 146
-   * - faults, 3 faults
-     - 17
+     - 11
+   * - spec, the dc and loop benches on the schematic
+     - 292
+   * - faults, 4 faults
+     - 90
 
 The spec check ran the dc bench 210 times: at both loads of the vout row
 at ten corners, once at each corner for the regulation rows, and 30
-mismatch samples at both loads at tt, ss_cold and ff_hot. That is about
-0.7 s of wall time, or 1.4 core-seconds, per run.
+mismatch samples at both loads at tt, ss_cold and ff_hot. It ran the loop
+bench 300 times: at three loads at ten corners, and 30 mismatch samples at
+three loads at tt, ss_cold and ff_hot. That is about 0.6 s of wall time,
+or 1.1 core-seconds, per run. The faults check rebuilt the schematic for
+no_comp_cap and ran the loop bench on it for the pm row alone, 30 runs.
 
 4 Outlook
 =========
 
-The loop, psrr, load-step, line-step, start-up, noise and flag benches
-are not built yet. Each will add its runs to the spec check, and the load
+The psrr, load-step, line-step, start-up, noise and flag benches are not
+built yet. Each will add its runs to the spec check, and the load
 steps on the extracted netlist are the ones that section 5.4 of makhv
 architecture watches. This table is measured again with each issue that
 adds a bench.
