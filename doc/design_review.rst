@@ -8,9 +8,10 @@ makhv design review table
 This table answers each finding of Design review of the plan, each case of
 the second review of the plan, which is filed as a project issue, and each
 finding of Review of the compensation change, of Review of the adaptive
-bias change and of Review of the sized schematic. Every row gives the failing case, what the design does about
-it, the row, fault, test or run that covers it, and its state in this
-release. The design is cited from makhv architecture and the limits from
+bias change, of Review of the blocks and campaign plan and of Review of
+the sized schematic. Every row gives the failing case, what the design
+does about it, the row, fault, test or run that covers it, and its state
+in this release. The design is cited from makhv architecture and the limits from
 the rows of the ldo specification table.
 
 2 Findings of the first review
@@ -514,7 +515,93 @@ The sections given in the fix column are those of makhv architecture.
 The row undershoot_mc runs at tt and ss_cold, so the undershoot at ss_hot
 named for finding 18 is held at its corner without mismatch.
 
-6 Findings of the review of the sized schematic
+6 Findings of the review of the blocks and campaign plan
+========================================================
+
+Review of the blocks and campaign plan read sections 6.3 and 8.6 of makhv
+architecture with the project's measured areas and times. Its five
+findings are answered below. None of the parts that they cover is built
+in this release yet, and each waits in signoff/pending under the row
+named in its covering column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - State today
+   * - 19
+     - With wire resistance extracted, terminals sit on net pieces, the
+       pass bank becomes 90 renumbered fingers, the ladder's inner
+       junctions carry no schematic name, and a fault in a repeated
+       comparator would edit all four copies. The campaign stops at its
+       first open or shorts a net that does not exist.
+     - serious
+     - Faults go into the flattened schematic netlist one copy at a time,
+       because the sort test is DC. One check holds the healthy schematic
+       against the extracted netlist at the sort condition (section 8.6).
+     - The fault-list test and the missing-site test of the campaign
+       (row release1:check:fault_list). The healthy schematic against
+       extracted check (row release1:check:campaign_extracted).
+     - planned
+   * - 20
+     - A dc bench run costs 1.4 s of CPU, mostly in parsing. About 1,200
+       faults take 14 minutes on two cores on the schematic alone, and 25
+       to 40 minutes with the later blocks and the dummies.
+     - serious
+     - Every fault site is built into one netlist that each worker parses
+       once, and each fault is an alter and one operating point. The unit
+       and parametric lists and the random draw run outside CI (sections
+       5.4 and 8.6).
+     - The campaign's time in doc/runtime.rst against 10 minutes on two
+       cores (rows release1:bench:campaign and release1:study:campaign).
+     - planned
+   * - 21
+     - A short of one of 68 divider segments moves VOUT by 17.6 mV, inside
+       the window, and no DC observable sees an open MIM unit. Forty
+       dummies with the gate on the source add 240 faults, 160 of which
+       change nothing, and coverage is capped at 69 %.
+     - serious
+     - The catastrophic list faults each device as the schematic draws
+       it. Unit faults form a list of their own whose coverage is printed
+       beside it. A short across terminals that the circuit already joins
+       is printed apart and not injected (section 8.6).
+     - The generator's count test (row release1:check:fault_list) and the
+       campaign report with device and unit coverage (row
+       release1:bench:campaign).
+     - planned
+   * - 22
+     - Built straight from the signed-off instances, the blocks come to
+       about 24800 um2 against 20000 um2. The window comparators with 2/20
+       loads take 6300 um2 alone.
+     - serious
+     - Short NMOS units outside the OTA's offset budget, one shared
+       common-centroid row for the comparator loads, folded rows, MIM over
+       the OTA and the bias, and the block boxes summed against 20000 um2
+       before the top is placed (section 6.3).
+     - The block area table of the block cells (row
+       release1:layout:blocks) and spec row area.
+     - planned
+   * - 23
+     - Four blocks in the loop at 5 degrees and 15 mV each allow 20 degrees
+       and 60 mV, more than the margins that the schematic leaves above
+       45 degrees and under 150 mV.
+     - serious
+     - One extraction budget for all blocks, the schematic's least margin
+       less 45 degrees less three mismatch sigma, and 150 mV less the
+       worst undershoot less three sigma. It is judged with every block
+       extracted together at ff_hot and 0.1 mA and at ss_hot and ss_cold
+       and 10 mA (section 6.3).
+     - The run with every block extracted (row
+       release1:study:extraction_budget), then spec rows pm and
+       undershoot on the extracted top.
+     - planned
+
+7 Findings of the review of the sized schematic
 ===============================================
 
 Review of the sized schematic ran the schematic of the sizing issue
@@ -580,10 +667,10 @@ architecture, and the design is described in doc/sizing.rst, section 2.
        the load-step bench.
      - passing
 
-7 States
+8 States
 ========
 
-The states used in sections 2 to 6 are defined below.
+The states used in sections 2 to 7 are defined below.
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +693,7 @@ The states used in sections 2 to 6 are defined below.
 
 Findings 4, 12, 17 and 26 are passing. Findings 1, 5, 7, 11, 14, 24 and
 25 and case S1 are met on the schematic. Finding 2 is a listed miss.
-Findings 3, 6, 8 to 10, 13, 15, 16 and 18 are planned.
+Findings 3, 6, 8 to 10, 13, 15, 16 and 18 to 23 are planned.
 
 The planted faults of makhv architecture, section 8.4, are listed below
 with the check that must catch each. Those that no finding names are listed
