@@ -20,7 +20,7 @@ PAIR_CELLS     = pair_p
 TILED_CELLS    = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 CENTROID_CELLS = $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
-.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps netlist study-passives plots clean
+.PHONY: all layout check-ring check-centroid unit signoff pending line-step test sweeps netlist study-passives plots crossings clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -71,6 +71,13 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# The line-step deck steps VIN from 3.0 to 3.6 V at every corner and
+# never uses {vdd}, which signoff refuses, so the corner runner takes
+# the ten corners of the limits file here instead.
+line-step:
+	@test -f build/sizing/ldo.spice || { echo "line-step: no build/sizing/ldo.spice, run make netlist first"; exit 1; }
+	$(TCLSH) bench/corners.tcl line-step
 
 # ----------------------------------------------------------------------
 # Kit sweeps for the sizing script
@@ -139,13 +146,20 @@ plots:
 	  echo "plots: doc/loop/bode_$$1.svg"; \
 	done
 
+# dc and load-step benches at 135 crossings of MOS corner, passive
+# corner, VIN and temperature, judged against their binding rows, after
+# make netlist
+crossings:
+	@test -f build/sizing/ldo.spice || { echo "crossings: no build/sizing/ldo.spice, run make netlist first"; exit 1; }
+	$(TCLSH) bench/corners.tcl crossings -jobs 4
+
 # ----------------------------------------------------------------------
 # Test job
 # ----------------------------------------------------------------------
 
 # Each step is timed here, so that the CI log gives the runtime table.
 test:
-	@for step in sweeps netlist unit layout check-ring check-centroid signoff pending; do \
+	@for step in sweeps netlist unit layout check-ring check-centroid signoff line-step pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "time $$step: $$(( $$(date +%s) - start )) s"; \

@@ -1,0 +1,25 @@
+ldo output noise bench
+* ----------------------------------------------------------------------
+* noise.sp  Output noise from 10 Hz to 1 MHz at 10 mA
+* ----------------------------------------------------------------------
+
+* VREF comes from an ideal source here, so the figure holds the noise of
+* the regulator alone. The reference of the next release adds its own.
+* The ac value on VIN only names the input that ngspice refers the noise
+* to, and the figure read is the output noise.
+Xdut       VIN   0      VREF  VOUT  VOUT  PASS  ldo
+Vsupply    VIN   0      dc {vdd} ac 1
+Vreference VREF  0      0.6
+Iload      VOUT  0      10m
+Cload      VOUT  0      30p
+
+.control
+set num_threads = 1
+
+noise v(VOUT) Vsupply dec 20 10 1Meg 1
+* ngspice integrates the spectrum to an rms value unless sqrnoise is set
+let vn_uvrms = onoise_total * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+
+.end
