@@ -73,9 +73,9 @@ that misses a row. A run whose ngspice or post step fails, or that
 prints a figure garbled or not at all, is listed as failed, and the
 command ends with a non-zero status.
 
-The figures below come from the run of 2026-12-23 at commit 38416c4,
-with the benches of the working tree. It made 405 runs in 205 s of wall
-time and 691 s of CPU, and no run failed.
+The figures below come from `make crossings` run on 2026-12-23 at
+commit f7a81d1. It made 405 runs in 187 s of wall time with four
+workers, and no run failed.
 
 3 Worst figures
 ===============

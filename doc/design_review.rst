@@ -41,8 +41,9 @@ sections given in the fix column are those of makhv architecture.
      - Spec row iq at ff_hot and ff_hot_low, and iq_mc at ff_hot, met on
        the schematic in the sign-off run of doc/sizing.rst, section 8. The
        sizing prediction test, tests/sizing.test, holds the predicted Iq
-       against one simulation and passes. The start-up bench at both ramps
-       and every corner (signoff bench startup) is still planned.
+       against one simulation and passes. The start-up bench, signoff
+       bench startup, started the core at both ramps and every corner in
+       the sign-off run of doc/benches.rst.
      - met on the schematic
    * - 2
      - The current of a folded cascode leaves through its folding sinks, so
@@ -421,8 +422,10 @@ architecture.
        load step on the extracted netlist, with a short fixed window, must
        take no more than about 10 s of CPU. The run counts of every bench
        are listed in section 5.4 and the mismatch corners in section 8.3.
-     - doc/runtime.rst, which is to hold the measured time of one run of
-       every bench and of the whole sign-off on two cores.
+     - doc/runtime.rst, which holds the measured time of every bench and
+       of the whole sign-off on two cores. One load step on the schematic
+       takes about 2 s of CPU. The load step on the extracted netlist
+       waits for the layout.
      - planned
 
 5 Findings of the review of the adaptive bias change
@@ -470,9 +473,12 @@ The sections given in the fix column are those of makhv architecture.
      - serious
      - The copy enters the OTA tail, where a change of VIN is common mode
        to the input pair (section 4.4).
-     - Spec rows psrr and psrr_mc. Stretch rows line_regulation and
-       line_transient.
-     - planned
+     - Spec rows psrr and psrr_mc, met on the schematic with a least of
+       43.5 dB at ss_cold and 43.3 dB at 3 sigma. Stretch row
+       line_regulation met. Stretch row line_transient, run by make
+       line-step, is missed at ss_cold with 61.8 mV and at sf_cold against
+       50 mV (doc/benches.rst).
+     - met on the schematic
    * - 16
      - The copy path closed a positive loop. With the source at 0.85 times
        the sink, a VIN ramp of 1 us into 120 ohm latched VOUT at 2.73 V at
@@ -482,8 +488,9 @@ The sections given in the fix column are those of makhv architecture.
      - The adaptive tail puts no current on the pass gate whose sign
        depends on a mismatch (section 4.4).
      - The start-up bench at both ramps and every corner (signoff bench
-       startup). Spec row vout_mc.
-     - planned
+       startup), where VOUT settled within 2 % of 1.20 V at every corner
+       and stayed there. Spec row vout_mc, met on the schematic.
+     - met on the schematic
    * - 17
      - With its gate at a fixed voltage, the output cascode at 105 uA
        pulled its source down to 0.57 V at ss. The 4/20 output sink then
@@ -509,8 +516,11 @@ The sections given in the fix column are those of makhv architecture.
      - The undershoot is judged only with the real copy path and only
        after extraction, at ss_hot among the corners (section 10).
      - Spec rows undershoot and undershoot_mc, read by the load_step bench
-       on the extracted netlist, with undershoot at ss_hot.
-     - planned
+       with the real copy path. On the schematic the greatest is 120.3 mV
+       at ff_hot_low and 107.9 mV at ss_hot, and 100.0 mV at 3 sigma at
+       tt. The rows stay open until they are read on the extracted
+       netlist.
+     - met on the schematic
 
 The row undershoot_mc runs at tt and ss_cold, so the undershoot at ss_hot
 named for finding 18 is held at its corner without mismatch.
@@ -663,8 +673,8 @@ architecture, and the design is described in doc/sizing.rst, section 2.
      - The saturation check of sizing/ldo.tcl at 10 mA at ss_hot, ss_cold
        and ff_hot_low, least 0.266 V, with its case just past 0.1 V in
        tests/sizing.test. Spec row vout at 10 mA, met on the schematic at
-       1.1968 V and above. Spec rows undershoot and undershoot_mc wait for
-       the load-step bench.
+       1.1968 V and above. Spec rows undershoot and undershoot_mc, met on
+       the schematic with 120.3 mV at ff_hot_low.
      - passing
 
 8 States
@@ -691,9 +701,9 @@ The states used in sections 2 to 7 are defined below.
      - The covering check runs and does not catch the case. The miss stays
        on the printed list with its reason.
 
-Findings 4, 12, 17 and 26 are passing. Findings 1, 5, 7, 11, 14, 24 and
-25 and case S1 are met on the schematic. Finding 2 is a listed miss.
-Findings 3, 6, 8 to 10, 13, 15, 16 and 18 to 23 are planned.
+Findings 4, 12, 17 and 26 are passing. Findings 1, 5, 7, 11, 14 to 16,
+18, 24 and 25 and case S1 are met on the schematic. Finding 2 is a listed
+miss. Findings 3, 6, 8 to 10, 13 and 19 to 23 are planned.
 
 The planted faults of makhv architecture, section 8.4, are listed below
 with the check that must catch each. Those that no finding names are listed
