@@ -32,6 +32,7 @@ namespace eval corners {
 }
 
 source [file join $corners::root sizing toml.tcl]
+source [file join $corners::root sizing sweep.tcl]
 
 proc corners::fail {message} {
     return -code error -errorcode CORNERS "corners: $message"
@@ -48,24 +49,6 @@ proc corners::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-# Kit, PDK_ROOT and the tools every run needs. Another kit is the
-# machine's default, so PDK is set here for the .spiceinit of each run.
-proc corners::environment {} {
-    variable kit
-    set ::env(PDK) $kit
-    if {![info exists ::env(PDK_ROOT)]} {
-        set ::env(PDK_ROOT) /opt/pdk
-    }
-    set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        fail "no $spiceinit"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on the path"
-    }
-    return $spiceinit
 }
 
 # ----------------------------------------------------------------------
@@ -352,7 +335,9 @@ proc corners::run_all {runs out jobs netlist} {
     if {![file isfile $netlist]} {
         fail "no netlist $netlist, run make netlist first"
     }
-    set spiceinit [environment]
+    if {[catch {sweep::environment} spiceinit]} {
+        fail [regsub {^sweep: } $spiceinit {}]
+    }
 
     # decks, every one built before the first folder is written
     set texts [lmap run $runs {

@@ -38,6 +38,25 @@ proc sweep::fail {message} {
     return -code error -errorcode SWEEP "sweep: $message"
 }
 
+# The kit's .spiceinit, with PDK and PDK_ROOT set for it. Another kit is
+# the machine's default, so PDK is set here for the .spiceinit that
+# ngspice reads.
+proc sweep::environment {} {
+    variable kit
+    set ::env(PDK) $kit
+    if {![info exists ::env(PDK_ROOT)]} {
+        set ::env(PDK_ROOT) /opt/pdk
+    }
+    set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    if {![file isfile $spiceinit]} {
+        fail "no $spiceinit"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on the path"
+    }
+    return $spiceinit
+}
+
 # ----------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------
@@ -346,19 +365,7 @@ proc sweep::main {arguments} {
     set limits [file normalize [dict get $options -limits]]
     set out    [file normalize [dict get $options -out]]
 
-    # Another kit is the machine's default, so the kit is set here for
-    # the .spiceinit that ngspice reads.
-    set ::env(PDK) $kit
-    if {![info exists ::env(PDK_ROOT)]} {
-        set ::env(PDK_ROOT) /opt/pdk
-    }
-    set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        fail "no $spiceinit"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on the path"
-    }
+    set spiceinit [environment]
 
     set settings [corners $limits $names]
     set start [clock milliseconds]
