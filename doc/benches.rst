@@ -43,8 +43,8 @@ The transients write their VOUT tables, and bench/step_response.tcl reads
 the swings after each run. It takes the level of the operating point
 before the first edge as the reference. It fails on a table that is
 missing or garbled, on a drive that falls before it rises or never comes
-back, and on VOUT that moves by more than 1 mV in the ten rows before the
-first edge. Undershoot is the drop below that level from the rising edge
+back, on fewer than ten rows before the first edge, and on VOUT that moves
+by more than 1 mV in those rows. Undershoot is the drop below that level from the rising edge
 of the load to its falling edge, and overshoot the rise above it from the
 falling edge to the end. The line step reads the largest move either way
 from the rising edge on. The start-up time runs from the last row before
@@ -203,8 +203,8 @@ The rows and their limits are summed up below.
 
 The lowest VOUT of the load step falls 40 to 50 ns into the rising edge.
 The highest falls at the end of the falling edge, 7.0 us, where the load
-reaches 0.1 mA and the loop has the least current to pull the pass gate
-up. The overshoot is above 150 mV at all five corners at 85 C.
+reaches 0.1 mA. The overshoot is above 150 mV at all five corners at
+85 C.
 
 4 Mismatch
 ==========
