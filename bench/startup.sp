@@ -12,6 +12,9 @@ Vreference VREF  0      0.6
 Rload      VOUT  0      12k
 Cload      VOUT  0      30p
 
+* The switch current is read by the device's schematic name. An
+* extracted netlist renumbers its devices, so this probe must move to a
+* labelled net before the bench runs on the layout.
 .save v(VIN) v(VOUT) @n.xdut.xstartup_switch.nsg13_hv_nmos[ids]
 
 .control

@@ -378,3 +378,6 @@ CPU, waits for the layout. On the schematic one load step takes about
 2 s. The noise is that of the regulator alone with an ideal VREF, and the
 ripple and noise of the reference of the next release are not included.
 No bench runs the line step, the start-up or the noise with mismatch.
+The start-up bench reads the switch current by the device's schematic
+name, which an extracted netlist does not keep, so that probe has to
+change before the bench runs on the layout.
