@@ -9,10 +9,10 @@ namespace eval inputs {
         load_capacitance F      reference_voltage V
         load_current_min A      load_current_mid A      load_current_max A
         trip_current_low A      trip_current_high A
+        trip_voltage_low V      trip_voltage_high V
         iq_budget A             saturation_margin V
         ota_offset_budget V     divider_offset_budget V
-        reserve_window_ladder A reserve_sense_amplifier A
-        reserve_sense_current A reserve_comparators A
+        ladder_current A        sense_headroom_current A
         pass_drive_max V        divider_current A
         divider_area_min um2    feedforward_ratio x
         fb_wiring_capacitance F multiplier_current A

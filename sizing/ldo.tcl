@@ -10,12 +10,13 @@ foreach part {toml inputs devices network} {
 namespace eval ldo {
     variable sizing_corners     {tt ss_cold ss_hot ff_hot ff_hot_low}
     variable saturation_corners {ss_cold ss_hot ff_hot_low}
-    variable units {pass pmos_unit pmos_mirror nmos_unit nmos_short nmos_load nmos_copy bleed}
+    variable units {pass pmos_unit pmos_short pmos_mirror nmos_unit nmos_short nmos_load nmos_copy bleed}
 
     # Drawn sizes of the unit fingers, in um
     variable unit_size {
         pass        {model sg13_hv_pmos w 4   l 0.45}
         pmos_unit   {model sg13_hv_pmos w 5   l 2}
+        pmos_short  {model sg13_hv_pmos w 5   l 0.5}
         pmos_mirror {model sg13_hv_pmos w 5   l 5}
         nmos_unit   {model sg13_hv_nmos w 2   l 20}
         nmos_short  {model sg13_hv_nmos w 5   l 0.5}
@@ -38,16 +39,36 @@ namespace eval ldo {
     # Candidates of the searches
     variable tail_candidates    {4 3 2 1}
     variable copy_segment_candidates {1 2 3}
+    variable sense_segment_candidates {1 2 3 4 5 6 7 8}
 
     # Resistor segments: rhigh as the leaf draws it, rppd at the narrowest
     # width so that the bias resistors stay small
     variable rhigh_segment {w 1.6 l 10}
     variable rppd_segment  {w 0.5 l 20}
+    variable sense_segment {w 2 l 10}
     variable mim_unit      {w 6 l 6}
+
+    # Self-test path in fingers of its units. The comparators are
+    # alike, and each names its two inputs with the one that is higher in
+    # a good part first.
+    variable comparator_fingers {tail 1 pair 2 load 1 switch 1 pullup 1}
+    variable comparator_inputs {
+        ilo {sense_level ladder_ilo}
+        ihi {ladder_ihi  sense_level}
+        vlo {ladder_vlo  VREF}
+        vhi {VREF        ladder_vhi}
+    }
+    variable sense_amplifier_fingers {tail 1 pair 1 load 1}
+    variable sense_filter_units 2
+    variable driver_fingers {pmos 2 nmos 1}
 
     variable settings
     variable sweeps
     variable kit
+
+    # Points of the self-test path, which the searches ask for again
+    # and again with the same sizes
+    variable cache
 }
 
 proc ldo::fail {message} {
@@ -64,6 +85,7 @@ proc ldo::options {arguments} {
         -inputs    sizing/ldo.inputs \
         -sweeps    build/sizing/sweep \
         -schematic build/sizing/ldo.spice \
+        -bench     build/sizing/ldo_bench.spice \
         -sizes     build/sizing/ldo_sizes.tcl]
     if {[llength $arguments] % 2} {
         fail "options come in pairs: [join [dict keys $options] {, }]"
@@ -104,11 +126,20 @@ proc ldo::limits {path} {
             pm {
                 dict set result pm_min [dict get $spec min]
             }
+            flag_trip_ilo - flag_trip_ihi {
+                set window [string range [dict get $spec name] end-2 end]
+                dict set result trip $window [list [expr {[dict get $spec min] * 1e-3}] \
+                                                   [expr {[dict get $spec max] * 1e-3}]]
+            }
+            flag_trip_vlo - flag_trip_vhi {
+                set window [string range [dict get $spec name] end-2 end]
+                dict set result trip $window [list [dict get $spec min] [dict get $spec max]]
+            }
         }
     }
-    foreach key {vout_min vout_max iq_max pm_min} {
-        if {![dict exists $result $key]} {
-            fail "$path has no limit $key"
+    foreach key {vout_min vout_max iq_max pm_min {trip ilo} {trip ihi} {trip vlo} {trip vhi}} {
+        if {![dict exists $result {*}$key]} {
+            fail "$path has no limit [join $key _]"
         }
     }
     dict set result vout [expr {([dict get $result vout_min] + [dict get $result vout_max]) / 2}]
@@ -202,6 +233,16 @@ proc ldo::divider_half_ohm {corner sizes} {
     return [expr {[dict get $sizes divider_segments] * [dict get $sweeps $corner rhigh_segment_ohm]}]
 }
 
+proc ldo::sense_ohm {corner sizes} {
+    variable sweeps
+    return [expr {[dict get $sizes sense_segments] * [dict get $sweeps $corner rppd_segment_ohm]}]
+}
+
+proc ldo::ladder_ohm {corner sizes} {
+    variable sweeps
+    return [expr {[dict get $sizes ladder_segments] * [dict get $sweeps $corner rhigh_segment_ohm]}]
+}
+
 # ----------------------------------------------------------------------
 # Hand operating point
 # ----------------------------------------------------------------------
@@ -259,6 +300,135 @@ proc ldo::copy_current {corner sizes sense vdd} {
     return [list $copy $gate_voltage]
 }
 
+# Sense path at one corner and load, kept once worked out
+proc ldo::sense_point {corner sizes load} {
+    variable cache
+    set key [list sense $corner $load]
+    foreach name {K bias_segments divider_segments ladder_segments sense_segments sense_cascode_fingers} {
+        lappend key [dict get $sizes $name]
+    }
+    if {![info exists cache($key)]} {
+        set cache($key) [sense_path $corner $sizes $load]
+    }
+    return $cache($key)
+}
+
+# The pass gate that the main units need, the sense unit's copy with
+# its drain held at VOUT, the sense resistor, the cascode in its own
+# well and the amplifier that drives the cascode gate
+proc ldo::sense_path {corner sizes load} {
+    variable settings
+    variable master_fingers
+    variable sense_amplifier_fingers
+    dict with sizes {}
+    set limits [dict get $settings limits]
+    set vdd [dict get $limits corners $corner vdd]
+    set vref [dict get $settings inputs reference_voltage]
+    set vout [dict get $limits vout]
+
+    # master bias and the main units
+    set master [expr {$vref / ($bias_segments * [rppd_segment_ohm $corner])}]
+    set vsg_master [devices::diode $corner pmos_unit [expr {$master / $master_fingers}]]
+    set divider [expr {$vout / (2 * [divider_half_ohm $corner $sizes])}]
+    set ladder [expr {$vout / [ladder_ohm $corner $sizes]}]
+    set vsg_pass [devices::vgs $corner pass [expr {($load + $divider + $ladder) / $K}] [expr {$vdd - $vout}]]
+
+    # copy, sense resistor and cascode
+    set sense [current $corner pass 1 $vsg_pass [expr {$vdd - $vout}]]
+    set level [expr {$sense * [sense_ohm $corner $sizes]}]
+    set vsg_cascode [devices::vgs $corner pmos_short [expr {$sense / $sense_cascode_fingers}] \
+                         [expr {$vout - $level}]]
+    set gate [expr {$vout - $vsg_cascode}]
+
+    # sense amplifier, both inputs at VOUT
+    set amp_tail [dict get $sense_amplifier_fingers tail]
+    set pair [dict get $sense_amplifier_fingers pair]
+    set diode_fingers [dict get $sense_amplifier_fingers load]
+    set source 2.2
+    for {set step 0} {$step < 40} {incr step} {
+        set tail [current $corner pmos_mirror $amp_tail $vsg_master [expr {$vdd - $source}]]
+        set diode [devices::diode $corner nmos_load [expr {$tail / 2 / $diode_fingers}]]
+        set next [expr {$vout + [devices::vgs $corner pmos_unit [expr {$tail / 2 / $pair}] \
+                                      [expr {$source - $diode}] [expr {$vdd - $source}]]}]
+        if {abs($next - $source) < 1e-6} {
+            break
+        }
+        set source [expr {0.5 * ($source + $next)}]
+    }
+
+    # name, unit, fingers, type, nodes, vgs, vds, vsb
+    set list [list \
+        sense_test      pass        1                      pmos sense_drain     pass_gate       VIN              VIN         $vsg_pass [expr {$vdd - $vout}] 0 \
+        sense_cascode   pmos_short  $sense_cascode_fingers pmos sense_level     sense_gate      sense_drain      sense_drain $vsg_cascode [expr {$vout - $level}] 0 \
+        sense_amp_tail  pmos_mirror $amp_tail              pmos sense_amp_source bias_p         VIN              VIN         $vsg_master [expr {$vdd - $source}] 0 \
+        sense_amp_out   pmos_unit   $pair                  pmos sense_gate      sense_drain     sense_amp_source VIN         [expr {$source - $vout}] [expr {$source - $gate}] [expr {$vdd - $source}] \
+        sense_amp_ref   pmos_unit   $pair                  pmos sense_amp_diode VOUT            sense_amp_source VIN         [expr {$source - $vout}] [expr {$source - $diode}] [expr {$vdd - $source}] \
+        sense_amp_diode nmos_load   $diode_fingers         nmos sense_amp_diode sense_amp_diode GND              GND         $diode $diode 0 \
+        sense_amp_sink  nmos_load   $diode_fingers         nmos sense_gate      sense_amp_diode GND              GND         $diode $gate 0]
+    return [dict create vsg_master $vsg_master vsg_pass $vsg_pass master $master divider $divider \
+        ladder $ladder sense $sense tail $tail list $list \
+        nodes [dict create sense_level $level sense_gate $gate sense_amp_source $source sense_amp_diode $diode]]
+}
+
+# Comparator at balance, kept once worked out
+proc ldo::comparator_point {corner common vsg_master} {
+    variable cache
+    set key [list comparator $corner $common $vsg_master]
+    if {![info exists cache($key)]} {
+        set cache($key) [comparator_balance $corner $common $vsg_master]
+    }
+    return $cache($key)
+}
+
+# Comparator at balance with both inputs at the common mode: its tail,
+# and the points of one pair device and one load for the offset
+proc ldo::comparator_balance {corner common vsg_master} {
+    variable settings
+    variable comparator_fingers
+    dict with comparator_fingers {}
+    set vdd [dict get $settings limits corners $corner vdd]
+    set source [expr {$common + 1.0}]
+    for {set step 0} {$step < 40} {incr step} {
+        set current [current $corner pmos_mirror $tail $vsg_master [expr {$vdd - $source}]]
+        set diode [devices::diode $corner nmos_unit [expr {$current / 2 / $load}]]
+        set vsg [devices::vgs $corner pmos_mirror [expr {$current / 2 / $pair}] \
+                     [expr {$source - $diode}] [expr {$vdd - $source}]]
+        set next [expr {$common + $vsg}]
+        if {abs($next - $source) < 1e-6} {
+            break
+        }
+        set source [expr {0.5 * ($source + $next)}]
+    }
+    set pullup_current [current $corner pmos_mirror $pullup $vsg_master $vdd]
+    return [dict create tail $current pullup $pullup_current source $source \
+        pair [devices::point $corner pmos_mirror $vsg [expr {$source - $diode}] [expr {$vdd - $source}]] \
+        load [devices::point $corner nmos_unit $diode $diode]]
+}
+
+# Tap voltages at the nominal VOUT
+proc ldo::tap_voltages {sizes} {
+    variable settings
+    set vout [dict get $settings limits vout]
+    set result [dict create]
+    dict for {window segments} [dict get $sizes ladder_taps] {
+        dict set result $window [expr {$vout * $segments / [dict get $sizes ladder_segments]}]
+    }
+    return $result
+}
+
+# Whether each comparator reads good, from the sense level and VOUT
+proc ldo::comparator_states {sizes level vout} {
+    variable settings
+    set vref [dict get $settings inputs reference_voltage]
+    set taps [dict get $sizes ladder_taps]
+    set fraction [expr {$vout / [dict get $sizes ladder_segments]}]
+    return [dict create \
+        ilo [expr {$level > [dict get $taps ilo] * $fraction}] \
+        ihi [expr {$level < [dict get $taps ihi] * $fraction}] \
+        vlo [expr {[dict get $taps vlo] * $fraction > $vref}] \
+        vhi [expr {[dict get $taps vhi] * $fraction < $vref}]]
+}
+
 # Hand operating point at one corner and load
 proc ldo::operating_point {corner sizes load} {
     variable settings
@@ -279,9 +449,10 @@ proc ldo::operating_point {corner sizes load} {
     set fg [expr {$vref + [devices::vgs $corner nmos_short [expr {$master / $follower_fingers}] \
                                [expr {$pb - $vref}] $vref]}]
 
-    # pass gate, with the self-test sense unit on VOUT until its path exists
-    set divider [expr {$vout / (2 * [divider_half_ohm $corner $sizes])}]
-    set vsg_pass [devices::vgs $corner pass [expr {($load + $divider) / ($K + 1)}] [expr {$vdd - $vout}]]
+    # pass gate and the self-test sense path
+    set path [sense_point $corner $sizes $load]
+    set divider [dict get $path divider]
+    set vsg_pass [dict get $path vsg_pass]
     set pg [expr {$vdd - $vsg_pass}]
 
     # adaptive copy from the second sense unit
@@ -360,6 +531,19 @@ proc ldo::operating_point {corner sizes load} {
     # start-up bleed, pulled down to ground while the core runs
     set bleed [current $corner bleed 1 $vdd $vdd]
 
+    # window comparators, whose pull-up draws only while it reads bad
+    set comparators 0.0
+    set pullups 0.0
+    set taps [tap_voltages $sizes]
+    dict for {window good} [comparator_states $sizes [dict get $path nodes sense_level] $vout] {
+        set common [expr {$window in {vlo vhi} ? $vref : [dict get $taps $window]}]
+        set point [comparator_point $corner $common $vsg_master]
+        set comparators [expr {$comparators + [dict get $point tail]}]
+        if {!$good} {
+            set pullups [expr {$pullups + [dict get $point pullup]}]
+        }
+    }
+
     set replica_fixed [dict get $replica_fingers fixed]
     set replica_cascode [dict get $replica_fingers cascode]
     set replica_level [dict get $replica_fingers level]
@@ -402,7 +586,8 @@ proc ldo::operating_point {corner sizes load} {
         multiplier_diode_p  pmos_unit   1                  pmos multiplier_p    multiplier_p    VIN             VIN  [expr {$vdd - $pbm}] [expr {$vdd - $pbm}] 0 \
         multiplier_diode_n  nmos_short  1                  nmos multiplier_n    multiplier_n    GND             GND  $nbm $nbm 0 \
         multiplier_wide     nmos_short  $multiplier_ratio  nmos multiplier_p    multiplier_n    multiplier_resistor GND  [expr {$nbm - $bs}] [expr {$pbm - $bs}] $bs \
-        pass                pass        [expr {$K + 1}]    pmos VOUT            pass_gate       VIN             VIN  $vsg_pass [expr {$vdd - $vout}] 0]
+        pass                pass        $K                 pmos VOUT            pass_gate       VIN             VIN  $vsg_pass [expr {$vdd - $vout}] 0 \
+        {*}[dict get $path list]]
     set devices [dict create]
     foreach {name unit fingers type drain gate source bulk vgs vds vsb} $list {
         set point [devices::point $corner $unit $vgs $vds $vsb]
@@ -412,16 +597,21 @@ proc ldo::operating_point {corner sizes load} {
     }
 
     set total [expr {$tail + $copy_tail}]
+    set self_test [expr {[dict get $path sense] + [dict get $path tail] + $comparators + $pullups \
+                         + [dict get $path ladder]}]
     set iq [expr {$master + 2 * $total + $copy + $replica + $sense + $amplifier + 2 * $multiplier \
-                  + $bleed + $divider}]
+                  + $bleed + $divider + $self_test}]
     return [dict create corner $corner load $load vdd $vdd devices $devices \
         nodes [dict create bias_p $pb follower_gate $fg pair_source $cs diode_fb $nd cascode_gate $vcg \
                            replica_level $level cascode_source $xc reference_source $xr mirror_gate $mg \
                            pass_gate $pg copy_diode $cd copy_gate $vcopy copy_degeneration $degeneration \
-                           multiplier_p $pbm multiplier_n $nbm multiplier_resistor $bs amp_source $fcs amp_diode $fd] \
+                           multiplier_p $pbm multiplier_n $nbm multiplier_resistor $bs amp_source $fcs amp_diode $fd \
+                           {*}[dict get $path nodes]] \
         currents [dict create master $master tail $tail copy $copy copy_tail $copy_tail half $half \
                               replica $replica sense $sense divider $divider amplifier $amplifier \
-                              multiplier $multiplier bleed $bleed] \
+                              multiplier $multiplier bleed $bleed sense_test [dict get $path sense] \
+                              sense_amplifier [dict get $path tail] ladder [dict get $path ladder] \
+                              comparators $comparators pullups $pullups self_test $self_test] \
         iq $iq]
 }
 
@@ -508,9 +698,10 @@ proc ldo::model_nodes {} {
 
 # SENSE is split into the ends of the divider and of Cc, so that the
 # probe drives both and the inner Cc loop alone can be driven. The cut
-# VOUT still carries the divider and Cc as loads. The benches draw the
-# load through a current source, so the load adds no conductance at
-# VOUT.
+# VOUT still carries the divider, the window ladder and Cc as loads. The
+# benches draw the load through a current source, so the load adds no
+# conductance at VOUT. The self-test sense unit loads the pass gate, and
+# its drain, held at VOUT by the sense amplifier, counts as ac ground.
 proc ldo::network {op sizes} {
     variable settings
     variable sweeps
@@ -528,7 +719,7 @@ proc ldo::network {op sizes} {
     set elements {}
     foreach name {tail copy_tail pair_fb pair_ref load_fb sink_fb sink_ref cascode cascode_ref
                   mirror_diode mirror_out replica_fixed copy_replica replica_cascode replica_level
-                  sense_tail copy_diode copy_sink copy_mirror pass} {
+                  sense_tail copy_diode copy_sink copy_mirror pass sense_test} {
         set device [dict get $op devices $name]
         set point [dict get $device point]
         set fingers [dict get $device fingers]
@@ -553,6 +744,7 @@ proc ldo::network {op sizes} {
         [network::conductance copy_degeneration GND [expr {1.0 / $degeneration}]] \
         [network::capacitance VOUT GND [dict get $inputs load_capacitance]] \
         [network::conductance VOUT GND [expr {0.5 / $half}]] \
+        [network::conductance VOUT GND [expr {1.0 / [ladder_ohm $corner $sizes]}]] \
         [network::capacitance VOUT GND $compensation]
     return $elements
 }
@@ -598,17 +790,6 @@ proc ldo::loads {} {
     set inputs [dict get $settings inputs]
     return [list [dict get $inputs load_current_min] [dict get $inputs load_current_mid] \
                  [dict get $inputs load_current_max]]
-}
-
-proc ldo::reserve {} {
-    variable settings
-    set sum 0.0
-    dict for {name value} [dict get $settings inputs] {
-        if {[string match reserve_* $name]} {
-            set sum [expr {$sum + $value}]
-        }
-    }
-    return $sum
 }
 
 # Pass units in rows of ten
@@ -660,11 +841,208 @@ proc ldo::base_sizes {tail} {
                               / [rppd_segment_ohm tt]))}]
     lassign [multiplier_units] ratio multiplier
 
-    return [dict create K [pass_units] tail_fingers $tail \
+    set sizes [dict create K [pass_units] tail_fingers $tail \
         pair_fingers 2 load_fingers 2 output_fingers 2 cascode_fingers 4 \
         divider_segments $divider bias_segments $bias \
         multiplier_ratio $ratio multiplier_segments $multiplier \
         copy_segments 2 feedforward_units 4 compensation_units 12]
+    return [sense_banks [ladder_banks $sizes]]
+}
+
+# ----------------------------------------------------------------------
+# Self-test path
+# ----------------------------------------------------------------------
+
+# Ladder segments and the two VOUT taps. The count starts from the
+# ladder current and moves to where both VOUT trip points fall closest
+# to their nominal values, the larger count on a tie.
+proc ldo::ladder_banks {sizes} {
+    variable settings
+    variable sweeps
+    set inputs [dict get $settings inputs]
+    set vref [dict get $inputs reference_voltage]
+    set vout [dict get $settings limits vout]
+    set low [dict get $inputs trip_voltage_low]
+    set high [dict get $inputs trip_voltage_high]
+    set first [expr {int(round($vout / [dict get $inputs ladder_current] / [dict get $sweeps tt rhigh_segment_ohm]))}]
+    set best ""
+    for {set count [expr {max(20, $first - 8)}]} {$count <= $first + 8} {incr count} {
+        set vlo [expr {int(round($count * $vref / $low))}]
+        set vhi [expr {int(round($count * $vref / $high))}]
+        set error [expr {max(abs($vref * $count / $vlo - $low), abs($vref * $count / $vhi - $high))}]
+        if {$best eq "" || $error <= [lindex $best 0] + 1e-12} {
+            set best [list $error $count $vlo $vhi]
+        }
+    }
+    lassign $best - count vlo vhi
+    dict set sizes ladder_segments $count
+    dict set sizes ladder_taps [dict create ilo 0 ihi 0 vlo $vlo vhi $vhi]
+    return $sizes
+}
+
+# Volts above Vdsat of the named devices of a sense path
+proc ldo::path_margins {corner path names} {
+    set result [dict create]
+    foreach {name unit fingers type drain gate source bulk vgs vds vsb} [dict get $path list] {
+        if {$name in $names} {
+            set point [devices::point $corner $unit $vgs $vds $vsb]
+            dict set result $name [expr {$vds - [dict get $point vdsat]}]
+        }
+    }
+    return $result
+}
+
+# Fewest cascode fingers, at least 40 um wide, that keep the cascode and
+# the amplifier's output sink saturated at every sizing corner with the
+# load at the headroom current, above the upper test point of the
+# current window
+proc ldo::sense_cascode_banks {sizes} {
+    variable settings
+    variable sizing_corners
+    set inputs [dict get $settings inputs]
+    set load [dict get $inputs sense_headroom_current]
+    set margin [dict get $inputs saturation_margin]
+    for {set fingers 8} {$fingers <= 40} {incr fingers 2} {
+        dict set sizes sense_cascode_fingers $fingers
+        set fits 1
+        foreach corner $sizing_corners {
+            try {
+                set margins [path_margins $corner [sense_point $corner $sizes $load] {sense_cascode sense_amp_sink}]
+            } trap {DEVICES RANGE} {} {
+                set fits 0
+                break
+            }
+            if {[tcl::mathfunc::min {*}[dict values $margins]] < $margin} {
+                set fits 0
+                break
+            }
+        }
+        if {$fits} {
+            return $sizes
+        }
+    }
+    return ""
+}
+
+# Sense resistor segments and the two current taps. Among the counts
+# whose cascode can be sized, the one whose current trip points at tt
+# fall closest to their nominal values is kept.
+proc ldo::sense_banks {sizes} {
+    variable settings
+    variable sense_segment_candidates
+    set inputs [dict get $settings inputs]
+    set vout [dict get $settings limits vout]
+    set trips [dict create ilo [dict get $inputs trip_current_low] ihi [dict get $inputs trip_current_high]]
+    set count [dict get $sizes ladder_segments]
+    set best ""
+    foreach segments $sense_segment_candidates {
+        dict set sizes sense_segments $segments
+        set resistance [sense_ohm tt $sizes]
+        set extra [expr {$vout / (2 * [divider_half_ohm tt $sizes]) + $vout / [ladder_ohm tt $sizes]}]
+        set error 0.0
+        dict for {window trip} $trips {
+            set level [expr {($trip + $extra) / [dict get $sizes K] * $resistance}]
+            set tap [expr {int(round($level / $vout * $count))}]
+            dict set sizes ladder_taps $window $tap
+            if {$tap < 1} {
+                break
+            }
+            set reached [expr {[dict get $sizes K] * $vout * $tap / $count / $resistance - $extra}]
+            set error [expr {max($error, abs($reached / $trip - 1))}]
+        }
+        set taps [dict get $sizes ladder_taps]
+        if {!([dict get $taps ilo] >= 1 && [dict get $taps ilo] < [dict get $taps ihi]
+              && [dict get $taps ihi] < [dict get $taps vhi])} {
+            continue
+        }
+        set sized [sense_cascode_banks $sizes]
+        if {$sized eq ""} {
+            continue
+        }
+        if {$best eq "" || $error <= [lindex $best 0] + 1e-12} {
+            set best [list $error $sized]
+        }
+    }
+    if {$best eq ""} {
+        fail "no sense resistor of [join $sense_segment_candidates {, }] segments has taps in order and a cascode that saturates"
+    }
+    return [lindex $best 1]
+}
+
+# Trip points at one corner by hand, the load current of each current
+# trip and VOUT of each VOUT trip. The main units carry the divider and
+# ladder currents beside the load, and the sense unit copies the main
+# units' current per unit.
+proc ldo::trip_points {corner sizes} {
+    variable settings
+    set vref [dict get $settings inputs reference_voltage]
+    set vout [dict get $settings limits vout]
+    set count [dict get $sizes ladder_segments]
+    set taps [dict get $sizes ladder_taps]
+    set resistance [sense_ohm $corner $sizes]
+    set extra [expr {$vout / (2 * [divider_half_ohm $corner $sizes]) + $vout / [ladder_ohm $corner $sizes]}]
+    set result [dict create]
+    foreach window {ilo ihi} {
+        dict set result $window [expr {[dict get $sizes K] * $vout * [dict get $taps $window] / $count / $resistance \
+                                       - $extra}]
+    }
+    foreach window {vlo vhi} {
+        dict set result $window [expr {$vref * $count / [dict get $taps $window]}]
+    }
+    return $result
+}
+
+# Input offset of one comparator, one sigma, from its pair and loads
+proc ldo::comparator_offset {corner common vsg_master} {
+    variable comparator_fingers
+    set point [comparator_point $corner $common $vsg_master]
+    set pair [dict get $point pair]
+    set load [dict get $point load]
+    lassign [spread pmos_mirror [dict get $comparator_fingers pair]] vt_pair beta_pair
+    lassign [spread nmos_unit [dict get $comparator_fingers load]] vt_load beta_load
+    set id_over_gm [expr {[dict get $pair id] / [dict get $pair gm]}]
+    set load_error [expr {pow([dict get $load gm] / [dict get $load id] * $vt_load, 2) + $beta_load * $beta_load}]
+    return [expr {sqrt(2 * $vt_pair * $vt_pair + 2 * pow($id_over_gm * $beta_pair, 2)
+                       + 2 * $id_over_gm * $id_over_gm * $load_error)}]
+}
+
+# Relative one-sigma spread of each trip point from mismatch: the
+# comparator offset against its tap, the ladder ratio at the tap, and
+# for the current trips the copy of the single sense unit
+proc ldo::trip_sigmas {corner sizes} {
+    variable settings
+    variable kit
+    variable rhigh_segment
+    set inputs [dict get $settings inputs]
+    set vref [dict get $inputs reference_voltage]
+    set count [dict get $sizes ladder_segments]
+    set taps [dict get $sizes ladder_taps]
+    set voltages [tap_voltages $sizes]
+    set path [sense_point $corner $sizes [expr {([dict get $inputs trip_current_low] + [dict get $inputs trip_current_high]) / 2}]]
+    set vsg_master [dict get $path vsg_master]
+
+    dict with rhigh_segment {}
+    set segment [expr {[dict get $kit rhigh] * 0.01 / sqrt($w * $l)}]
+    set vdd [dict get $settings limits corners $corner vdd]
+    set vout [dict get $settings limits vout]
+    set point [devices::point $corner pass [dict get $path vsg_pass] [expr {$vdd - $vout}]]
+    lassign [spread pass 1] vt beta
+    set copy [expr {pow([dict get $point gm] / [dict get $point id] * $vt, 2) + $beta * $beta}]
+
+    set result [dict create]
+    dict for {window tap} $taps {
+        set ratio [expr {double($tap) / $count}]
+        set ladder [expr {(1 - $ratio) * $segment * sqrt(1.0 / $tap + 1.0 / ($count - $tap))}]
+        if {$window in {vlo vhi}} {
+            set offset [expr {[comparator_offset $corner $vref $vsg_master] / $vref}]
+            dict set result $window [expr {sqrt($offset * $offset + $ladder * $ladder)}]
+        } else {
+            set level [dict get $voltages $window]
+            set offset [expr {[comparator_offset $corner $level $vsg_master] / $level}]
+            dict set result $window [expr {sqrt($offset * $offset + $ladder * $ladder + $copy)}]
+        }
+    }
+    return $result
 }
 
 # True when the test, a command taking an operating point, holds at
@@ -684,10 +1062,10 @@ proc ldo::every_corner {sizes load test} {
     return 1
 }
 
-# True when Iq with the reserve stays in the budget at every sizing corner
+# True when Iq stays in the budget at every sizing corner
 proc ldo::within_budget {sizes} {
     variable settings
-    set budget [expr {[dict get $settings inputs iq_budget] - [reserve]}]
+    set budget [dict get $settings inputs iq_budget]
     return [every_corner $sizes [dict get $settings inputs load_current_min] [list apply {{budget op} {
         expr {[dict get $op iq] <= $budget}}} $budget]]
 }
@@ -951,8 +1329,10 @@ proc ldo::predict {sizes} {
     set result [dict create]
     foreach corner $sizing_corners {
         set light [operating_point $corner $sizes [dict get $inputs load_current_min]]
-        dict set result $corner iq [expr {[dict get $light iq] + [reserve]}]
-        dict set result $corner iq_built [dict get $light iq]
+        dict set result $corner iq [dict get $light iq]
+        dict set result $corner self_test [dict get $light currents self_test]
+        dict set result $corner trips [trip_points $corner $sizes]
+        dict set result $corner trip_sigmas [trip_sigmas $corner $sizes]
         dict set result $corner offset [offset $light $sizes]
         dict set result $corner currents [dict get $light currents]
         dict set result $corner nodes [dict get $light nodes]
@@ -991,6 +1371,17 @@ proc ldo::check {predictions} {
                     lappend problems [format "%s has %.4f V above Vdsat at %s and %g mA, under %.4f V" \
                                           $name $value $corner [expr {$load * 1e3}] $margin]
                 }
+            }
+        }
+    }
+    set limits [dict get $settings limits]
+    foreach corner $sizing_corners {
+        dict for {window trip} [dict get $predictions $corner trips] {
+            lassign [dict get $limits trip $window] low high
+            set spread [expr {3 * [dict get $predictions $corner trip_sigmas $window] * $trip}]
+            if {$trip - $spread < $low || $trip + $spread > $high} {
+                lappend problems [format "trip %s of %.4g at %s with %.3g at 3 sigma leaves %.4g to %.4g" \
+                                      $window $trip $corner $spread $low $high]
             }
         }
     }
@@ -1056,6 +1447,46 @@ proc ldo::bank {name count top bottom} {
     return $lines
 }
 
+# Resistor string from the top net to GND, with named taps given as
+# the count of segments below them
+proc ldo::tapped_chain {name model segment count top taps} {
+    set names [dict create]
+    dict for {tap below} $taps {
+        dict set names [expr {$count - $below}] $tap
+    }
+    dict with segment {}
+    set lines {}
+    set node $top
+    for {set i 1} {$i <= $count} {incr i} {
+        if {$i == $count} {
+            set next GND
+        } elseif {[dict exists $names $i]} {
+            set next [dict get $names $i]
+        } else {
+            set next ${name}_$i
+        }
+        lappend lines [format "X%-20s %-16s %-16s %-23s %s w=%su l=%su" ${name}$i $node $next GND $model \
+                           [number $w] [number $l]]
+        set node $next
+    }
+    return $lines
+}
+
+# One window comparator: a PMOS pair over an NMOS mirror, and an NMOS
+# switch against a pull-up that drives its good line high
+proc ldo::comparator_lines {window plus minus} {
+    variable comparator_fingers
+    dict with comparator_fingers {}
+    return [list \
+        [mos_line ${window}_tail   pmos_mirror $tail   ${window}_source bias_p           VIN              VIN] \
+        [mos_line ${window}_plus   pmos_mirror $pair   ${window}_out    $plus            ${window}_source VIN] \
+        [mos_line ${window}_minus  pmos_mirror $pair   ${window}_diode  $minus           ${window}_source VIN] \
+        [mos_line ${window}_diode  nmos_unit   $load   ${window}_diode  ${window}_diode  GND              GND] \
+        [mos_line ${window}_sink   nmos_unit   $load   ${window}_out    ${window}_diode  GND              GND] \
+        [mos_line ${window}_switch nmos_short  $switch ${window}_good   ${window}_out    GND              GND] \
+        [mos_line ${window}_pullup pmos_mirror $pullup ${window}_good   bias_p           VIN              VIN]]
+}
+
 proc ldo::schematic {path sizes} {
     variable rhigh_segment
     variable rppd_segment
@@ -1065,20 +1496,24 @@ proc ldo::schematic {path sizes} {
     variable replica_fingers
     variable bias_filter_units
     variable cascode_filter_units
+    variable sense_segment
+    variable sense_amplifier_fingers
+    variable sense_filter_units
+    variable comparator_inputs
+    variable driver_fingers
     dict with sizes {}
     set lines {}
     lappend lines "* [string repeat - 70]" \
         "* ldo.spice  Transistor-level schematic of the regulator" \
         "* [string repeat - 70]" "" \
         "* Generated by sizing/ldo.tcl from signoff/ldo.limits.toml, sizing/ldo.inputs" \
-        "* and the kit sweeps. Every PMOS names its well net, which is VIN here." "" \
+        "* and the kit sweeps. Every PMOS names its well net, which is VIN for all" \
+        "* but the sense cascode." "" \
         ".subckt ldo VIN GND VREF VOUT SENSE PASS" ""
 
     lappend lines "* pass array, K = $K" \
         [mos_line pass pass $K VOUT pass_gate VIN VIN] \
-        "* The self-test path is a later block, so its sense unit drains into" \
-        "* VOUT until it exists." \
-        [mos_line sense_test pass 1 VOUT pass_gate VIN VIN] \
+        [mos_line sense_test pass 1 sense_drain pass_gate VIN VIN] \
         [mos_line sense_tail pass 1 copy_diode pass_gate VIN VIN] ""
 
     lappend lines "* feedback divider and feed-forward" \
@@ -1140,8 +1575,41 @@ proc ldo::schematic {path sizes} {
     lappend lines "* compensation from SENSE into the cascode source" \
         {*}[bank compensation $compensation_units SENSE cascode_source] ""
 
-    lappend lines "* The flag logic is a later block, so PASS is held low." \
-        [mos_line flag_low nmos_unit 1 PASS VIN GND GND] "" ".ends"
+    lappend lines "* sense path, the cascode in its own n-well on its source" \
+        [mos_line sense_cascode pmos_short $sense_cascode_fingers sense_level sense_gate sense_drain sense_drain] \
+        {*}[chain sense_resistor rppd $sense_segment $sense_segments sense_level GND] \
+        [mos_line sense_amp_tail pmos_mirror [dict get $sense_amplifier_fingers tail] sense_amp_source bias_p VIN VIN] \
+        [mos_line sense_amp_out pmos_unit [dict get $sense_amplifier_fingers pair] sense_gate sense_drain sense_amp_source VIN] \
+        [mos_line sense_amp_ref pmos_unit [dict get $sense_amplifier_fingers pair] sense_amp_diode VOUT sense_amp_source VIN] \
+        [mos_line sense_amp_diode nmos_load [dict get $sense_amplifier_fingers load] sense_amp_diode sense_amp_diode GND GND] \
+        [mos_line sense_amp_sink nmos_load [dict get $sense_amplifier_fingers load] sense_gate sense_amp_diode GND GND] \
+        {*}[bank sense_filter $sense_filter_units sense_gate GND] ""
+
+    set taps [dict create]
+    dict for {window below} $ladder_taps {
+        dict set taps ladder_$window $below
+    }
+    lappend lines "* window ladder from VOUT, taps counted in segments from GND" \
+        "* [join [lmap {window below} $ladder_taps {format "%s %d" $window $below}] {, }] of $ladder_segments" \
+        {*}[tapped_chain ladder rhigh $rhigh_segment $ladder_segments VOUT $taps] ""
+
+    lappend lines "* window comparators, each good line high in a good part"
+    dict for {window inputs} $comparator_inputs {
+        lappend lines {*}[comparator_lines $window {*}$inputs]
+    }
+    lappend lines ""
+
+    lappend lines "* AND of the four good lines and the push-pull PASS driver" \
+        [mos_line flag_nand_ilo nmos_short 1 flag_nand ilo_good flag_stack_1 GND] \
+        [mos_line flag_nand_ihi nmos_short 1 flag_stack_1 ihi_good flag_stack_2 GND] \
+        [mos_line flag_nand_vlo nmos_short 1 flag_stack_2 vlo_good flag_stack_3 GND] \
+        [mos_line flag_nand_vhi nmos_short 1 flag_stack_3 vhi_good GND GND]
+    foreach window {ilo ihi vlo vhi} {
+        lappend lines [mos_line flag_pull_$window pmos_short 1 flag_nand ${window}_good VIN VIN]
+    }
+    lappend lines \
+        [mos_line flag_driver_p pmos_short [dict get $driver_fingers pmos] PASS flag_nand VIN VIN] \
+        [mos_line flag_driver_n nmos_short [dict get $driver_fingers nmos] PASS flag_nand GND GND] "" ".ends"
 
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -1200,6 +1668,38 @@ proc ldo::report {sizes predictions} {
               [expr {$cascode_filter_units * $unit * 1e12}]]
     puts [format "%-22s %5d" "K" [dict get $sizes K]]
 
+    rule "Self-test path"
+    puts [format "%-22s %5d segments  %8.2f kohm at tt" "sense resistor" [dict get $sizes sense_segments] \
+              [expr {[sense_ohm tt $sizes] / 1e3}]]
+    puts [format "%-22s %5d segments  %8.1f kohm at tt" "window ladder" [dict get $sizes ladder_segments] \
+              [expr {[ladder_ohm tt $sizes] / 1e3}]]
+    set voltages [tap_voltages $sizes]
+    dict for {window below} [dict get $sizes ladder_taps] {
+        puts [format "%-22s %5d segments  %8.4f V at 1.2 V" "tap $window" $below [dict get $voltages $window]]
+    }
+    puts [format "%-22s %5d fingers   %8s um" "sense cascode" [dict get $sizes sense_cascode_fingers] \
+              [number [expr {5 * [dict get $sizes sense_cascode_fingers]}]]]
+    set path [sense_point tt $sizes [dict get $inputs sense_headroom_current]]
+    puts [format "%-22s %8.4f V sense level, %.4f V cascode gate at %g mA" "headroom at tt" \
+              [dict get $path nodes sense_level] [dict get $path nodes sense_gate] \
+              [expr {[dict get $inputs sense_headroom_current] * 1e3}]]
+
+    rule "Predicted trip points, with 3 sigma of mismatch"
+    puts [format "%-11s %16s %16s %18s %18s" corner "ilo mA" "ihi mA" "vlo V" "vhi V"]
+    foreach corner $sizing_corners {
+        set cells {}
+        foreach window {ilo ihi vlo vhi} {
+            set trip [dict get $predictions $corner trips $window]
+            set spread [expr {3 * [dict get $predictions $corner trip_sigmas $window] * $trip}]
+            if {$window in {ilo ihi}} {
+                lappend cells [format "%16s" [format "%.3f +- %.3f" [expr {$trip * 1e3}] [expr {$spread * 1e3}]]]
+            } else {
+                lappend cells [format "%18s" [format "%.4f +- %.4f" $trip $spread]]
+            }
+        }
+        puts [format "%-11s %s" $corner [join $cells " "]]
+    }
+
     rule "OTA currents at tt"
     puts [format "%-10s %12s %12s %12s" "load mA" "fixed uA" "copy uA" "branch uA"]
     foreach load [loads] {
@@ -1210,19 +1710,19 @@ proc ldo::report {sizes predictions} {
     }
 
     rule "Predicted figures at 0.1 mA"
-    puts [format "%-11s %9s %9s %9s %9s %9s %9s" corner "Iq uA" "built uA" "OTA mV" "div mV" "sys mV" "VOUT mV"]
+    puts [format "%-11s %9s %9s %9s %9s %9s %9s" corner "Iq uA" "test uA" "OTA mV" "div mV" "sys mV" "VOUT mV"]
     foreach corner $sizing_corners {
         set offset [dict get $predictions $corner offset]
         set total [expr {3 * hypot([dict get $offset ota], [dict get $offset divider]) \
                          + abs([dict get $offset systematic])}]
         puts [format "%-11s %9.2f %9.2f %9.2f %9.2f %9.2f %9.2f" $corner \
                   [expr {[dict get $predictions $corner iq] * 1e6}] \
-                  [expr {[dict get $predictions $corner iq_built] * 1e6}] \
+                  [expr {[dict get $predictions $corner self_test] * 1e6}] \
                   [expr {3e3 * [dict get $offset ota]}] [expr {3e3 * [dict get $offset divider]}] \
                   [expr {1e3 * [dict get $offset systematic]}] [expr {1e3 * $total}]]
     }
-    puts "Iq counts [format %.1f [expr {[reserve] * 1e6}]] uA reserved for later blocks. The offsets are 3 sigma,"
-    puts "the systematic offset is signed, and the VOUT column adds them as section 5.2 does."
+    puts "The test column is the self-test path's share of Iq. The offsets are 3 sigma, the systematic"
+    puts "offset is signed, and the VOUT column adds them as section 5.2 does."
 
     rule "Predicted loop on the probe that cuts the divider and Cc paths"
     puts [format "%-11s %8s %8s %9s %6s %9s %9s %11s" corner "load mA" "pm deg" "ugf MHz" cross \
@@ -1265,6 +1765,15 @@ proc ldo::report {sizes predictions} {
     }
 }
 
+# Bench parameters that the flag bench needs from the sizes
+proc ldo::write_bench {path sizes} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "* Generated by sizing/ldo.tcl. Design sense ratio of the ldo, main units per sense unit."
+    puts $channel ".param sense_ratio = [dict get $sizes K]"
+    close $channel
+}
+
 proc ldo::write_sizes {path sizes predictions} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -1296,9 +1805,10 @@ proc ldo::main {arguments} {
     check $predictions
 
     schematic [dict get $options -schematic] $sizes
+    write_bench [dict get $options -bench] $sizes
     write_sizes [dict get $options -sizes] $sizes $predictions
     puts ""
-    puts "wrote [dict get $options -schematic] and [dict get $options -sizes]"
+    puts "wrote [dict get $options -schematic], [dict get $options -bench] and [dict get $options -sizes]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

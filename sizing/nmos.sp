@@ -43,7 +43,7 @@ foreach device $devices
 end
 
 * Grid, rows by vsb, then vds, then vgs
-foreach vsb 0 0.4 0.8 1.2 1.6 2.0 2.4
+foreach vsb 0 0.4 0.8 1.2 1.6 2.0 2.4 2.8 3.2
   alter Vsb $vsb
   foreach vds 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.5 1.8 2.1 2.4 3.0 3.6
     alter Vds $vds

@@ -15,7 +15,7 @@ namespace eval sweep {
     variable passive_corners  {typ bcs wcs}
 
     # Grid of the device decks, which must sweep the same values
-    variable vsb_values {0 0.4 0.8 1.2 1.6 2.0 2.4}
+    variable vsb_values {0 0.4 0.8 1.2 1.6 2.0 2.4 2.8 3.2}
     variable vds_values {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.5 1.8 2.1 2.4 3.0 3.6}
     variable vgs_step   0.025
     variable vgs_count  145

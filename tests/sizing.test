@@ -101,12 +101,15 @@ set light [dict get $ldo::settings inputs load_current_min]
 set heavy [dict get $ldo::settings inputs load_current_max]
 set ota   {tail pair_fb pair_ref load_fb load_ref sink_fb cascode sink_ref mirror_diode mirror_out}
 
-# Predictions of 30 uA and 0.5 V above Vdsat at every corner, load and
-# device, with the given keys changed
+# Predictions of 30 uA, 0.5 V above Vdsat at every corner, load and
+# device, and the nominal trip points with 1 % of sigma on the current
+# trips and 0.1 % on the VOUT trips, with the given keys changed
 proc predictions {args} {
     set result [dict create]
     foreach corner $ldo::sizing_corners {
         dict set result $corner iq 30e-6
+        dict set result $corner trips {ilo 2.5e-3 ihi 7.5e-3 vlo 1.14 vhi 1.26}
+        dict set result $corner trip_sigmas {ilo 0.01 ihi 0.01 vlo 0.001 vhi 0.001}
         foreach load [list $::light $::heavy] {
             foreach device [concat $::ota pass] {
                 dict set result $corner margins $load $device 0.5
@@ -160,6 +163,27 @@ test sizing-2.7 {margin under 0.1 V at tt does not stop} -body {
 
 test sizing-2.8 {pass device is not held to the margin} -body {
     check [predictions [list ss_hot margins $heavy pass] 0.0 [list ss_cold margins $light pass] -0.2]
+} -result passed
+
+# The row allows the low VOUT trip from 1.12 to 1.16 V. With 0.1 % of
+# sigma, 1.1567 V reaches 1.1567 + 0.00347 = 1.16017 V at 3 sigma and
+# 1.1565 V reaches 1.15997 V. The low current trip of 1.66 mA with 1 %
+# reaches 1.66 - 0.0498 = 1.6102 mA, and 1.648 mA reaches 1.59856 mA,
+# under the 1.6 mA test point.
+test sizing-2.9 {trip whose 3 sigma edge passes its upper test point stops and names it} -body {
+    check [predictions {ss_hot trips vlo} 1.1567 {ss_hot trip_sigmas vlo} 0.001]
+} -result {SIZING: trip vlo of 1.157 at ss_hot with 0.00347 at 3 sigma leaves 1.12 to 1.16}
+
+test sizing-2.10 {trip whose 3 sigma edge stays under its upper test point passes} -body {
+    check [predictions {ss_hot trips vlo} 1.1565 {ss_hot trip_sigmas vlo} 0.001]
+} -result passed
+
+test sizing-2.11 {trip whose 3 sigma edge passes its lower test point stops} -body {
+    check [predictions {ff_hot trips ilo} 1.648e-3]
+} -result {SIZING: trip ilo of 0.001648 at ff_hot with 4.94e-05 at 3 sigma leaves 0.0016 to 0.0034}
+
+test sizing-2.12 {trip whose 3 sigma edge stays over its lower test point passes} -body {
+    check [predictions {ff_hot trips ilo} 1.66e-3]
 } -result passed
 
 # ----------------------------------------------------------------------
@@ -314,7 +338,7 @@ proc built_predictions {} {
 }
 
 test sizing-6.1 {simulated Iq at tt and 0.1 mA lies within 20 % of the prediction} -body {
-    set predicted [dict get [built_predictions] tt iq_built]
+    set predicted [dict get [built_predictions] tt iq]
     set log [ngspice_log [file join $scratch iq] [regulator_deck "sizing Iq at tt" $schematic \
         {cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} 27 3.3 {
             "op"
@@ -393,6 +417,35 @@ test sizing-6.3 {predicted margin within 10 degrees and crossing within 1.4 time
     }
     set results
 } -result {ok ok ok ok ok ok ok ok ok ok ok ok}
+
+# The flag bench finds each trip in 20 uA and 0.5 mV steps. A current
+# trip within 5 % of the prediction and a VOUT trip within 2 mV catch a
+# factor of 2, and a low trip read for a high one, which lies three
+# times or 120 mV away.
+test sizing-6.4 {predicted trip points at tt agree with the flag bench} -body {
+    set predicted [dict get [built_predictions] tt trips]
+    set sizes [apply {{path} {source $path; return $sizes}} $sizes_file]
+    set folder [file join $scratch flag]
+    lassign [run_check [file join $root bench corners.tcl] run \
+        -bench [file join $root bench flag.sp] -at tt/typ/3.3/27 -out $folder -jobs 1 \
+        -param sense_ratio=[dict get $sizes K] -post "tclsh bench/flag.tcl"] status output
+    if {$status != 0} {
+        error "flag bench at tt failed: $output"
+    }
+    set results {}
+    foreach {window figure scale tolerance} {
+        ilo trip_ilo_ma 1e-3 0.05  ihi trip_ihi_ma 1e-3 0.05
+        vlo trip_vlo_v  1.0  2e-3  vhi trip_vhi_v  1.0  2e-3
+    } {
+        regexp -line "^\\S+: $figure = (\\S+)\$" $output -> value
+        set simulated [expr {$value * $scale}]
+        set expected [dict get $predicted $window]
+        puts [format "trip %s at tt: predicted %.5g, flag bench %.5g" $window $expected $simulated]
+        lappend results [within $simulated $expected \
+            [expr {$window in {ilo ihi} ? $tolerance * $expected : $tolerance}]]
+    }
+    set results
+} -result {ok ok ok ok}
 
 file delete -force $scratch
 cleanupTests

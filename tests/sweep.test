@@ -61,7 +61,7 @@ test sweep-1.3 {device table has its two header lines and the whole grid} -body 
     list [lrange [split $text \n] 0 1] [llength $lines] \
          [lrange [lindex $lines 0] 0 2] [lrange [lindex $lines 144] 0 2] \
          [lrange [lindex $lines 145] 0 2] [lrange [lindex $lines end] 0 2]
-} -result {{{# device pmos_unit model sg13_hv_pmos w 5u l 2u corner tt temp 27} {# vsb vgs vds id gm gds gmb vdsat vth cgg cgd cjd cjs}} 17255 {0 0.000 0.05} {0 3.600 0.05} {0 0.000 0.1} {2.4 3.600 3.6}}
+} -result {{{# device pmos_unit model sg13_hv_pmos w 5u l 2u corner tt temp 27} {# vsb vgs vds id gm gds gmb vdsat vth cgg cgd cjd cjs}} 22185 {0 0.000 0.05} {0 3.600 0.05} {0 0.000 0.1} {3.2 3.600 3.6}}
 
 test sweep-1.4 {PMOS current rises with Vsg, and back bias raises the threshold} -body {
     set lines [data_lines [file join $folder pmos_unit.tbl]]
@@ -198,11 +198,11 @@ proc attempt_rows {file} {
 
 test sweep-3.1 {whole grid is read} -body {
     attempt_rows [raw_rows whole 0]
-} -result {17255 rows}
+} -result {22185 rows}
 
 test sweep-3.2 {grid short of one row fails} -body {
     attempt_rows [raw_rows short 1]
-} -match glob -result {error: sweep: *short.dat has 17254 rows, not 17255}
+} -match glob -result {error: sweep: *short.dat has 22184 rows, not 22185}
 
 test sweep-3.3 {missing output fails} -body {
     attempt_rows [file join $scratch absent.dat]
