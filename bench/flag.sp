@@ -67,13 +67,15 @@ foreach position 1 2 3 4 5 6
 end
 
 * sense current at the sort condition
-let sense = sense_a[225]
-let load  = load_a[225]
-let ratio = v(ratio)[0]
+* The vectors are named apart from the nodes SENSE and ratio, because
+* a name that fails to be set falls back on the node's vector.
+let sort_sense = sense_a[225]
+let sort_load  = load_a[225]
+let sort_ratio = v(ratio)[0]
 echo "quantity value" > flag_sense.txt
-echo "sense_a $&sense" >> flag_sense.txt
-echo "load_a $&load" >> flag_sense.txt
-echo "sense_ratio $&ratio" >> flag_sense.txt
+echo "sense_a $&sort_sense" >> flag_sense.txt
+echo "load_a $&sort_load" >> flag_sense.txt
+echo "sense_ratio $&sort_ratio" >> flag_sense.txt
 
 dc Iload 12m 0.5m -20u
 let load_a  = i(Vload)

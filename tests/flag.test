@@ -1,0 +1,517 @@
+# ----------------------------------------------------------------------
+# flag.test  Flag bench on its stand-in, and the flag reader
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root bench flag.tcl]
+set scratch [scratch_folder flag]
+set runner  [file join $root bench corners.tcl]
+set reader  [file join $root bench flag.tcl]
+set bench   [file join $root bench flag.sp]
+set standin [file join $cases flag_standin.spice]
+set typical tt/typ/3.3/27
+
+# The stand-in's sense copy is 1/98 of its pass current, and every run
+# below gives it a design ratio of 100.
+set ratio 100
+
+# Trips of the stand-in in the bench's sweeps, each with how far the
+# printed figure may lie from it, and one step of its sweep
+#
+# The load trips are the pass-current edges of 2.31 and 7.91 mA less
+# 10 uA into the divider at 1.20 V and 1.2 nA into the 1 Gohm of Rshort.
+# Each edge then lies 1.2 nA below a row of the 20 uA sweep, at 2.30 and
+# 7.90 mA, so both sweeps cross half-way between that row and the one
+# below, at 2.29 and 7.89 mA. That is 9.9988 uA from the edge, inside
+# half a step.
+#
+# The VOUT edges of 1.137 and 1.262 V fall on rows of the 0.5 mV sweep,
+# which read PASS or FAIL as the sweep value happens to round. Each
+# sweep then crosses 0.25 mV to one side, and so can the mean where both
+# round alike. The 5 uV beyond that is half the last decimal printed.
+set trips {
+    trip_ilo_ma  2.2999988  0.010     0.020
+    trip_ihi_ma  7.8999988  0.010     0.020
+    trip_vlo_v   1.137      0.000255  0.0005
+    trip_vhi_v   1.262      0.000255  0.0005
+}
+
+proc within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, not $expected within $tolerance"
+}
+
+# Exit code and figures of one deck on a netlist at tt, run by the
+# corner runner in a folder of its own. The figures are a dict, or the
+# runner's output where the run failed.
+proc bench_run {name deck netlist args} {
+    set folder [file join $::scratch $name]
+    lassign [run_check $::runner run -bench $deck -netlist $netlist -at $::typical \
+        -out $folder -jobs 1 {*}$args] status output
+    if {$status != 0} {
+        return [list $status $output]
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\S+: (\w+) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    list 0 $figures
+}
+
+# Figures of the flag bench on a netlist, read by the flag reader
+proc flag_figures {name deck netlist} {
+    lassign [bench_run $name $deck $netlist -param sense_ratio=$::ratio \
+        -post "tclsh bench/flag.tcl"] status figures
+    if {$status != 0} {
+        error "flag bench in $name failed: $figures"
+    }
+    return $figures
+}
+
+# A copy of the stand-in in the scratch folder with one line replaced
+proc standin_variant {name pattern replacement} {
+    set text [read_text $::standin]
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "no line of the stand-in matches '$pattern'"
+    }
+    set path [file join $::scratch $name.spice]
+    write_text $path $text
+    return $path
+}
+
+# Exit code and output of the reader on the right set of case files with
+# some of them replaced, given as pairs of cases, sense, current_up,
+# current_down, vout_up or vout_down and a file. A bare name is a file
+# of tests/cases.
+proc reader {args} {
+    set files [dict merge {
+        cases         flag_cases_right.txt
+        sense         flag_sense.txt
+        current_up    flag_current_up.txt
+        current_down  flag_current_down.txt
+        vout_up       flag_vout_up.txt
+        vout_down     flag_vout_down.txt
+    } $args]
+    set paths [lmap name [dict values $files] {
+        expr {[file pathtype $name] eq "relative" ? [file join $::cases $name] : $name}
+    }]
+    run_check $::reader {*}$paths
+}
+
+# The five counts that the reader prints for a case table
+proc counts {cases} {
+    lassign [reader cases $cases] status output
+    if {$status != 0} {
+        return "exit $status: $output"
+    }
+    set found {}
+    foreach name {healthy_pass short_fail iwindow_ok vwindow_ok cases_right} {
+        regexp -line "^$name = (\\S+)\$" $output -> value
+        lappend found $value
+    }
+    return $found
+}
+
+# The lines of the figures named, as the reader prints them
+proc printed {output names} {
+    lmap name $names {
+        if {![regexp -line "^$name = .*\$" $output line]} {
+            error "reader printed no figure $name"
+        }
+        set line
+    }
+}
+
+# Low and high trip of one sweep table of tests/cases, current or vout,
+# read as a sweep up or down
+proc window {kind direction name} {
+    set path [file join $::cases $name]
+    set rows [flag::read_sweep $path [dict get $flag::headers $kind] $direction]
+    lmap trip [flag::window_trips $path $rows] {format %.6g $trip}
+}
+
+# ----------------------------------------------------------------------
+# Runs on the stand-in
+# ----------------------------------------------------------------------
+
+set healthy [flag_figures healthy $bench $standin]
+
+# The bench with its 5.4 mA case read at 8.4 mA, in a scratch copy
+set copy [file join $scratch moved]
+file mkdir [file join $copy bench]
+file copy $bench [file join $copy bench flag.sp]
+exec patch -d $copy -p1 -i [file join $cases flag_moved_point.patch]
+set moved [flag_figures moved [file join $copy bench flag.sp] $standin]
+
+# ----------------------------------------------------------------------
+# Flag cases on the stand-in
+# ----------------------------------------------------------------------
+
+test flag-1.1 {stand-in reads all ten cases right} -body {
+    lmap name {healthy_pass short_fail iwindow_ok vwindow_ok cases_right} {
+        dict get $healthy $name
+    }
+} -result {1 1 1 1 10}
+
+# The 5.4 mA case read at 8.4 mA reads FAIL, past the 7.90 mA trip, so
+# the current window and one case go wrong and nothing else.
+test flag-1.2 {one case read past its trip prints nine right cases} -body {
+    lmap name {healthy_pass short_fail iwindow_ok vwindow_ok cases_right} {
+        dict get $moved $name
+    }
+} -result {1 1 0 1 9}
+
+# Eforce at a gain of 1 holds VOUT at the level whatever SENSE sits at,
+# and the stand-in regulates SENSE to 1.20 V in all four.
+test flag-1.3 {each forced case reaches its test voltage within 1 mV} -body {
+    lmap {name level} {
+        vout_reached_1v12 1.12  vout_reached_1v16 1.16
+        vout_reached_1v24 1.24  vout_reached_1v28 1.28
+    } {
+        within [dict get $healthy $name] $level 1e-3
+    }
+} -result {ok ok ok ok}
+
+# The stand-in with a longer upper divider resistor regulates SENSE to
+# 1.22 V, where a fixed offset of the forcing source from 1.20 V would
+# leave each forced VOUT 20 mV off.
+test flag-1.4 {forced cases reach their test voltages with SENSE at 1.22 V} -body {
+    set netlist [standin_variant high_sense {^Rtop .*$} \
+        {Rtop           SENSE        feedback     62k}]
+    set figures [flag_figures high_sense $bench $netlist]
+    concat [dict get $figures cases_right] [lmap {name level} {
+        vout_reached_1v12 1.12  vout_reached_1v16 1.16
+        vout_reached_1v24 1.24  vout_reached_1v28 1.28
+    } {
+        within [dict get $figures $name] $level 1e-3
+    }]
+} -result {10 ok ok ok ok}
+
+# ----------------------------------------------------------------------
+# Trip points on the stand-in
+# ----------------------------------------------------------------------
+
+set number 1
+foreach {name expected tolerance step} $trips {
+    test flag-2.$number "$name equals the stand-in's $expected within $tolerance" -body {
+        within [dict get $healthy $name] $expected $tolerance
+    } -result ok
+    incr number
+}
+
+# The sweep up approaches each trip from one side and the sweep down
+# from the other. The load edges lie between the same two rows both
+# ways, so their gaps are 0, and a VOUT edge on a row leaves at most one
+# step between the two crossings. The 5 uV is half the last decimal
+# printed, as above.
+test flag-2.5 {sweeps up and down cross each trip within one step of each other} -body {
+    lmap {name expected tolerance step} $trips {
+        within [dict get $healthy [regsub {_(ma|v)$} $name {_gap_\1}]] 0 [expr {$step + 5e-6}]
+    }
+} -result {ok ok ok ok}
+
+# ----------------------------------------------------------------------
+# Sense error on the stand-in
+# ----------------------------------------------------------------------
+
+# At 5 mA the pass current is the load, 10 uA of divider at 1.20 V and
+# 1.2 nA into the 1 Gohm, and the kit device carries 1/98 of it. A
+# ratio of 100 then reads 100 / 98 times the load current, less one.
+# An operating point of the stand-in reads the hand value, and the
+# sweep point that the bench reads lies 0.0005 % above it at tt.
+test flag-3.1 {sense error equals the hand value of the stand-in within 0.001 %} -body {
+    set pass [expr {5e-3 + 1.2 / 120e3 + 1.2 / 1e9}]
+    set hand [expr {($ratio * $pass / 98 / 5e-3 - 1) * 100}]
+    within [dict get $healthy sense_err_pct] $hand 1e-3
+} -result ok
+
+test flag-3.2 {run without the sense ratio fails} -body {
+    lassign [bench_run no_ratio $bench $standin -post "tclsh bench/flag.tcl"] status output
+    set log [read_text [file join $scratch no_ratio tt_typ_3.3_27 run.log]]
+    list $status [regexp {tt_typ_3.3_27: failed} $output] \
+        [regexp -line {^Undefined parameter \[sense_ratio\]} $log]
+} -result {1 1 1}
+
+# The stand-in with its kit device replaced by a resistor has no device
+# for the probe to read. ngspice prints the error, and the sense row
+# then takes the vector of node SENSE over the whole load sweep, so the
+# run fails and the reader alone would fail it too.
+test flag-3.3 {run on a netlist without the sense cascode fails} -body {
+    set netlist [standin_variant no_cascode {^Xsense_cascode .*$} \
+        {Rsense_load    sense_drain  VIN          10k}]
+    lassign [bench_run no_cascode $bench $netlist -param sense_ratio=$ratio \
+        -post "tclsh bench/flag.tcl"] status output
+    set folder [file join $scratch no_cascode tt_typ_3.3_27]
+    lassign [run_check $reader {*}[lmap file $flag::files {file join $folder $file}]] \
+        reader_status reader_output
+    list $status [regexp {failed, ngspice reported 'Error: RHS "abs\(@n.xdut.xsense_cascode} $output] \
+        $reader_status [regexp {flag_sense.txt: line 2 holds \d+ fields, not 2$} $reader_output]
+} -result {1 1 1 1}
+
+# ----------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------
+
+# The current tables run at a VIN of 3.3 V, so PASS crosses at 1.65 V.
+# In the sweep up it rises from 1.05 V at 2 mA to 2.55 V at 3 mA and
+# crosses 0.60 / 1.50 of the way, at 2.40 mA. It falls from 2.65 V at
+# 7 mA to 0.15 V at 8 mA and crosses at 1.00 / 2.50, 7.40 mA. In the
+# sweep down the same steps give 0.30 / 1.50, 2.20 mA, and 0.70 / 1.00,
+# 7.70 mA. The trips are 2.30 and 7.55 mA, 0.20 and 0.30 mA apart.
+#
+# The VOUT tables run at 3.0 V, so PASS crosses at 1.50 V, and their
+# rows lie 20 mV apart. Up, the crossings lie 1.20 / 1.50 of a row above
+# 1.12 V, at 1.136 V, and 0.30 / 1.50 above 1.26 V, at 1.264 V. Down,
+# they lie 0.30 / 1.50 above 1.14 V, at 1.144 V, and 0.70 / 1.00 above
+# 1.24 V, at 1.254 V. The trips are 1.140 and 1.259 V, 8 and 10 mV
+# apart.
+test flag-4.1 {right set prints every figure} -body {
+    reader
+} -result {0 {healthy_pass = 1
+short_fail = 1
+iwindow_ok = 1
+vwindow_ok = 1
+cases_right = 10
+vout_reached_1v12 = 1.12003
+vout_reached_1v16 = 1.15998
+vout_reached_1v24 = 1.24001
+vout_reached_1v28 = 1.27996
+trip_ilo_ma = 2.30000
+trip_ihi_ma = 7.55000
+trip_vlo_v = 1.14000
+trip_vhi_v = 1.25900
+trip_ilo_gap_ma = 0.20000
+trip_ihi_gap_ma = 0.30000
+trip_vlo_gap_v = 0.00800
+trip_vhi_gap_v = 0.01000
+sense_err_pct = 2.00000}}
+
+test flag-4.2 {rows in another order read the same} -body {
+    expr {[reader cases flag_cases_shuffled.txt] eq [reader]}
+} -result 1
+
+# 49 uA of sense current at a ratio of 100 reads 4.9 mA for 5 mA, 2 %
+# low.
+test flag-4.3 {sense copy below the load prints the magnitude of its error} -body {
+    printed [lindex [reader sense flag_sense_low.txt] 1] sense_err_pct
+} -result {{sense_err_pct = 2.00000}}
+
+# ----------------------------------------------------------------------
+# Groupings
+# ----------------------------------------------------------------------
+
+test flag-5.1 {healthy part reading FAIL} -body {
+    counts flag_cases_healthy_fail.txt
+} -result {0 1 1 1 9}
+
+# Either fault alone reading PASS loses the short case.
+test flag-5.2 {shorted load reading PASS with the hard short FAIL} -body {
+    counts flag_cases_short_load_pass.txt
+} -result {1 0 1 1 9}
+
+test flag-5.3 {hard short reading PASS with the shorted load FAIL} -body {
+    counts flag_cases_hard_short_pass.txt
+} -result {1 0 1 1 9}
+
+test flag-5.4 {1.6 mA reading PASS} -body {
+    counts flag_cases_load_1m6_pass.txt
+} -result {1 1 0 1 9}
+
+test flag-5.5 {5.4 mA reading FAIL} -body {
+    counts flag_cases_load_5m4_fail.txt
+} -result {1 1 0 1 9}
+
+test flag-5.6 {VOUT at 1.16 V reading FAIL} -body {
+    counts flag_cases_vout_1v16_fail.txt
+} -result {1 1 1 0 9}
+
+test flag-5.7 {VOUT at 1.28 V reading PASS} -body {
+    counts flag_cases_vout_1v28_pass.txt
+} -result {1 1 1 0 9}
+
+# ----------------------------------------------------------------------
+# Thresholds
+# ----------------------------------------------------------------------
+
+# These tables run at 3.0 V, where 90 % is 2.7 V and 10 % is 0.3 V. At
+# 3.3 V, 2.701 V would be undecided, so each row is read against its
+# own VIN.
+test flag-6.1 {healthy PASS at 2.701 V of 3.0 V reads PASS} -body {
+    counts flag_cases_high_decided.txt
+} -result {1 1 1 1 10}
+
+test flag-6.2 {healthy PASS at 2.699 V of 3.0 V is undecided and wrong} -body {
+    counts flag_cases_high_undecided.txt
+} -result {0 1 1 1 9}
+
+test flag-6.3 {shorted load PASS at 0.299 V of 3.0 V reads FAIL} -body {
+    counts flag_cases_low_decided.txt
+} -result {1 1 1 1 10}
+
+test flag-6.4 {shorted load PASS at 0.301 V of 3.0 V is undecided and wrong} -body {
+    counts flag_cases_low_undecided.txt
+} -result {1 0 1 1 9}
+
+test flag-6.5 {readings just past and just inside both limits at 3.3 V} -body {
+    list [flag::reading 3.3 2.971] [flag::reading 3.3 2.969] [flag::reading 3.3 0.329] \
+         [flag::reading 3.3 0.331]
+} -result {pass undecided fail undecided}
+
+# ----------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------
+
+# The rows of the right set's sweep up written as a sweep down, and
+# those of its sweep down written as a sweep up, give the same means and
+# gaps.
+test flag-7.1 {sweeps up and down swapped print the same trips} -body {
+    set names {trip_ilo_ma trip_ihi_ma trip_ilo_gap_ma trip_ihi_gap_ma}
+    set swapped [reader current_up flag_current_up_wide.txt \
+        current_down flag_current_down_narrow.txt]
+    list [lindex $swapped 0] [expr {[printed [lindex $swapped 1] $names] eq
+        [printed [lindex [reader] 1] $names]}]
+} -result {0 1}
+
+# The first row at 3 mA reads 1.66 V, just above 1.65 V, so the low trip
+# goes to 3 mA. The high one crosses at 7.40 mA as in the right set.
+test flag-7.2 {low trip below the first row goes to the bottom of the sweep} -body {
+    window current up flag_current_up_below.txt
+} -result {0.003 0.0074}
+
+# The last row at 1.24 V reads 1.51 V, just above 1.50 V, so the high
+# trip goes to 1.24 V. The low one crosses at 1.136 V as in the right
+# set.
+test flag-7.3 {high trip above the last row goes to the top of the sweep} -body {
+    window vout up flag_vout_up_above.txt
+} -result {1.136 1.24}
+
+# PASS peaks at 1.64 V, just below 1.65 V, so the low trip goes to the
+# top at 9 mA and the high trip to the bottom at 1 mA.
+test flag-7.4 {window that never reads PASS puts its trips at the far ends} -body {
+    window current up flag_current_up_never.txt
+} -result {0.009 0.001}
+
+test flag-7.5 {two rising crossings fail} -body {
+    reader vout_up flag_vout_up_two_rises.txt
+} -match glob -result {1 {flag: */flag_vout_up_two_rises.txt: PASS crosses half of VIN 2 times rising and 1 times falling}}
+
+test flag-7.6 {two falling crossings fail} -body {
+    reader current_down flag_current_down_two_falls.txt
+} -match glob -result {1 {flag: */flag_current_down_two_falls.txt: PASS crosses half of VIN 1 times rising and 2 times falling}}
+
+test flag-7.7 {drive repeated in a sweep up fails} -body {
+    reader current_up flag_current_up_flat.txt
+} -match glob -result {1 {flag: */flag_current_up_flat.txt: line 7 does not move the drive up}}
+
+test flag-7.8 {drive repeated in a sweep down fails} -body {
+    reader vout_down flag_vout_down_flat.txt
+} -match glob -result {1 {flag: */flag_vout_down_flat.txt: line 6 does not move the drive down}}
+
+test flag-7.9 {VOUT header on a current sweep fails} -body {
+    reader current_down flag_current_down_header.txt
+} -match glob -result {1 {flag: */flag_current_down_header.txt: header is not 'i-sweep load_a pass_v vin_v'}}
+
+test flag-7.10 {word in a sweep field fails} -body {
+    reader vout_up flag_vout_up_word.txt
+} -match glob -result {1 {flag: */flag_vout_up_word.txt: line 6 holds a field that is not a finite number}}
+
+test flag-7.11 {sweep row with a field missing fails} -body {
+    reader vout_down flag_vout_down_short_row.txt
+} -match glob -result {1 {flag: */flag_vout_down_short_row.txt: line 5 holds 3 fields, not 4}}
+
+test flag-7.12 {sweep of one row fails} -body {
+    reader current_up flag_current_up_one_row.txt
+} -match glob -result {1 {flag: */flag_current_up_one_row.txt: fewer than two rows}}
+
+test flag-7.13 {VIN of zero in a sweep row fails} -body {
+    reader current_down flag_current_down_zero_supply.txt
+} -match glob -result {1 {flag: */flag_current_down_zero_supply.txt: line 3 has a VIN that is not positive}}
+
+test flag-7.14 {each missing sweep file fails} -body {
+    set absent [file join $scratch absent.txt]
+    lmap table {current_up current_down vout_up vout_down} {
+        expr {[reader $table $absent] eq [list 1 "flag: $absent: cannot read the file"]}
+    }
+} -result {1 1 1 1}
+
+# ----------------------------------------------------------------------
+# Inputs that fail
+# ----------------------------------------------------------------------
+
+test flag-8.1 {missing condition fails} -body {
+    reader cases flag_cases_missing.txt
+} -match glob -result {1 {flag: */tests/cases/flag_cases_missing.txt: no row vout_1v28}}
+
+test flag-8.2 {condition listed twice fails} -body {
+    reader cases flag_cases_doubled.txt
+} -match glob -result {1 {flag: */flag_cases_doubled.txt: line 7 lists load_3m4 a second time}}
+
+test flag-8.3 {unknown condition fails} -body {
+    reader cases flag_cases_unknown.txt
+} -match glob -result {1 {flag: */flag_cases_unknown.txt: line 7 names 'load_2m5', which the bench does not write}}
+
+test flag-8.4 {garbled number fails} -body {
+    reader cases flag_cases_garbled.txt
+} -match glob -result {1 {flag: */flag_cases_garbled.txt: line 7 holds a field that is not a finite number}}
+
+test flag-8.5 {row with a field missing fails} -body {
+    reader cases flag_cases_short_row.txt
+} -match glob -result {1 {flag: */flag_cases_short_row.txt: line 8 holds 3 fields, not 4}}
+
+test flag-8.6 {wrong header fails} -body {
+    reader cases flag_cases_header.txt
+} -match glob -result {1 {flag: */flag_cases_header.txt: header is not 'condition vin_v pass_v vout_v'}}
+
+test flag-8.7 {VIN of zero fails} -body {
+    reader cases flag_cases_zero_supply.txt
+} -match glob -result {1 {flag: */flag_cases_zero_supply.txt: VIN of hard_short is not positive}}
+
+test flag-8.8 {missing case file fails} -body {
+    reader cases [file join $scratch absent.txt]
+} -result [list 1 "flag: [file join $scratch absent.txt]: cannot read the file"]
+
+test flag-8.9 {missing sense file fails} -body {
+    reader sense [file join $scratch absent.txt]
+} -result [list 1 "flag: [file join $scratch absent.txt]: cannot read the file"]
+
+test flag-8.10 {sense value that is not a number fails} -body {
+    reader sense flag_sense_garbled.txt
+} -match glob -result {1 {flag: */flag_sense_garbled.txt: line 2 holds a field that is not a finite number}}
+
+test flag-8.11 {zero load current fails} -body {
+    reader sense flag_sense_no_load.txt
+} -match glob -result {1 {flag: */flag_sense_no_load.txt: load current is not positive}}
+
+test flag-8.12 {sense ratio of zero fails} -body {
+    reader sense flag_sense_no_ratio.txt
+} -match glob -result {1 {flag: */flag_sense_no_ratio.txt: sense ratio is not positive}}
+
+test flag-8.13 {no file given and no SIGNOFF_DIR fails} -body {
+    set saved [array get env SIGNOFF_DIR]
+    unset -nocomplain env(SIGNOFF_DIR)
+    try {
+        run_check $reader
+    } finally {
+        array set env $saved
+    }
+} -result {2 {flag: no files given and SIGNOFF_DIR is not set}}
+
+test flag-8.14 {five files given fail with the usage} -body {
+    run_check $reader {*}[lrepeat 5 [file join $cases flag_cases_right.txt]]
+} -result {2 {flag: usage: tclsh bench/flag.tcl [CASES SENSE CURRENT_UP CURRENT_DOWN VOUT_UP VOUT_DOWN]}}
+
+# A field such as 'load_3m4=3.3' quoted back would print an equals sign
+# in the failure line.
+test flag-8.15 {row that begins with no name fails} -body {
+    reader cases flag_cases_equals.txt
+} -match glob -result {1 {flag: */flag_cases_equals.txt: line 6 does not begin with a name}}
+
+file delete -force $scratch
+cleanupTests
