@@ -17,8 +17,6 @@ Rshort     VOUT   0      1G
 Vlevel     level  0      1.2
 Eforce     VOUT   SENSE  level  SENSE  0
 
-.option rshunt = 1e12
-
 * The design sense ratio, which the sizing script writes as a parameter,
 * reaches the control script as the voltage of this source.
 Vratio     ratio  0      {sense_ratio}
