@@ -61,11 +61,8 @@ proc flag::fail {path message} {
 # Files
 # ----------------------------------------------------------------------
 
-# Numbers of each named row of a file as a dict. The first line is the
-# header, and each row after it holds one of the names and a finite
-# number for every other column. A row missing, named twice or not
-# named at all fails.
-proc flag::read_rows {path header names} {
+# Lines of a file after its header, which must read as given
+proc flag::read_lines {path header} {
     if {[catch {open $path r} channel]} {
         fail $path "cannot read the file"
     }
@@ -76,11 +73,19 @@ proc flag::read_rows {path header names} {
     if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
         fail $path "header is not '$header'"
     }
+    return [lrange $lines 1 end]
+}
 
+# Numbers of each named row of a file as a dict. The first line is the
+# header, and each row after it holds one of the names and a finite
+# number for every other column. A row missing, named twice or not
+# named at all fails.
+proc flag::read_rows {path header names} {
+    set lines [read_lines $path $header]
     set columns [llength $header]
     set rows [dict create]
     set line_number 1
-    foreach line [lrange $lines 1 end] {
+    foreach line $lines {
         incr line_number
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != $columns} {
@@ -160,19 +165,10 @@ proc flag::all_right {right names} {
 # Rows of a sweep table as lists of drive, PASS and VIN, with the drive
 # moving one way only, up or down as named
 proc flag::read_sweep {path header direction} {
-    if {[catch {open $path r} channel]} {
-        fail $path "cannot read the file"
-    }
-    set text [read $channel]
-    close $channel
-
-    set lines [split [string trimright $text] \n]
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
-        fail $path "header is not '$header'"
-    }
+    set lines [read_lines $path $header]
     set rows {}
     set line_number 1
-    foreach line [lrange $lines 1 end] {
+    foreach line $lines {
         incr line_number
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 4} {

@@ -300,17 +300,22 @@ proc ldo::copy_current {corner sizes sense vdd} {
     return [list $copy $gate_voltage]
 }
 
-# Sense path at one corner and load, kept once worked out
-proc ldo::sense_point {corner sizes load} {
+# Result of a command, kept under its key once worked out
+proc ldo::kept {key command} {
     variable cache
+    if {![info exists cache($key)]} {
+        set cache($key) [uplevel 1 $command]
+    }
+    return $cache($key)
+}
+
+# Sense path at one corner and load
+proc ldo::sense_point {corner sizes load} {
     set key [list sense $corner $load]
     foreach name {K bias_segments divider_segments ladder_segments sense_segments sense_cascode_fingers} {
         lappend key [dict get $sizes $name]
     }
-    if {![info exists cache($key)]} {
-        set cache($key) [sense_path $corner $sizes $load]
-    }
-    return $cache($key)
+    return [kept $key [list sense_path $corner $sizes $load]]
 }
 
 # The pass gate that the main units need, the sense unit's copy with
@@ -370,14 +375,9 @@ proc ldo::sense_path {corner sizes load} {
         nodes [dict create sense_level $level sense_gate $gate sense_amp_source $source sense_amp_diode $diode]]
 }
 
-# Comparator at balance, kept once worked out
 proc ldo::comparator_point {corner common vsg_master} {
-    variable cache
-    set key [list comparator $corner $common $vsg_master]
-    if {![info exists cache($key)]} {
-        set cache($key) [comparator_balance $corner $common $vsg_master]
-    }
-    return $cache($key)
+    return [kept [list comparator $corner $common $vsg_master] \
+                 [list comparator_balance $corner $common $vsg_master]]
 }
 
 # Comparator at balance with both inputs at the common mode: its tail,
