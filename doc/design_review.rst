@@ -58,10 +58,10 @@ sections given in the fix column are those of makhv architecture.
      - Planted fault tail_doubled, tests/faults/tail_doubled.patch,
        which must fail spec:iq. The OTA still draws twice its tail after
        the change of doc/sizing.rst, section 2. The fixed tail is now
-       4.7 uA, sized for the light-load margin, and without the
-       self-test path the fault lifts Iq only to 36.4 uA at ff_hot.
-       tests/tail_doubled.test records the miss, and the fault gets its
-       [[fault]] entry once it is caught.
+       4.7 uA, sized for the light-load margin, and with the self-test
+       path in the schematic the fault lifts Iq only to 46.0 uA at
+       ff_hot. tests/tail_doubled.test records the miss, and the fault
+       gets its [[fault]] entry once it is caught.
      - listed miss
    * - 3
      - The PMOS sense cascode has its source at VOUT. With its n-well at
@@ -73,10 +73,13 @@ sections given in the fix column are those of makhv architecture.
        40 um wide at L = 0.5 um, and its gate is driven down to 0.2 V. The
        schematic and the layout name the well net of every PMOS (sections
        4.1 and 4.3).
-     - Spec rows flag_healthy and flag_trip_ilo at ss_cold, and the
-       stretch row sense_error, all run by the flag bench in the sign-off
-       run (signoff bench flag).
-     - planned
+     - The sense cascode has its own well on sense_drain, 22 fingers of
+       5/0.5 um, and its gate sat at 0.407 V at 12 mA and tt in run S2
+       of doc/self_test.rst. Spec rows flag_healthy and flag_trip_ilo,
+       met on the schematic at ss_cold and every other corner in run F of
+       doc/self_test.rst, section 5, the low trip at 2.33 mA at ss_cold.
+       The stretch row sense_error, met at 0.048 to 0.110 %.
+     - met on the schematic
    * - 4
      - Sign-off as first planned needed about 117 core-minutes before DRC,
        LVS and extraction, against 35 minutes on two cores. The campaign
@@ -112,13 +115,17 @@ sections given in the fix column are those of makhv architecture.
        1.145 V, below a trip allowed at 1.155 V, and a healthy part reads
        FAIL.
      - moderate
-     - A behavioural source of the test voltage less V(SENSE) sets VOUT
+     - A controlled source of the test voltage less V(SENSE) sets VOUT
        absolutely, and the flag bench prints the VOUT reached (section
-       8.5).
-     - Spec rows flag_vwindow, flag_trip_vlo and flag_trip_vhi. The flag
-       bench tests, tests/flag.test, hold the reached VOUT to the test
-       voltage within 1 mV.
-     - planned
+       8.5). The bench uses a linear source, because the product form
+       found no operating point at -40 C.
+     - Spec rows flag_vwindow, flag_trip_vlo and flag_trip_vhi, met on
+       the schematic at every corner in run F of doc/self_test.rst, and
+       the reached VOUT of every forced case within 5 uV of its level.
+       The flag bench tests, tests/flag.test, hold the reached VOUT to
+       the test voltage within 1 mV on a stand-in, also with SENSE
+       regulated to 1.22 V, and pass.
+     - met on the schematic
    * - 7
      - The 120 kohm of the divider at the OTA input gate made a pole at 6.5
        to 7.1 MHz in a kit ac run. It costs 16 to 29 degrees at a crossover
@@ -141,13 +148,18 @@ sections given in the fix column are those of makhv architecture.
        time, and corner runs carry no mismatch, so nothing held the trip
        tolerances.
      - moderate
-     - The flag bench bisects the four trip points in every run. The rows
-       hold them between their test points at every corner and at 3 sigma
-       of 30 samples, and the all-samples row is dropped (section 8.5).
+     - The flag bench finds the four trip points in every run, by dc
+       sweeps up and down in place of the bisection of section 8.5, for
+       runtime (doc/self_test.rst, section 4). The rows hold them between
+       their test points at every corner and at 3 sigma of 30 samples,
+       and the all-samples row is dropped.
      - Spec rows flag_trip_ilo, flag_trip_ihi, flag_trip_vlo and
-       flag_trip_vhi at every corner, and their _mc rows at tt, ss_cold
-       and ff_hot.
-     - planned
+       flag_trip_vhi, met on the schematic at every corner in run F of
+       doc/self_test.rst, and their _mc rows, met at tt, ss_cold and
+       ff_hot, the VOUT trips within 1.1348 to 1.2717 V at 3 sigma. The
+       sizing script stops when a predicted trip with its predicted
+       3 sigma spread leaves its test points.
+     - met on the schematic
    * - 9
      - An open gate tied to its old net through 1 Gohm keeps its old
        voltage. Opening the OTA reference input this way left VOUT at
@@ -168,9 +180,13 @@ sections given in the fix column are those of makhv architecture.
      - Ten cases, in which the short case is right only when both the
        shorted load and the hard short read FAIL (section 8.5).
      - The flag bench tests, tests/flag.test, in which one case forced
-       wrong prints 9. Spec row flag_short with the planted fault
-       sense_ratio_halved, which must fail spec:flag_short.
-     - planned
+       wrong by a patch to a scratch copy of the deck prints 9, and
+       passes. Spec row flag_short, met on the schematic at every corner
+       in run F of doc/self_test.rst. The planted fault
+       sense_ratio_halved, which must fail spec:flag_short, is caught
+       in run D2 of doc/sizing.rst and read short_fail 0 at tt and
+       ss_cold in the runs of doc/self_test.rst, section 7.
+     - met on the schematic
 
 The specification runs the rows vout_mc, iq_mc, pm_mc, psrr_mc and the four
 flag_trip_*_mc rows at 3 sigma of 30 mismatch samples at tt, ss_cold and
@@ -701,9 +717,9 @@ The states used in sections 2 to 7 are defined below.
      - The covering check runs and does not catch the case. The miss stays
        on the printed list with its reason.
 
-Findings 4, 12, 17 and 26 are passing. Findings 1, 5, 7, 11, 14 to 16,
-18, 24 and 25 and case S1 are met on the schematic. Finding 2 is a listed
-miss. Findings 3, 6, 8 to 10, 13 and 19 to 23 are planned.
+Findings 4, 12, 17 and 26 are passing. Findings 1, 3, 5 to 8, 10, 11,
+14 to 16, 18, 24 and 25 and case S1 are met on the schematic. Finding 2
+is a listed miss. Findings 9, 13 and 19 to 23 are planned.
 
 The planted faults of makhv architecture, section 8.4, are listed below
 with the check that must catch each. Those that no finding names are listed
@@ -728,7 +744,7 @@ too.
    * - sense_ratio_halved
      - spec:flag_short
      - finding 10
-     - planned
+     - passing
    * - fb_short
      - lvs
      - none

@@ -10,28 +10,32 @@ device data and writes its transistor-level schematic. It runs in tclsh
 and reads three inputs. The limits come from the ldo specification table,
 the application and budget figures from the input table sizing/ldo.inputs,
 and the device data from the kit sweeps under build/sizing/sweep. It writes
-the schematic build/sizing/ldo.spice, a Tcl file of sizes and predictions
-build/sizing/ldo_sizes.tcl, and a report that `make netlist` keeps in
-build/sizing/ldo.report.
+the schematic build/sizing/ldo.spice, the design sense ratio for the flag
+bench in build/sizing/ldo_bench.spice, a Tcl file of sizes and
+predictions build/sizing/ldo_sizes.tcl, and a report that `make netlist`
+keeps in build/sizing/ldo.report.
 
 The schematic holds the pass array with both sense units, the feedback
 divider with Cff, the master bias, the forcing amplifier with its beta
 multiplier and start-up, the error amplifier with its adaptive tail and
 the replica that sets its cascode gate, and Cc from SENSE into the
-cascode source. Every device is a kit primitive of the 3.3 V set, written
-as one kit device per bank with the kit's ng, and every PMOS names its
-well net. The self-test path and the flag logic are not in it yet. The
-self-test sense unit drains into VOUT, and one NMOS holds PASS low.
+cascode source. It also holds the self-test path, the sense path, the
+window ladder, the four comparators and the PASS driver, whose sizing
+doc/self_test.rst gives. Every device is a kit primitive of the 3.3 V
+set, written as one kit device per bank with the kit's ng, and every
+PMOS names its well net.
 
-Every figure below comes from runs on this machine with the sizing
-script, the sweeps and the benches of commit c2a936d.
+The figures below come from runs on this machine after the self-test
+path was added. The runs of commit c2a936d, before it, are named too,
+because other documents cite them. The path moved the predicted margins
+of section 7.2 by at most 0.2 degrees.
 
-- Run S is `make netlist`, which sweeps the kit and runs the sizing script.
-- Run D is `signoff run signoff/ldo.toml`, whose spec check simulates the
-  dc and loop benches on the schematic at every corner and with 30
-  mismatch samples.
-- Run T is `tclsh tests/all.tcl`, whose sizing test runs the loop bench
-  at six points and the schematic with 30 mismatch samples.
+- Run S2 is `make netlist` at commit 565c738, which sweeps the kit and
+  runs the sizing script.
+- Run D2 is the sign-off run of section 8, at commit dfc573e.
+- Run T2 is tests/sizing.test on the schematic of run S2 (section 9).
+- Run S, run D and run T are `make netlist`, `signoff run
+  signoff/ldo.toml` and `tclsh tests/all.tcl` at commit c2a936d.
 
 2 Error amplifier
 =================
@@ -91,7 +95,10 @@ unit, with a unit of the wrong kind, with an unknown name or twice.
      - Loads of the predictions and of the saturation check
    * - trip_current_low, _high
      - 2.5, 7.5 mA
-     - Read for the self-test path, not used yet
+     - Nominal current trips of the self-test path
+   * - trip_voltage_low, _high
+     - 1.14, 1.26 V
+     - Nominal VOUT trips of the self-test path
    * - iq_budget
      - 40 uA
      - The design's own budget of makhv architecture, section 5.1
@@ -101,9 +108,6 @@ unit, with a unit of the wrong kind, with an unknown name or twice.
    * - ota_offset_budget, divider_offset_budget
      - 8 mV, 7 mV
      - 3 sigma budgets at VOUT of section 5.2
-   * - reserve_* (four lines)
-     - 9.4 uA in all
-     - Worst-corner currents of section 5.1 for the blocks not built yet
    * - pass_drive_max
      - 1.6 V
      - Source-gate voltage of the pass array at 10 mA, weakest corner
@@ -131,9 +135,16 @@ unit, with a unit of the wrong kind, with an unknown name or twice.
    * - margin_tolerance
      - 3 deg
      - Band below the best predicted margin in which the largest Cc is kept
+   * - ladder_current
+     - 1.5 uA
+     - Window ladder current at tt that its segment count starts from
+   * - sense_headroom_current
+     - 12 mA
+     - Load up to which the sense cascode must stay saturated
 
-The reserve of the adaptive tail is gone from the table, because the
-copy is now in the schematic and in the predicted Iq.
+The reserves for the blocks not built yet are gone from the table,
+because the self-test path is now in the schematic and in the predicted
+Iq.
 
 4 Kit sweeps
 ============
@@ -141,7 +152,7 @@ copy is now in the schematic and in the predicted Iq.
 `make sweeps` runs sizing/sweep.tcl, which runs the decks sizing/nmos.sp,
 sizing/pmos.sp and sizing/passives.sp at tt, ss_cold, ss_hot, ff_hot and
 ff_hot_low, one folder and one ngspice thread per corner. Each transistor
-table holds one finger over source-referred vgs, vds and back bias, with
+table holds one finger over source-referred vgs, vds and back bias up to 3.2 V, with
 its drain current, gm, gds, gmb, Vdsat, threshold, cgg, cgd, and the
 drain and source junction capacitances cjd and cjs of the ng = 1 finger.
 The units swept are listed below.
@@ -165,11 +176,12 @@ The units swept are listed below.
    * - pmos_mirror
      - sg13_hv_pmos
      - 5/5
-     - Input pair, PMOS output mirror, replica feed
+     - Input pair, PMOS output mirror, replica feed, tails, pairs and
+       pull-ups of the self-test path
    * - pmos_short
      - sg13_hv_pmos
      - 5/0.5
-     - Sense cascode of the self-test path, not used yet
+     - Sense cascode, flag logic and PASS driver
    * - bleed
      - sg13_hv_pmos
      - 0.5/200
@@ -177,15 +189,16 @@ The units swept are listed below.
    * - nmos_unit
      - sg13_hv_nmos
      - 2/20
-     - Forcing amplifier loads, PASS pull-down
+     - Forcing amplifier and comparator loads
    * - nmos_short
      - sg13_hv_nmos
      - 5/0.5
-     - Cascodes, replica, follower, multiplier, start-up switches
+     - Cascodes, replica, follower, multiplier, start-up switches,
+       comparator switches and flag logic
    * - nmos_load
      - sg13_hv_nmos
      - 2/10
-     - OTA load and sinks
+     - OTA load and sinks, sense amplifier loads
    * - nmos_copy
      - sg13_hv_nmos
      - 5/2
@@ -197,7 +210,9 @@ segments, the capacitance of one rhigh segment to its body, and the area,
 edge and unit capacitance of cap_cmim. The units pmos_mirror, pmos_short,
 bleed, nmos_short, nmos_load and nmos_copy have no leaf cell yet. The kit
 states an NMOS length range up to 10 um, which nmos_load meets and
-nmos_unit at 20 um does not.
+nmos_unit at 20 um does not. The back bias runs to 3.2 V because the
+pairs of the current comparators hold their sources near 1.2 V with
+their wells on VIN of up to 3.6 V.
 
 5 Derivation
 ============
@@ -213,28 +228,30 @@ the rule given.
 3. The master bias rppd gets the segments for 2.3 uA at tt, and the beta
    multiplier's rppd the segments at which a 1:4 pair of nmos_short fingers
    settles at 0.5 uA at tt.
-4. The fixed OTA tail is tried at four to one master fingers, the largest
-   first. A tail is skipped when its predicted Iq with the reserve passes
-   40 uA at a sizing corner. For each tail, the steps 5 to 8 run with Cc
+4. The self-test path is sized as doc/self_test.rst, section 2, gives,
+   before the tail, because its current counts in the Iq of every tail.
+5. The fixed OTA tail is tried at four to one master fingers, the largest
+   first. A tail is skipped when its predicted Iq passes 40 uA at a
+   sizing corner. For each tail, the steps 6 to 9 run with Cc
    in the middle of its window, and the first tail whose least predicted
    margin over the sizing corners and the three loads reaches 55 degrees
    is kept. When none does, the tail with the greatest least margin is
    kept.
-5. The input pair, the NMOS load with its sinks and the PMOS output mirror
+6. The input pair, the NMOS load with its sinks and the PMOS output mirror
    get the smallest area whose 3 sigma OTA offset at VOUT stays within
    8 mV at every corner and whose devices keep 0.1 V above Vdsat at
    ss_cold, ss_hot and ff_hot_low at 0.1 and 10 mA, with the copy
    included. The offset counts the pair and the relative current errors
    of the load, both sinks and the PMOS mirror, each with the kit's
    mismatch coefficients and its own area.
-6. The cascode gets the fewest fingers, in pairs, that hold gm_ota at or
+7. The cascode gets the fewest fingers, in pairs, that hold gm_ota at or
    below 0.3 times gm_cas at every corner at 0.1 mA and saturate at both
    loads. It is then widened to one to six times that count, to the width
    with the greatest least predicted margin, because the rule alone leaves
    the cascode pole low at the heavy loads.
-7. Cff gets the MIM units for R1·Cff equal to R2·C_FB, where C_FB is the
+8. Cff gets the MIM units for R1·Cff equal to R2·C_FB, where C_FB is the
    input device's gate and the wiring.
-8. Cc is tried at every unit count in the 0.5 to 0.9 pF window, with one,
+9. Cc is tried at every unit count in the 0.5 to 0.9 pF window, with one,
    two and three rppd segments of copy degeneration. Among the choices
    whose loop crosses unity once at every corner and load, the largest Cc
    whose least predicted margin lies within 3 degrees of the greatest is
@@ -243,7 +260,8 @@ the rule given.
 The loop model is a small-signal network of every OTA, copy and replica
 device at its hand operating point, with its gm, gds, gmb, cgg, cgd and
 junction capacitances, the pass array with its junctions and gate-drain
-capacitance, the divider as two tees with the body capacitance of its
+capacitance, the self-test sense unit on the pass gate, the window
+ladder at VOUT, the divider as two tees with the body capacitance of its
 rhigh at their middles, Cff, Cc, the cascode gate filter and 30 pF. The
 load is a current source, as in the benches, so it adds no conductance
 at VOUT. The probe drives the divider's end and Cc's end of SENSE
@@ -252,7 +270,7 @@ together.
 6 Devices
 =========
 
-Run S sized the devices below. The current is that of the whole bank at
+Run S2 sized the devices below. The current is that of the whole bank at
 tt and 0.1 mA, as the hand operating point gives it.
 
 .. list-table::
@@ -271,14 +289,14 @@ tt and 0.1 mA, as the hand operating point gives it.
      - 360
      - 0.45
      - 90
-     - 100.8
+     - 103.6
      - pass array
    * - sense_test, sense_tail
      - sg13_hv_pmos
      - 4
      - 0.45
      - 1 each
-     - 1.17 each
+     - 1.15, 1.20
      - pass array
    * - master
      - sg13_hv_pmos
@@ -306,42 +324,42 @@ tt and 0.1 mA, as the hand operating point gives it.
      - 20
      - 2
      - 4
-     - 1.81
+     - 1.85
      - OTA
    * - pair_fb, pair_ref
      - sg13_hv_pmos
      - 40
      - 5
      - 8
-     - 3.63
+     - 3.65 each
      - OTA
    * - load_fb
      - sg13_hv_nmos
      - 8
      - 10
      - 4
-     - 3.24
+     - 3.26
      - OTA
    * - sink_fb, sink_ref
      - sg13_hv_nmos
      - 16, 8
      - 10
      - 8, 4
-     - 6.47, 3.24
+     - 6.51, 3.25
      - OTA
    * - cascode, cascode_ref
      - sg13_hv_nmos
      - 120
      - 0.5
      - 24
-     - 5.06, 5.16
+     - 5.07, 5.17
      - OTA
    * - mirror_diode, mirror_out
      - sg13_hv_pmos
      - 15
      - 5
      - 3
-     - 3.24
+     - 3.26 each
      - OTA
    * - replica_fixed
      - sg13_hv_pmos
@@ -355,56 +373,56 @@ tt and 0.1 mA, as the hand operating point gives it.
      - 10
      - 2
      - 2
-     - 0.91
+     - 0.93
      - replica
    * - replica_cascode, replica_level
      - sg13_hv_nmos
      - 5
      - 0.5
      - 1
-     - 2.27, 1.77
+     - 2.29, 1.79
      - replica
    * - copy_diode, copy_sink
      - sg13_hv_nmos
      - 5
      - 2
      - 1
-     - 1.17, 0.94
+     - 1.20, 0.96
      - copy
    * - copy_mirror
      - sg13_hv_pmos
      - 10
      - 2
      - 2
-     - 0.90
+     - 0.92
      - copy
    * - amp_tail
      - sg13_hv_pmos
      - 5
      - 2
      - 1
-     - 0.553
+     - 0.55
      - forcing amplifier
    * - amp_ref, amp_fb
      - sg13_hv_pmos
      - 5
      - 2
      - 1
-     - 0.38
+     - 0.38 each
      - forcing amplifier
    * - amp_load_ref, amp_load_out
      - sg13_hv_nmos
      - 2
      - 20
      - 1
-     - 0.28
+     - 0.28 each
      - forcing amplifier
    * - multiplier_source, multiplier_diode_p
      - sg13_hv_pmos
      - 5
      - 2
      - 1
-     - 0.55
+     - 0.56, 0.55
      - beta multiplier
    * - multiplier_diode_n
      - sg13_hv_nmos
@@ -434,16 +452,18 @@ tt and 0.1 mA, as the hand operating point gives it.
      - 2, 1
      - 0.23, 0
      - start-up
-   * - flag_low
-     - sg13_hv_nmos
-     - 2
-     - 20
-     - 1
-     - 0
-     - PASS held low
+   * - sense_cascode
+     - sg13_hv_pmos
+     - 110
+     - 0.5
+     - 22
+     - 1.15
+     - self-test path
 
-The report lists the pass bank of the model as 91 units, the main units
-and the self-test sense unit that share VOUT. The currents of the
+The other devices of the self-test path are listed in doc/self_test.rst,
+section 2. The sense_test unit drains into the sense path, while the
+sense_tail unit drains into the copy diode at about 1 V, which is why
+their currents differ. The currents of the
 follower, the cascodes and the replica pair are the sweep's values at the
 hand operating point. They differ from the currents that feed them by the
 tables' interpolation and by the drain voltages, which the hand model
@@ -460,16 +480,16 @@ loads.
      - Each branch (uA)
    * - 0.1 mA
      - 4.67
-     - 1.81
-     - 3.24
+     - 1.85
+     - 3.26
    * - 1 mA
      - 4.67
-     - 9.34
-     - 7.01
+     - 9.42
+     - 7.05
    * - 10 mA
      - 4.67
-     - 39.22
-     - 21.95
+     - 39.49
+     - 22.08
 
 The passives are listed below.
 
@@ -514,10 +534,10 @@ earlier schematic set the cascode gate, which the replica does now.
 7.1 Quiescent current and offset
 --------------------------------
 
-Run S predicted the figures below at 0.1 mA. Iq counts the 9.4 uA
-reserved for later blocks, and the built column leaves it out. The
-offsets are 3 sigma at VOUT, the systematic offset is signed, and the
-VOUT column adds them as section 5.2 of makhv architecture does.
+Run S2 predicted the figures below at 0.1 mA. Iq is the whole
+regulator's, and the self-test column is its share of it. The offsets
+are 3 sigma at VOUT, the systematic offset is signed, and the VOUT
+column adds them as section 5.2 of makhv architecture does.
 
 .. list-table::
    :header-rows: 1
@@ -525,45 +545,45 @@ VOUT column adds them as section 5.2 of makhv architecture does.
 
    * - Corner
      - Iq (uA)
-     - Built (uA)
+     - Self-test (uA)
      - OTA (mV)
      - Divider (mV)
      - Systematic (mV)
      - VOUT (mV)
    * - tt
-     - 32.37
-     - 22.97
-     - 7.83
+     - 31.10
+     - 7.98
+     - 7.82
      - 5.46
      - -0.11
      - 9.65
    * - ss_cold
-     - 29.81
-     - 20.41
-     - 8.00
+     - 27.51
+     - 6.98
+     - 7.99
      - 5.46
      - -0.16
      - 9.84
    * - ss_hot
-     - 30.66
-     - 21.26
+     - 28.79
+     - 7.39
      - 7.65
      - 5.46
      - -0.03
-     - 9.42
+     - 9.43
    * - ff_hot
-     - 35.62
-     - 26.22
-     - 7.49
+     - 35.84
+     - 9.42
+     - 7.48
      - 5.46
      - -0.03
      - 9.29
    * - ff_hot_low
-     - 35.18
-     - 25.78
-     - 7.27
+     - 35.40
+     - 9.41
+     - 7.26
      - 5.46
-     - -0.06
+     - -0.07
      - 9.15
 
 The OTA offset at ss_cold sits on the 8 mV budget, which is what stopped
@@ -572,8 +592,8 @@ the bank search at eight pair fingers.
 7.2 Loop
 --------
 
-Run S predicted the margins below on the probe that cuts the divider and
-Cc paths. Every loop crosses unity once.
+Run S2 predicted the margins below on the probe that cuts the divider
+and Cc paths. Every loop crosses unity once.
 
 .. list-table::
    :header-rows: 1
@@ -586,50 +606,51 @@ Cc paths. Every loop crosses unity once.
      - gm_ota/gm_cas
      - Pole/inner
    * - tt
-     - 54.6
-     - 52.4
-     - 57.8
+     - 54.5
+     - 52.5
+     - 57.9
      - 0.195
-     - 4.02, 1.99, 2.00
+     - 4.01, 2.01, 2.01
    * - ss_cold
      - 50.4
-     - 55.1
-     - 56.1
-     - 0.248
-     - 2.77, 2.07, 1.79
+     - 55.2
+     - 56.2
+     - 0.247
+     - 2.77, 2.09, 1.80
    * - ss_hot
-     - 51.1
+     - 51.0
      - 49.9
-     - 54.8
+     - 54.9
      - 0.237
-     - 2.74, 1.67, 1.68
+     - 2.74, 1.68, 1.69
    * - ff_hot
      - 54.3
-     - 56.2
-     - 60.1
+     - 56.1
+     - 60.2
      - 0.197
-     - 4.80, 2.56, 2.33
+     - 4.78, 2.58, 2.35
    * - ff_hot_low
      - 54.9
-     - 56.8
-     - 60.6
+     - 56.7
+     - 60.7
      - 0.196
-     - 4.85, 2.64, 2.35
+     - 4.83, 2.65, 2.37
 
 The gm ratio is the one at 0.1 mA. Pole/inner is the cascode pole
 gm_cas/Cc over the crossover of the inner Cc loop alone, at 0.1, 1 and
 10 mA. It reaches the factor of 3 of section 4.4 only at 0.1 mA, and the
 report says so. The least predicted margin, 49.9 degrees at ss_hot and
 1 mA, misses the 55 degrees of the target, so the tail search kept two
-fingers, the largest within the Iq budget; three fingers would pass the
-40 uA budget by 0.7 uA at ff_hot.
+fingers, the largest within the Iq budget. Three fingers with the sizes
+of run S2 would pass the 40 uA budget by 0.98 uA at ff_hot.
 
 7.3 Saturation
 --------------
 
-Run S found every OTA, copy, replica and bias device at least 0.1 V above
-Vdsat at ss_cold, ss_hot and ff_hot_low, at 0.1 and at 10 mA. The table
-below gives the devices with the least margin over those six points.
+Run S2 found every OTA, copy, replica, bias and sense path device at
+least 0.1 V above Vdsat at ss_cold, ss_hot and ff_hot_low, at 0.1 and at
+10 mA. The table below gives the devices with the least margin over
+those six points.
 
 .. list-table::
    :header-rows: 1
@@ -638,24 +659,33 @@ below gives the devices with the least margin over those six points.
    * - Device
      - Least (V)
      - Where
+   * - sense_amp_sink
+     - 0.120
+     - ss_cold, 10 mA
+   * - cascode
+     - 0.262
+     - ss_hot, 10 mA
    * - sink_fb, sink_ref
-     - 0.266
+     - 0.265
      - ff_hot_low, 10 mA
    * - mirror_out
-     - 0.268
+     - 0.270
      - ff_hot_low, 0.1 mA
-   * - cascode
-     - 0.269
-     - ss_hot, 10 mA
    * - pair_fb
-     - 0.286
+     - 0.284
      - ff_hot_low, 10 mA
    * - amp_fb
      - 0.307
      - ss_hot
-   * - cascode_ref
-     - 0.366
+   * - sense_cascode
+     - 0.358
      - ss_hot, 10 mA
+
+The sense amplifier's output sink is the closest, because the cascode
+gate it holds falls as the sense current grows. The cascode search of
+doc/self_test.rst, section 2, holds it above 0.1 V up to 12 mA. The
+comparators and the flag logic switch between states and are not held
+to the margin.
 
 The start-up devices are switches and are not held to the margin. The
 pass array is left out too, because it is no OTA or bias device.
@@ -663,11 +693,14 @@ pass array is left out too, because it is no OTA or bias device.
 8 Figures on the schematic
 ==========================
 
-Run D simulated the dc and loop benches on build/sizing/ldo.spice at all
-ten corners of the specification and with 30 mismatch samples at the
-corners of the _mc rows. Its figures are listed below. Every binding row
-that these benches serve is met on the schematic, and the rows stay in
-signoff/pending because the block has no layout.
+Run D2 is `signoff run signoff/ldo.toml` at commit dfc573e, on the
+schematic of run S2 with the 1 Tohm node shunt of bench/defaults.spice.
+It simulated the dc and loop benches
+on build/sizing/ldo.spice at all ten corners of the specification and
+with 30 mismatch samples at the corners of the _mc rows. Its figures
+are listed below. Every binding row that these benches serve is met on
+the schematic, and the rows stay in signoff/pending because the block
+has no layout.
 
 .. list-table::
    :header-rows: 1
@@ -675,31 +708,38 @@ signoff/pending because the block has no layout.
 
    * - Row
      - Limit
-     - Run D
+     - Run D2
    * - vout
      - 1.176 to 1.224 V at 0.1 and 10 mA
      - 1.1968 to 1.2001 V
    * - iq
      - at most 50 uA at 0.1 mA
-     - 20.36 to 26.18 uA, highest at ff_hot
+     - 27.44 to 35.80 uA, highest at ff_hot
    * - vout_mc
      - 1.176 to 1.224 V at 3 sigma
-     - 1.1887 to 1.2084 V
+     - 1.1887 to 1.2085 V
    * - iq_mc
      - at most 50 uA at 3 sigma
-     - 27.50 uA at ff_hot
+     - 37.24 uA at ff_hot
    * - pm
      - at least 45 deg at 0.1, 1 and 10 mA
-     - 49.1 deg at ff_slowpassives and 0.1 mA, and at most 65.9 deg
+     - 49.1 deg at ff_slowpassives and 0.1 mA, and at most 66.0 deg
    * - pm_mc
      - at least 45 deg at 3 sigma
-     - 49.6 deg at ff_hot and 0.1 mA
+     - 49.7 deg at ff_hot and 0.1 mA
    * - load_regulation, stretch
      - at most 0.5 mV/mA
-     - 0.137 to 0.307 mV/mA
+     - 0.138 to 0.310 mV/mA
    * - line_regulation, stretch
      - at most 2 mV/V
-     - 0.181 to 0.561 mV/V
+     - 0.182 to 0.568 mV/V
+
+Run D2 took 24 min 19 s on two cores. Without the node shunt, the same
+run at commit 565c738 found no operating point in four of the 180 dc
+runs and one of the 270 loop runs, all mismatch samples at 10 mA, in
+which ngspice's gmin and source stepping and its transient fallback
+failed in turn. The strings of rhigh segments, the divider's 68 and the
+window ladder's 80, were where the solver reported a singular matrix.
 
 The dc bench runs the regulation rows, which name no load, at 10 mA
 through bench/defaults.spice. signoff writes a row's own load after that
@@ -710,20 +750,27 @@ and load are in doc/loop.rst.
 =================
 
 The script stops with a message, and writes no schematic, when the
-predicted Iq with the reserve passes 40 uA at a sizing corner, when an
-OTA, copy, replica or bias device has less than 0.1 V above Vdsat at
+predicted Iq passes 40 uA at a sizing corner, when a predicted trip
+point with its 3 sigma spread leaves the test points of its row at a
+sizing corner, when an OTA, copy, replica, bias or sense path device
+has less than 0.1 V above Vdsat at
 ss_cold, ss_hot or ff_hot_low at 0.1 or 10 mA, when no fixed tail sizes
 its banks, when no matched banks of up to twelve pair fingers meet the
 offset budget and saturate, when no cascode of up to 40 fingers meets
-the gm rule, when no copy degeneration keeps the copy saturated, and when
-an input, a sweep table or a kit mismatch file cannot be read.
+the gm rule, when no copy degeneration keeps the copy saturated, when no
+sense resistor of up to eight segments has its taps in order and a
+cascode that saturates, and when an input, a sweep table or a kit
+mismatch file cannot be read.
 tests/sizing.test runs a case just past each stop. It also holds the
 predictions against simulations of the written schematic. Iq at tt and
 0.1 mA must lie within 20 % of the prediction, the spread of VOUT over 30
 mismatch samples within 0.6 to 1.5 times the predicted one sigma, and the
 margin on the loop bench at tt, ss_cold and ff_hot, at 0.1 and 10 mA,
 within 10 degrees of the prediction, with its crossing within 1.4 times
-the predicted one. The table below gives the figures that run T printed.
+the predicted one. The trip points at tt must lie within 5 % or 2 mV of
+the flag bench (doc/self_test.rst, section 6). Run T2 is tests/sizing.test
+on the schematic of run S2, and the table below gives the figures that it
+printed.
 
 .. list-table::
    :header-rows: 1
@@ -732,27 +779,29 @@ the predicted one. The table below gives the figures that run T printed.
    * - Figure
      - Predicted
      - Simulated
-   * - Iq of the built schematic at tt and 0.1 mA
-     - 22.97 uA
-     - 22.90 uA
+   * - Iq at tt and 0.1 mA
+     - 31.10 uA
+     - 31.03 uA
    * - One sigma of VOUT from mismatch at tt and 0.1 mA
      - 3.18 mV
-     - 3.03 mV
+     - 2.63 mV
    * - Margin at tt, 0.1 and 10 mA
-     - 54.6, 57.8 deg
-     - 51.0, 61.5 deg
+     - 54.5, 57.9 deg
+     - 51.0, 61.6 deg
    * - Margin at ss_cold, 0.1 and 10 mA
-     - 50.4, 56.1 deg
-     - 52.2, 58.1 deg
+     - 50.4, 56.2 deg
+     - 52.1, 58.3 deg
    * - Margin at ff_hot, 0.1 and 10 mA
-     - 54.3, 60.1 deg
-     - 50.3, 65.1 deg
+     - 54.3, 60.2 deg
+     - 50.4, 65.2 deg
    * - Crossing at tt, 0.1 and 10 mA
-     - 9.20, 87.2 MHz
-     - 8.45, 81.7 MHz
+     - 9.26, 86.8 MHz
+     - 8.49, 81.2 MHz
 
 The model reads the light load 2 to 4 degrees high and the heavy load 2
-to 5 degrees low. tests/network.test holds the loop model against hand
+to 5 degrees low. The 30 samples draw from more devices than they did
+before the self-test path, so they differ from those of run T and give
+2.63 mV where run T gave 3.03 mV. tests/network.test holds the loop model against hand
 calculations of one and two poles and of crossings in both orders, and
 tests/dc_bench.test holds the dc bench's arithmetic against a stand-in of
 known figures.
@@ -761,11 +810,11 @@ known figures.
 ===============
 
 The planted fault tail_doubled doubles the fixed tail after sizing. On
-this schematic it raises Iq to 36.4 uA at ff_hot, under the 50 uA of the
-iq row, so it is not caught yet. The fixed tail is 4.7 uA now, sized for
-the light-load margin, and doubling it adds about 10 uA. The self-test
-path adds its current later. tests/tail_doubled.test records the miss,
-and signoff/pending lists the fault.
+the schematic of run S2, with the self-test path in it, it raises Iq to
+46.0 uA at ff_hot in tests/tail_doubled.test, under the 50 uA of the iq
+row, so it is not caught yet. The fixed tail is 4.7 uA, sized for the
+light-load margin, and doubling it adds about 10 uA. The test records
+the miss, and signoff/pending lists the fault.
 
 The light-load predictions of the loop model read 2 to 4 degrees above
 the bench, and its figures for a probe that leaves Cc on VOUT read 10 to

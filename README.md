@@ -14,15 +14,16 @@ Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in 
 | Pass-array, cap-array, resistor-ladder, mirror and pair tilers | written, with tests, signed-off test instances and planted faults |
 | Centroid check of matched cells | written, with tests and a planted fault, run on the pass array, the mirrors and the pair |
 | Kit sweeps and the sizing script `sizing/ldo.tcl` | written, with tests |
-| Regulator schematic `ldo`, written by the sizing script | error amplifier with its adaptive tail, compensation, bias, divider and pass array; the self-test path and the flag logic are not built |
+| Regulator schematic `ldo`, written by the sizing script | error amplifier with its adaptive tail, compensation, bias, divider, pass array and the self-test path with its flag logic |
 | dc bench `bench/dc.sp` | written, vout and iq met on the schematic at every corner |
 | Loop bench `bench/loop.sp` and its margin reader | written, with tests, the pm row met on the schematic at every corner and load, and a planted fault |
 | psrr, load-step, start-up and noise benches, with the step reader `bench/step_response.tcl` | written, with tests, the undershoot and psrr rows met on the schematic at every corner |
 | Line-step bench and the corner runner `bench/corners.tcl` | written, with tests. `make line-step` runs the line step at the ten corners, because `signoff` refuses a deck that never uses `{vdd}` |
 | Crossing study | run outside CI, no combination misses a row |
-| Self-test path, flag and campaign benches, the top layout and the views | not built, listed in `signoff/pending` |
+| Flag bench `bench/flag.sp` and its reader `bench/flag.tcl` | written, with tests and a planted fault, the flag rows met on the schematic at every corner and at 3 sigma |
+| Campaign bench, the top layout and the views | not built, listed in `signoff/pending` |
 
-The leaves are described in `doc/leaf_cells.rst`, the tilers, their test instances and the centroid check in `doc/tiled_cells.rst`, the sizing and the schematic in `doc/sizing.rst`, the loop gain and its Bode plots in `doc/loop.rst`, the supply, transient, start-up and noise benches in `doc/benches.rst`, the crossing study in `doc/crossings.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
+The leaves are described in `doc/leaf_cells.rst`, the tilers, their test instances and the centroid check in `doc/tiled_cells.rst`, the sizing and the schematic in `doc/sizing.rst`, the self-test path and the flag bench in `doc/self_test.rst`, the loop gain and its Bode plots in `doc/loop.rst`, the supply, transient, start-up and noise benches in `doc/benches.rst`, the crossing study in `doc/crossings.rst`, the design review table in `doc/design_review.rst` and the measured run times in `doc/runtime.rst`.
 
 ## 2 Prerequisites
 
@@ -53,9 +54,9 @@ The project has two commands.
 
 `make crossings`, run after `make netlist`, runs the dc and load-step benches at 135 combinations of MOS corner, passive corner, VIN and temperature for `doc/crossings.rst`. It is a study and is not part of `make test`.
 
-`make sweeps` runs the kit sweeps that the sizing script reads, a table per device and the passive values for each of five corners under `build/sizing/sweep`. `make netlist` runs the sizing script, which writes `build/sizing/ldo.spice` and prints its predicted figures. `make test` runs both first.
+`make sweeps` runs the kit sweeps that the sizing script reads, a table per device and the passive values for each of five corners under `build/sizing/sweep`. `make netlist` runs the sizing script, which writes `build/sizing/ldo.spice` and the flag bench's parameter file `build/sizing/ldo_bench.spice`, and prints its predicted figures. `make test` runs both first.
 
-`signoff` is a tool that the project needs and does not contain. It judges DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the regulator has no layout and its self-test path and flag bench are not built yet, and every row that waits for them stands in `signoff/pending`.
+`signoff` is a tool that the project needs and does not contain. It judges DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the regulator has no layout and its campaign bench is not built yet, and every row that waits for them stands in `signoff/pending`.
 
 ## 4 Specification
 
