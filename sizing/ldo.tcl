@@ -442,18 +442,18 @@ proc ldo::operating_point {corner sizes load} {
     set vref [dict get $settings inputs reference_voltage]
     set vout [dict get $limits vout]
 
-    # master bias, the follower's source on VREF
-    set master [expr {$vref / ($bias_segments * [rppd_segment_ohm $corner])}]
-    set vsg_master [devices::diode $corner pmos_unit [expr {$master / $master_fingers}]]
-    set pb [expr {$vdd - $vsg_master}]
-    set fg [expr {$vref + [devices::vgs $corner nmos_short [expr {$master / $follower_fingers}] \
-                               [expr {$pb - $vref}] $vref]}]
-
-    # pass gate and the self-test sense path
+    # master bias, pass gate and the self-test sense path
     set path [sense_point $corner $sizes $load]
+    set master [dict get $path master]
+    set vsg_master [dict get $path vsg_master]
     set divider [dict get $path divider]
     set vsg_pass [dict get $path vsg_pass]
     set pg [expr {$vdd - $vsg_pass}]
+
+    # follower, its source on VREF
+    set pb [expr {$vdd - $vsg_master}]
+    set fg [expr {$vref + [devices::vgs $corner nmos_short [expr {$master / $follower_fingers}] \
+                               [expr {$pb - $vref}] $vref]}]
 
     # adaptive copy from the second sense unit
     set cd 1.0
