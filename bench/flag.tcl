@@ -232,7 +232,6 @@ proc flag::window_trips {path rows} {
     set top    [lindex $rows end]
     set bottom_pass [expr {[lindex $bottom 1] > [lindex $bottom 2] / 2}]
     set top_pass    [expr {[lindex $top 1] > [lindex $top 2] / 2}]
-    set never [expr {![llength $rises] && ![llength $falls] && !$bottom_pass}]
     if {[llength $rises]} {
         set low [lindex $rises 0]
     } elseif {$bottom_pass} {
@@ -245,10 +244,6 @@ proc flag::window_trips {path rows} {
     } elseif {$top_pass} {
         set high [lindex $top 0]
     } else {
-        set high [lindex $bottom 0]
-    }
-    if {$never} {
-        set low  [lindex $top 0]
         set high [lindex $bottom 0]
     }
     return [list $low $high]
