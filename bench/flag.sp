@@ -52,16 +52,17 @@ let sense_a = abs(@n.xdut.xsense_cascode.nsg13_hv_pmos[ids])
 wrdata flag_current_up.txt load_a pass_v vin_v
 
 * cases at the sweep's points, index = (load - 0.5 mA) / 20 uA
-echo "condition vin_v pass_v vout_v" > flag_cases.txt
+echo "condition drive vin_v pass_v vout_v" > flag_cases.txt
 set case_name  = ( healthy short_load load_1m6 load_3m4 load_5m4 load_9m6 )
 set case_index = ( 225     475        55       145      245      455      )
 foreach position 1 2 3 4 5 6
   set name  = $case_name[$position]
   let index = $case_index[$position]
+  let drive = load_a[index]
   let vin   = vin_v[index]
   let pass  = pass_v[index]
   let vout  = vout_v[index]
-  echo "$name $&vin $&pass $&vout" >> flag_cases.txt
+  echo "$name $&drive $&vin $&pass $&vout" >> flag_cases.txt
 end
 
 * sense current at the sort condition
@@ -88,10 +89,11 @@ wrdata flag_current_down.txt load_a pass_v vin_v
 alter Iload dc = 5m
 alter Rshort = 1
 op
-let vin  = v(VIN)
-let pass = v(PASS)
-let vout = v(VOUT)
-echo "hard_short $&vin $&pass $&vout" >> flag_cases.txt
+let drive = i(Vload)
+let vin   = v(VIN)
+let pass  = v(PASS)
+let vout  = v(VOUT)
+echo "hard_short $&drive $&vin $&pass $&vout" >> flag_cases.txt
 alter Rshort = 1G
 
 * ----------------------------------------------------------------------
@@ -111,10 +113,11 @@ set case_index = ( 80        160       320       400       )
 foreach position 1 2 3 4
   set name  = $case_name[$position]
   let index = $case_index[$position]
+  let drive = vout_v[index]
   let vin   = vin_v[index]
   let pass  = pass_v[index]
   let vout  = vout_v[index]
-  echo "$name $&vin $&pass $&vout" >> flag_cases.txt
+  echo "$name $&drive $&vin $&pass $&vout" >> flag_cases.txt
 end
 
 dc Vlevel 1.32 1.08 -0.5m

@@ -21,6 +21,25 @@ namespace eval flag {
         vout_1v24   pass
         vout_1v28   fail
     }
+
+    # Load in A, or forced VOUT in V, at which the deck must read each
+    # condition. A case read at another point of its sweep fails, so
+    # that a changed step or range cannot move a test point unseen.
+    variable drives {
+        healthy     5e-3
+        short_load  10e-3
+        hard_short  5e-3
+        load_1m6    1.6e-3
+        load_3m4    3.4e-3
+        load_5m4    5.4e-3
+        load_9m6    9.6e-3
+        vout_1v12   1.12
+        vout_1v16   1.16
+        vout_1v24   1.24
+        vout_1v28   1.28
+    }
+    variable drive_tolerance 1e-4
+
     variable short_cases   {short_load hard_short}
     variable current_cases {load_1m6 load_3m4 load_5m4 load_9m6}
 
@@ -43,7 +62,7 @@ namespace eval flag {
         flag_current_up.txt flag_current_down.txt flag_vout_up.txt flag_vout_down.txt
     }
     variable headers {
-        cases   {condition vin_v pass_v vout_v}
+        cases   {condition drive vin_v pass_v vout_v}
         sense   {quantity value}
         current {i-sweep load_a pass_v vin_v}
         vout    {v-sweep vout_v pass_v vin_v}
@@ -137,10 +156,16 @@ proc flag::reading {vin pass} {
 # 1 for each condition whose PASS reads what it must, else 0
 proc flag::right {path rows} {
     variable conditions
+    variable drives
+    variable drive_tolerance
 
     set found [dict create]
     dict for {name expected} $conditions {
-        lassign [dict get $rows $name] vin pass
+        lassign [dict get $rows $name] drive vin pass
+        set nominal [dict get $drives $name]
+        if {abs($drive - $nominal) > $drive_tolerance * $nominal} {
+            fail $path "$name was read at $drive, not at $nominal"
+        }
         if {!($vin > 0)} {
             fail $path "VIN of $name is not positive"
         }
@@ -295,7 +320,7 @@ proc flag::figures {cases_path sense_path current_up current_down vout_up vout_d
 
     # VOUT reached in the forced cases
     dict for {name figure} $voltage_cases {
-        dict set figures $figure [lindex [dict get $cases $name] 2]
+        dict set figures $figure [lindex [dict get $cases $name] 3]
     }
 
     # trips, the currents in mA, and the distance between the sweeps

@@ -180,8 +180,8 @@ sections given in the fix column are those of makhv architecture.
      - Ten cases, in which the short case is right only when both the
        shorted load and the hard short read FAIL (section 8.5).
      - The flag bench tests, tests/flag.test, in which one case forced
-       wrong by a patch to a scratch copy of the deck prints 9, and
-       passes. Spec row flag_short, met on the schematic at every corner
+       wrong by a patch to a scratch copy of the stand-in regulator
+       prints 9, and passes. Spec row flag_short, met on the schematic at every corner
        in run F of doc/self_test.rst. The planted fault
        sense_ratio_halved, which must fail spec:flag_short, is caught
        in run D2 of doc/sizing.rst and read short_fail 0 at tt and

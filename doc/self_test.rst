@@ -297,8 +297,9 @@ a level between the two is a wrong case.
 
 A trip outside its sweep is printed at the end beyond which it lies, so
 that it fails its row. PASS crossing half of VIN twice in the same sense,
-a missing or garbled table or case, and a drive that does not move the
-way its sweep runs each fail the run. The sense current is read from the
+a missing or garbled table or case, a case read more than 1e-4 of its
+drive away from its test point, and a drive that does not move the way
+its sweep runs each fail the run. The sense current is read from the
 sense cascode by its schematic device name. An extracted netlist
 renumbers its devices, so that probe must move to a labelled net before
 the bench runs on the layout. bench/defaults.spice, which every bench
@@ -463,8 +464,10 @@ below.
 
 tests/flag.test runs the bench on a stand-in of ideal elements whose
 trips, sense copy and VOUT forcing are known by hand. It holds the ten
-cases, the count of nine when one test point is moved by a patch to a
-scratch copy of the deck, the VOUT reached within 1 mV, also with SENSE
+cases, the count of nine when a patch to a scratch copy of the stand-in
+forces one case wrong, a failed run when a patch to a scratch copy of
+the deck reads a case away from its test point, the VOUT reached within
+1 mV, also with SENSE
 regulated to 1.22 V, each trip within half a sweep step, the sweeps up
 and down against each other, and the sense error against its hand
 value. It also runs the reader on hand-made case and sweep tables, with

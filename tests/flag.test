@@ -143,12 +143,20 @@ proc window {kind direction name} {
 
 set healthy [flag_figures healthy $bench $standin]
 
+# The stand-in with its 5.4 mA test point forced wrong, in a scratch copy
+set copy [file join $scratch wrong]
+file mkdir [file join $copy tests cases]
+file copy $standin [file join $copy tests cases flag_standin.spice]
+exec patch -d $copy -p1 -i [file join $cases flag_wrong_case.patch]
+set wrong [flag_figures wrong $bench [file join $copy tests cases flag_standin.spice]]
+
 # The bench with its 5.4 mA case read at 8.4 mA, in a scratch copy
 set copy [file join $scratch moved]
 file mkdir [file join $copy bench]
 file copy $bench [file join $copy bench flag.sp]
 exec patch -d $copy -p1 -i [file join $cases flag_moved_point.patch]
-set moved [flag_figures moved [file join $copy bench flag.sp] $standin]
+set moved [bench_run moved [file join $copy bench flag.sp] $standin -param sense_ratio=$ratio \
+    -post "tclsh bench/flag.tcl"]
 
 # ----------------------------------------------------------------------
 # Flag cases on the stand-in
@@ -160,13 +168,22 @@ test flag-1.1 {stand-in reads all ten cases right} -body {
     }
 } -result {1 1 1 1 10}
 
-# The 5.4 mA case read at 8.4 mA reads FAIL, past the 7.90 mA trip, so
-# the current window and one case go wrong and nothing else.
-test flag-1.2 {one case read past its trip prints nine right cases} -body {
+# With the high edge at 5.21 mA of pass current, the 5.4 mA point
+# reads FAIL and the healthy 5 mA point, 5.01 mA of pass current, still
+# reads PASS, so the current window and one case go wrong and nothing
+# else.
+test flag-1.2 {one case forced wrong prints nine right cases} -body {
     lmap name {healthy_pass short_fail iwindow_ok vwindow_ok cases_right} {
-        dict get $moved $name
+        dict get $wrong $name
     }
 } -result {1 1 0 1 9}
+
+# A case read at another point of its sweep than its test point fails
+# the run and names the point.
+test flag-1.5 {case read at 8.4 mA in place of 5.4 mA fails} -body {
+    lassign $moved status output
+    list $status [regexp {load_5m4 was read at 0.0084, not at 5.4e-3} $output]
+} -result {1 1}
 
 # Eforce at a gain of 1 holds VOUT at the level whatever SENSE sits at,
 # and the stand-in regulates SENSE to 1.20 V in all four.
@@ -463,11 +480,11 @@ test flag-8.4 {garbled number fails} -body {
 
 test flag-8.5 {row with a field missing fails} -body {
     reader cases flag_cases_short_row.txt
-} -match glob -result {1 {flag: */flag_cases_short_row.txt: line 8 holds 3 fields, not 4}}
+} -match glob -result {1 {flag: */flag_cases_short_row.txt: line 8 holds 4 fields, not 5}}
 
 test flag-8.6 {wrong header fails} -body {
     reader cases flag_cases_header.txt
-} -match glob -result {1 {flag: */flag_cases_header.txt: header is not 'condition vin_v pass_v vout_v'}}
+} -match glob -result {1 {flag: */flag_cases_header.txt: header is not 'condition drive vin_v pass_v vout_v'}}
 
 test flag-8.7 {VIN of zero fails} -body {
     reader cases flag_cases_zero_supply.txt
@@ -512,6 +529,16 @@ test flag-8.14 {five files given fail with the usage} -body {
 test flag-8.15 {row that begins with no name fails} -body {
     reader cases flag_cases_equals.txt
 } -match glob -result {1 {flag: */flag_cases_equals.txt: line 6 does not begin with a name}}
+
+# The reader allows a case 1e-4 of its drive away from its test point.
+# 1.6 mA reads 0.94e-4 off at 1.60015 mA and 1.06e-4 off at 1.60017 mA.
+test flag-8.16 {case 0.94e-4 off its test point is read} -body {
+    lindex [reader cases flag_cases_drive_inside.txt] 0
+} -result 0
+
+test flag-8.17 {case 1.06e-4 off its test point fails and names it} -body {
+    reader cases flag_cases_drive_past.txt
+} -match glob -result {1 {flag: */flag_cases_drive_past.txt: load_1m6 was read at 0.00160017, not at 1.6e-3}}
 
 file delete -force $scratch
 cleanupTests
