@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* defaults.spice  Bench parameters and options of every run
+* defaults.spice  Bench parameters, options and load of every run
 * ----------------------------------------------------------------------
 
 * signoff writes the parameters of a row after this file, so a row's own
@@ -12,3 +12,20 @@
 * operating points of mismatch samples and of forced VOUT without a
 * solution, even through ngspice's transient fallback.
 .option rshunt = 1e12
+
+* Each ac and noise run keeps its operating point as a plot of its own,
+* op1 for the first, so that a bench can check that the regulator
+* regulates before it reads a small-signal figure.
+.option keepopinfo
+
+* ----------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------
+
+* The sink draws V(drive) amperes from its node while the node sits
+* above 30 mV, and nothing at or below ground. An ideal sink could hold
+* an operating point with VOUT volts below ground and the pass device
+* off, drawing its current through gate-induced drain leakage.
+.subckt load_sink node drive
+Bsink node 0 I = V(drive) * 0.5 * (1 + tanh((V(node) - 10m) / 2m))
+.ends load_sink
