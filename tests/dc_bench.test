@@ -10,10 +10,11 @@ set scratch [scratch_folder dc_bench]
 set bench   [file join $root bench dc.sp]
 
 # Deck as signoff builds it, with the title line of the bench first,
-# then the run's parameters and the stand-in, then the rest of the bench
+# then the defaults, the run's parameters and the stand-in, then the
+# rest of the bench
 proc bench_deck {standin} {
     set lines [split [read_text $::bench] \n]
-    set deck [list [lindex $lines 0] ".param vdd=3.3" ".param iload=1m"]
+    set deck [list [lindex $lines 0] $::bench_defaults ".param vdd=3.3" ".param iload=1m"]
     if {$standin ne ""} {
         lappend deck ".include [file join $::cases $standin]"
     }

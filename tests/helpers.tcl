@@ -157,12 +157,16 @@ proc regulator_deck {title schematic sections temperature supply control} {
     join $lines \n
 }
 
+# Bench defaults with the load sink. They come before a deck's own
+# parameters, because the last definition of a parameter wins.
+set bench_defaults ".include [file join $root bench defaults.spice]"
+
 # Deck of one bench as signoff builds it: the bench's title line, then
-# the run's parameters, kit sections and schematic, then the rest of the
-# bench
+# the defaults, the run's parameters, kit sections and schematic, then
+# the rest of the bench
 proc bench_deck_at {bench schematic sections temperature supply load} {
     set lines [split [read_text [file join $::root bench $bench]] \n]
-    set deck [list [lindex $lines 0] ".param vdd=$supply" ".param iload=$load"]
+    set deck [list [lindex $lines 0] $::bench_defaults ".param vdd=$supply" ".param iload=$load"]
     foreach {file section} $sections {
         lappend deck ".lib $file $section"
     }

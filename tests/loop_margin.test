@@ -236,7 +236,7 @@ test loop_margin-4.5 {no argument and no SIGNOFF_DIR fails} -body {
 # gain is -46.1 dB.
 proc bench_deck {standin} {
     set lines [split [read_text [file join $::root bench loop.sp]] \n]
-    set deck [list [lindex $lines 0] ".param vdd=3.3" ".param iload=1m" \
+    set deck [list [lindex $lines 0] $::bench_defaults ".param vdd=3.3" ".param iload=1m" \
                    ".include [file join $::cases $standin]"]
     join [concat $deck [lrange $lines 1 end]] \n
 }
