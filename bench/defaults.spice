@@ -22,10 +22,10 @@
 * Load
 * ----------------------------------------------------------------------
 
-* The sink draws V(drive) amperes from its node while the node sits
-* above 30 mV, and nothing at or below ground. An ideal sink could hold
-* an operating point with VOUT volts below ground and the pass device
-* off, drawing its current through gate-induced drain leakage.
+* The sink draws V(drive) amperes from its node above about 50 mV,
+* less towards ground, and nothing at or below it. An ideal sink could
+* hold an operating point with VOUT volts below ground and the pass
+* device off, drawing its current through gate-induced drain leakage.
 .subckt load_sink node drive
-Bsink node 0 I = V(drive) * 0.5 * (1 + tanh((V(node) - 10m) / 2m))
+Bsink node 0 I = V(drive) * tanh(max(V(node), 0) / 5m)
 .ends load_sink

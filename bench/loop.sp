@@ -10,7 +10,8 @@ ldo loop bench
 Xdut       VIN   0      VREF  VOUT  SENSE  PASS  ldo
 Vsupply    VIN   0      {vdd}
 Vreference VREF  0      0.6
-Iload      VOUT  0      {iload}
+Vdrive     drive 0      {iload}
+Xsink      VOUT  drive  load_sink
 Cload      VOUT  0      30p
 
 * Tian probe. The sweep runs to 10 GHz, because at heavy loads the
@@ -34,6 +35,13 @@ alter @vprobe[acmag] = 1
 ac dec 40 100 10G
 let const.probe_voltage = v(VOUT)
 let const.probe_current = i(Vprobe)
+
+* regulation check at the run's load
+let vout_op = op1.v(VOUT)
+if (vout_op < 1.14) or (vout_op > 1.26)
+  echo "loop: VOUT of $&vout_op V at the run's load lies outside 1.14 to 1.26 V, so the regulator does not regulate"
+  quit 1
+end
 
 * current injection
 alter @vprobe[acmag] = 0

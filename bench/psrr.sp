@@ -17,7 +17,7 @@ set num_threads = 1
 
 ac dec 20 1k 10Meg
 
-* operating point check
+* regulation check at 10 mA
 let vout_op = op1.v(VOUT)
 if (vout_op < 1.14) or (vout_op > 1.26)
   echo "psrr: VOUT of $&vout_op V at 10 mA lies outside 1.14 to 1.26 V, so the regulator does not regulate"

@@ -3,13 +3,13 @@ ldo start-up bench
 * startup.sp  VIN ramped from 0 V in 1 us and in 1 ms
 * ----------------------------------------------------------------------
 
-* The load draws 0.1 mA at 1.20 V, the lightest load, where the core has
-* the least current to start with. It is a resistor, because a current
-* sink would pull VOUT tens of volts below ground while VIN is 0 V.
+* The load draws 0.1 mA, the lightest load, where the core has the least
+* current to start with.
 Xdut       VIN   0      VREF  VOUT  VOUT  PASS  ldo
 Vsupply    VIN   0      pwl(0 0 1u 0 2u {vdd})
 Vreference VREF  0      0.6
-Rload      VOUT  0      12k
+Vdrive     drive 0      100u
+Xsink      VOUT  drive  load_sink
 Cload      VOUT  0      30p
 
 * The switch current is read by the device's schematic name. An
@@ -23,8 +23,11 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 9
 
-* fast ramp, 8000 points over 80 us
-tran 10n 80u 0 10n
+* fast ramp, 6000 rows over 60 us, past the 50 us of the startup row.
+* The solver's step may grow to 50 ns where nothing moves, which read the
+* same start-up time to 10 ns as a fixed 10 ns step at tt, ss_cold and
+* ff_hot.
+tran 10n 60u 0 50n
 linearize v(VIN) v(VOUT) @n.xdut.xstartup_switch.nsg13_hv_nmos[ids]
 let vout_v = v(VOUT)
 let vin_v  = v(VIN)
@@ -35,10 +38,10 @@ let startup_branch_na   = branch_a[length(branch_a) - 1] * 1e9
 echo "startup_peak_ua = $&startup_peak_ua"
 echo "startup_branch_na = $&startup_branch_na"
 
-* slow ramp, 5500 points over 1.1 ms
+* slow ramp, 1100 rows over 1.1 ms, quasi-static at a 1 us step
 let vdd_run = vin_v[length(vin_v) - 1]
 alter @Vsupply[pwl] = [ 0 0 1u 0 1001u $&vdd_run ]
-tran 200n 1.1m 0 200n
+tran 1u 1.1m 0 1u
 linearize v(VIN) v(VOUT) @n.xdut.xstartup_switch.nsg13_hv_nmos[ids]
 let vout_v = v(VOUT)
 let vin_v  = v(VIN)
