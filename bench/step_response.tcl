@@ -13,8 +13,11 @@ namespace eval step_response {
 
     # VOUT before the first edge must stay within this band, in volts,
     # over at least this many rows, or the run did not start settled.
-    variable settle_band 1e-3
-    variable settle_rows 10
+    # After each edge it must stay within the same band over the last
+    # window of its segment, in seconds, or the run never settled.
+    variable settle_band   1e-3
+    variable settle_rows   10
+    variable settle_window 1e-6
 
     # Start-up ends once VOUT stays within 2 % of its nominal 1.20 V.
     variable nominal     1.20
@@ -39,8 +42,9 @@ proc step_response::read_table {path header} {
 # ----------------------------------------------------------------------
 
 # Row indices where the drive in column 2 leaves its first value upward,
-# and where it then leaves its highest value downward. A drive that
-# falls first or never comes back fails.
+# where it reaches its highest value, where it then leaves that value
+# downward and where it is back at its first value. A drive that falls
+# first or never comes back fails.
 proc step_response::edges {path rows} {
     variable departure
 
@@ -95,7 +99,15 @@ proc step_response::edges {path rows} {
     if {abs([lindex $rows end 2] - $low) > $threshold} {
         fail $path "the drive does not end at its first level"
     }
-    list $rise $fall
+
+    # end of the falling edge, which the last row bounds
+    for {set index $fall} {$index < [llength $rows]} {incr index} {
+        if {abs([lindex $rows $index 2] - $low) <= $threshold} {
+            set bottom $index
+            break
+        }
+    }
+    list $rise $top $fall $bottom
 }
 
 # VOUT before the rising edge, which both swings are measured against
@@ -121,6 +133,60 @@ proc step_response::settled_level {path rows rise} {
 }
 
 # ----------------------------------------------------------------------
+# Settling after each edge
+# ----------------------------------------------------------------------
+
+# VOUT over the last window of one segment must span no more than the
+# band. The window must start after the edge has ended and hold at least
+# two rows, or the segment cannot be judged.
+proc step_response::segment_settles {path name segment edge_end} {
+    variable settle_band
+    variable settle_window
+
+    # Times are compared with a slack of a part in 1e9 of the window,
+    # because the start of the window can round to either side of a row
+    # printed exactly one window before the end.
+    set end   [lindex $segment end 0]
+    set start [expr {$end - $settle_window}]
+    set slack [expr {$settle_window * 1e-9}]
+    set window_us [format %g [expr {$settle_window * 1e6}]]
+
+    if {$start < $edge_end - $slack} {
+        fail $path [format "too short to judge %s: the last %s us starts at %g us, before the edge ends at %g us" \
+            $name $window_us [expr {$start * 1e6}] [expr {$edge_end * 1e6}]]
+    }
+
+    set window {}
+    foreach row $segment {
+        if {[lindex $row 0] >= $start - $slack} {
+            lappend window [lindex $row 1]
+        }
+    }
+    if {[llength $window] < 2} {
+        fail $path "too few rows to judge $name: only [llength $window] of 2 in the last $window_us us"
+    }
+
+    # The band takes the same slack, so that a span printed as exactly
+    # the band is within it.
+    set lowest  [tcl::mathfunc::min {*}$window]
+    set highest [tcl::mathfunc::max {*}$window]
+    if {$highest - $lowest > $settle_band * (1 + 1e-9)} {
+        fail $path [format "not settled %s: VOUT spans %.3g mV in the last %s us, over the %g mV band" \
+            $name [expr {($highest - $lowest) * 1e3}] $window_us [expr {$settle_band * 1e3}]]
+    }
+}
+
+# The segment after the rise runs from the rising edge to the falling
+# edge, and the one after the fall from the falling edge to the end.
+proc step_response::settles {path rows edges} {
+    lassign $edges rise top fall bottom
+    segment_settles $path "after the rise" [lrange $rows $rise [expr {$fall - 1}]] \
+        [lindex $rows $top 0]
+    segment_settles $path "after the fall" [lrange $rows $fall end] \
+        [lindex $rows $bottom 0]
+}
+
+# ----------------------------------------------------------------------
 # Load step
 # ----------------------------------------------------------------------
 
@@ -128,8 +194,10 @@ proc step_response::settled_level {path rows rise} {
 # edge, and rise above it from the falling edge to the end, in mV
 proc step_response::load {path} {
     set rows [read_table $path {time vout_v load_a}]
-    lassign [edges $path $rows] rise fall
+    set edges [edges $path $rows]
+    lassign $edges rise top fall
     set level [settled_level $path $rows $rise]
+    settles $path $rows $edges
 
     set lowest [lindex $rows $rise 1]
     foreach row [lrange $rows $rise [expr {$fall - 1}]] {
@@ -152,8 +220,10 @@ proc step_response::load {path} {
 # from the rising edge to the end, in mV
 proc step_response::line {path} {
     set rows [read_table $path {time vout_v vin_v}]
-    lassign [edges $path $rows] rise fall
+    set edges [edges $path $rows]
+    lassign $edges rise
     set level [settled_level $path $rows $rise]
+    settles $path $rows $edges
 
     set largest 0.0
     foreach row [lrange $rows $rise end] {

@@ -58,14 +58,16 @@ proc startup_time {name microseconds} {
 # Load step
 # ----------------------------------------------------------------------
 
-# Every load table holds one row a microsecond. The load sits at 0.1 mA
-# for rows 0 to 11, passes 5.05 mA in row 12, holds 10 mA in rows 13 to
-# 16, passes 5.05 mA again in row 17 and is back at 0.1 mA from row 18.
-# The rising edge is therefore row 12 and the falling edge row 17, and
-# VOUT holds 1.2000 V before the rise.
+# Every hand-made load table holds one row a microsecond. The load sits
+# at 0.1 mA for rows 0 to 11, passes 5.05 mA in row 12, holds 10 mA in
+# rows 13 to 17, passes 5.05 mA again in row 18 and is back at 0.1 mA
+# from row 19 to row 23. The rising edge is therefore row 12 and the
+# falling edge row 18. VOUT holds 1.2000 V before the rise, and one
+# value in rows 16 and 17 and another in rows 22 and 23, so that both
+# segments end settled.
 
-# Lowest VOUT in rows 12 to 16 is 1.1820 V, 18 mV below the level.
-# Highest in rows 17 to 21 is 1.2150 V, 15 mV above it.
+# Lowest VOUT in rows 12 to 17 is 1.1820 V, 18 mV below the level.
+# Highest in rows 18 to 23 is 1.2150 V, 15 mV above it.
 test step_response-1.1 {plain load step gives 18 mV under and 15 mV over} -body {
     load_swings step_load.txt 18 15
 } -result {ok ok}
@@ -81,7 +83,7 @@ test step_response-1.3 {deeper of two dips second is picked} -body {
     load_swings step_load_dips_second.txt 18 15
 } -result {ok ok}
 
-# Peaks of 1.2150 V in row 18 and 1.2090 V in row 20, then in the other
+# Peaks of 1.2150 V in row 19 and 1.2090 V in row 21, then in the other
 # order. The higher gives 15 mV in both, the lower would give 9 mV.
 test step_response-1.4 {higher of two peaks first is picked} -body {
     load_swings step_load_peaks_first.txt 18 15
@@ -91,16 +93,16 @@ test step_response-1.5 {higher of two peaks second is picked} -body {
     load_swings step_load_peaks_second.txt 18 15
 } -result {ok ok}
 
-# VOUT drops to 1.1700 V in row 17, the first row of the falling edge.
+# VOUT drops to 1.1700 V in row 18, the first row of the falling edge.
 # That belongs to the overshoot window, so the undershoot stays 18 mV
 # and not 30 mV. The highest after the fall stays 1.2150 V.
 test step_response-1.6 {dip at the falling edge is not counted as undershoot} -body {
     load_swings step_load_dip_after_fall.txt 18 15
 } -result {ok ok}
 
-# VOUT rises to 1.2300 V in row 16, the last row at 10 mA, which is
-# before the fall, so the overshoot stays 15 mV and not 30 mV.
-test step_response-1.7 {peak in the last row before the fall is not counted as overshoot} -body {
+# VOUT holds 1.2300 V in rows 16 and 17, the last rows at 10 mA, which
+# are before the fall, so the overshoot stays 15 mV and not 30 mV.
+test step_response-1.7 {VOUT high in the last rows before the fall is not counted as overshoot} -body {
     load_swings step_load_peak_before_fall.txt 18 15
 } -result {ok ok}
 
@@ -171,22 +173,22 @@ test step_response-3.6 {VOUT moving 0.99 mV before the edge gives the plain swin
 # way and 4 mV the other, so a reader that kept the wrong swing gives
 # 4 mV.
 
-# +6 mV in row 13, then -4 mV in row 18
+# +6 mV in row 13, then -4 mV in row 19
 test step_response-4.1 {largest move above the level, first, gives 6 mV} -body {
     line_swing step_line_above_first.txt 6
 } -result ok
 
-# +4 mV in row 13, then -6 mV in row 18
+# +4 mV in row 13, then -6 mV in row 19
 test step_response-4.2 {largest move below the level, second, gives 6 mV} -body {
     line_swing step_line_below_second.txt 6
 } -result ok
 
-# -6 mV in row 13, then +4 mV in row 18
+# -6 mV in row 13, then +4 mV in row 19
 test step_response-4.3 {largest move below the level, first, gives 6 mV} -body {
     line_swing step_line_below_first.txt 6
 } -result ok
 
-# -4 mV in row 13, then +6 mV in row 18
+# -4 mV in row 13, then +6 mV in row 19
 test step_response-4.4 {largest move above the level, second, gives 6 mV} -body {
     line_swing step_line_above_second.txt 6
 } -result ok
