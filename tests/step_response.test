@@ -420,5 +420,146 @@ test step_response-7.14 {slow start-up table that ends outside exits 1 with one 
          [string match {step_response: */step_startup_ends_low.txt: VOUT ends at 1.1500 V, *} $output]
 } -result {1 1 -1 1}
 
+# The reader must not print the swings of a run that never settled
+test step_response-7.15 {ringing load table exits 1 with one line and no figure} -body {
+    lassign [run_check $reader load [file join $cases step_load_ring_rise.txt]] status output
+    list $status [llength [split $output \n]] [string first = $output] \
+         [string match {step_response: */step_load_ring_rise.txt: not settled after the rise: *} $output]
+} -result {1 1 -1 1}
+
+# ----------------------------------------------------------------------
+# Settling after each edge
+# ----------------------------------------------------------------------
+
+# The fine tables come from tests/cases/step_cases.tcl, one row each
+# 50 ns with the timing of the benches. The drive rises from 1 to 2 us,
+# falls from 6 to 7 us and the run ends at 11 us, so the last microsecond
+# after the rise runs from 5 to 6 us and the one after the fall from 10
+# to 11 us. Without a change VOUT sits at 1.19900 V in the first and at
+# 1.20000 V in the second, and the load tables reach 1.1820 V at 1.25 us
+# and 1.2150 V at 6.25 us.
+
+test step_response-8.1 {fine load table settles and gives 18 mV under and 15 mV over} -body {
+    load_swings step_load_fine.txt 18 15
+} -result {ok ok}
+
+# +6 mV at 1.25 us and -4 mV at 6.25 us
+test step_response-8.2 {fine line table settles and gives 6 mV} -body {
+    line_swing step_line_fine.txt 6
+} -result ok
+
+# A 0.1 to 1 mA step with a sine of 102.5 mV at 2.5 MHz through the
+# whole segment after the rise
+test step_response-8.3 {load that oscillates through the segment after the rise fails} -body {
+    figures load step_load_ring_rise.txt
+} -match glob -result {error: step_response: */step_load_ring_rise.txt: not settled after the rise: VOUT spans 205 mV in the last 1 us, over the 1 mV band}
+
+# A sine of 4.7 mV at 2.5 MHz after the fall alone
+test step_response-8.4 {load that rings through the segment after the fall fails} -body {
+    figures load step_load_ring_fall.txt
+} -match glob -result {error: step_response: */step_load_ring_fall.txt: not settled after the fall: VOUT spans 9.4 mV in the last 1 us, over the 1 mV band}
+
+test step_response-8.5 {load that rings after both edges fails on the rise first} -body {
+    figures load step_load_ring_both.txt
+} -match glob -result {error: step_response: */step_load_ring_both.txt: not settled after the rise: VOUT spans 9.4 mV in the last 1 us, over the 1 mV band}
+
+# +0.50 mV at 5.00 us, the first row of the window, and -0.51 mV at
+# 6.00 us, the last row before the fall, spread 1.01 mV. With -0.49 mV
+# the spread is 0.99 mV.
+test step_response-8.6 {VOUT spanning 1.01 mV high first after the rise fails} -body {
+    figures load step_load_rise_outside.txt
+} -match glob -result {error: step_response: */step_load_rise_outside.txt: not settled after the rise: VOUT spans 1.01 mV in the last 1 us, over the 1 mV band}
+
+test step_response-8.7 {VOUT spanning 0.99 mV high first after the rise gives the fine swings} -body {
+    load_swings step_load_rise_inside.txt 18 15
+} -result {ok ok}
+
+# -0.51 mV at 10.00 us and +0.50 mV at 11.00 us, the last row, then
+# -0.49 mV in place of -0.51 mV
+test step_response-8.8 {VOUT spanning 1.01 mV low first after the fall fails} -body {
+    figures load step_load_fall_outside.txt
+} -match glob -result {error: step_response: */step_load_fall_outside.txt: not settled after the fall: VOUT spans 1.01 mV in the last 1 us, over the 1 mV band}
+
+test step_response-8.9 {VOUT spanning 0.99 mV low first after the fall gives the fine swings} -body {
+    load_swings step_load_fall_inside.txt 18 15
+} -result {ok ok}
+
+# +1.00 mV at 11.00 us, the last row, prints a span of exactly 1 mV,
+# but 1.20100 less 1.20000 V comes out a hair above 1e-3 in binary.
+test step_response-8.10 {VOUT spanning exactly the 1 mV band after the fall gives the fine swings} -body {
+    load_swings step_load_fall_at_band.txt 18 15
+} -result {ok ok}
+
+# VOUT is 5 mV off at 4.95 and 9.95 us, one row before each window
+test step_response-8.11 {rows just before the last microsecond are not judged} -body {
+    load_swings step_load_before_window.txt 18 15
+} -result {ok ok}
+
+# The peaks come one row after each edge starts and are gone a
+# microsecond later. The fall starting at 2.95 us puts the window after
+# the rise at 1.95 us, a row before the rise ends at 2 us, and the run
+# ending at 7.95 us puts the window after the fall a row before 7 us.
+test step_response-8.12 {window after the rise starting before the rise ends fails} -body {
+    figures load step_load_short_rise.txt
+} -match glob -result {error: step_response: */step_load_short_rise.txt: too short to judge after the rise: the last 1 us starts at 1.95 us, before the edge ends at 2 us}
+
+test step_response-8.13 {window after the rise starting as the rise ends gives the swings} -body {
+    load_swings step_load_short_rise_limit.txt 18 15
+} -result {ok ok}
+
+# The same table with +0.51 mV at 2.00 us and -0.50 mV at 3.00 us. The
+# window starts at 3 - 1 us, which rounds to just above 2 us, and the
+# row at 2.00 us must still be judged.
+test step_response-8.14 {row where the window starts is judged after a rounding up} -body {
+    figures load step_load_window_start.txt
+} -match glob -result {error: step_response: */step_load_window_start.txt: not settled after the rise: VOUT spans 1.01 mV in the last 1 us, over the 1 mV band}
+
+test step_response-8.15 {window after the fall starting before the fall ends fails} -body {
+    figures load step_load_short_fall.txt
+} -match glob -result {error: step_response: */step_load_short_fall.txt: too short to judge after the fall: the last 1 us starts at 6.95 us, before the edge ends at 7 us}
+
+test step_response-8.16 {window after the fall starting as the fall ends gives the swings} -body {
+    load_swings step_load_short_fall_limit.txt 18 15
+} -result {ok ok}
+
+# The plain hand-made table with its last row moved from 23 to 24 us,
+# which leaves that row alone in the last microsecond. The plain table
+# has two rows there and passes in step_response-1.1.
+test step_response-8.17 {one row in the last microsecond fails} -body {
+    figures load step_load_sparse_end.txt
+} -match glob -result {error: step_response: */step_load_sparse_end.txt: too few rows to judge after the fall: only 1 of 2 in the last 1 us}
+
+# Sines of 4.7 mV at 2.5 MHz after one edge of the supply
+test step_response-8.18 {line step that rings after the rise fails} -body {
+    figures line step_line_ring_rise.txt
+} -match glob -result {error: step_response: */step_line_ring_rise.txt: not settled after the rise: VOUT spans 9.4 mV in the last 1 us, over the 1 mV band}
+
+test step_response-8.19 {line step that rings after the fall fails} -body {
+    figures line step_line_ring_fall.txt
+} -match glob -result {error: step_response: */step_line_ring_fall.txt: not settled after the fall: VOUT spans 9.4 mV in the last 1 us, over the 1 mV band}
+
+# -0.50 mV at 5.00 us and +0.51 mV at 6.00 us, then +0.49 mV
+test step_response-8.20 {line VOUT spanning 1.01 mV low first after the rise fails} -body {
+    figures line step_line_rise_outside.txt
+} -match glob -result {error: step_response: */step_line_rise_outside.txt: not settled after the rise: VOUT spans 1.01 mV in the last 1 us, over the 1 mV band}
+
+test step_response-8.21 {line VOUT spanning 0.99 mV low first after the rise gives 6 mV} -body {
+    line_swing step_line_rise_inside.txt 6
+} -result ok
+
+test step_response-8.22 {fine tables equal what step_cases.tcl writes} -body {
+    set folder [file join $scratch generated]
+    file mkdir $folder
+    exec [info nameofexecutable] [file join $cases step_cases.tcl] $folder
+    set written [lsort [glob -tails -directory $folder *.txt]]
+    set differing {}
+    foreach name $written {
+        if {[read_text [file join $folder $name]] ne [read_text [file join $cases $name]]} {
+            lappend differing $name
+        }
+    }
+    list [llength $written] $differing
+} -result {20 {}}
+
 file delete -force $scratch
 cleanupTests
