@@ -7,7 +7,9 @@
 # one line with no equals sign in it.
 
 namespace eval loop_margin {
-    variable header {frequency gain_db phase_deg}
+    variable header       {frequency gain_db phase_deg}
+    variable sense_bound  90.0
+    variable margin_bound 180.0
 }
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
@@ -67,6 +69,51 @@ proc loop_margin::crossings {rows column level} {
 }
 
 # ----------------------------------------------------------------------
+# Sense of the loop
+# ----------------------------------------------------------------------
+
+# Unity crossings of a table, which must have at least one. A regulator
+# whose operating point does not regulate has no loop gain left, so the
+# message for a gain below 0 dB throughout names that cause.
+proc loop_margin::unity {path rows} {
+    set found [crossings $rows 1 0.0]
+    if {[llength $found] > 0} {
+        return $found
+    }
+
+    set peak [lindex $rows 0 1]
+    foreach row $rows {
+        set peak [expr {max($peak, [lindex $row 1])}]
+    }
+    if {$peak < 0} {
+        fail $path [format "the gain never crosses 0 dB and peaks at %.2f dB,\
+            so the operating point most likely does not regulate" $peak]
+    }
+    fail $path "the gain never crosses 0 dB"
+}
+
+# Negative feedback at the first row. At dc the loop gain is real, with
+# a phase of 0 degrees for negative feedback and 180 for positive. One
+# pole below the first row turns the phase by less than 90 degrees, so a
+# negative loop reads within 90 degrees of 0 there and a positive loop
+# reads beyond. Exactly 90 is neither and fails. The regulator's own
+# first rows lag by tens of degrees at most, because its one low pole
+# sits near or above 100 Hz.
+proc loop_margin::feedback {path rows} {
+    variable sense_bound
+
+    lassign [lindex $rows 0] frequency gain phase
+    if {$gain <= 0} {
+        fail $path [format "the first row's gain of %.2f dB at %g Hz is not above 0 dB,\
+            so the loop has no gain at its lowest frequency" $gain $frequency]
+    }
+    if {abs($phase) >= $sense_bound} {
+        fail $path [format "the first row's phase of %.2f degrees at %g Hz is not within\
+            %g degrees of 0, so the feedback there is not negative" $phase $frequency $sense_bound]
+    }
+}
+
+# ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
 
@@ -74,21 +121,26 @@ proc loop_margin::crossings {rows column level} {
 # least gain margin over the -180 degree crossings, of a table read from
 # the path given
 proc loop_margin::margins {path rows} {
-    set unity [crossings $rows 1 0.0]
+    variable margin_bound
+
+    set unity [unity $path $rows]
     set turn  [crossings $rows 2 -180.0]
-    if {[llength $unity] == 0} {
-        fail $path "the gain never crosses 0 dB"
-    }
     if {[llength $turn] == 0} {
         fail $path "the phase never crosses -180 degrees"
     }
 
     # The phase is used as given, unwrapped, so a margin under zero
-    # stays under zero.
+    # stays under zero. A margin past 180 degrees is a phase that leads
+    # at unity, and one past -180 a phase that has turned more than once,
+    # and neither is read as a margin.
     set phase_margin ""
     foreach crossing $unity {
         lassign $crossing frequency gain phase
         set margin [expr {180 + $phase}]
+        if {abs($margin) > $margin_bound} {
+            fail $path [format "the margin of %.2f degrees at %g Hz lies outside\
+                -%g to %g degrees" $margin $frequency $margin_bound $margin_bound]
+        }
         if {$phase_margin eq "" || $margin < $phase_margin} {
             set phase_margin $margin
             set unity_frequency $frequency
@@ -110,8 +162,13 @@ proc loop_margin::margins {path rows} {
         crossings      [llength $unity]
 }
 
+# A loop without gain fails on its crossings before its sense is judged,
+# so that the cause named is the operating point.
 proc loop_margin::figures {path} {
-    margins $path [read_table $path]
+    set rows [read_table $path]
+    unity    $path $rows
+    feedback $path $rows
+    margins  $path $rows
 }
 
 proc loop_margin::lines {figures} {

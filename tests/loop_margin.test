@@ -30,8 +30,14 @@ proc margins {name} {
     attempt {loop_margin::figures [file join $::cases $name]}
 }
 
-proc check {name pm ugf gain_margin crossings} {
-    set figures [margins $name]
+# Figures of the margin arithmetic alone, without the sense of the loop
+proc arithmetic {name} {
+    set path [file join $::cases $name]
+    attempt {loop_margin::margins $path [loop_margin::read_table $path]}
+}
+
+proc check {name pm ugf gain_margin crossings {reader margins}} {
+    set figures [$reader $name]
     if {[string match "error: *" $figures]} {
         return $figures
     }
@@ -46,7 +52,10 @@ proc check {name pm ugf gain_margin crossings} {
 # ----------------------------------------------------------------------
 
 # Every table has one row a decade from 100 Hz, so the interpolation
-# between rows is exact where the columns are linear in log f.
+# between rows is exact where the columns are linear in log f. A table
+# whose 100 Hz row lags 90 degrees or more starts with a row of 60 dB
+# and -10 degrees at 10 Hz, which crosses nothing and gives the reader
+# the negative feedback it requires.
 
 # Gain 50 - 20 k and phase -80 - 30 k at 100 Hz times 10^k. The gain
 # crosses midway between 10 and 100 kHz, at k = 2.5, where the phase is
@@ -70,9 +79,11 @@ test loop_margin-1.3 {worse margin at the first of two crossings is picked} -bod
 } -result {ok ok ok 2}
 
 # Gain from -10 to 10 dB between 1 and 10 kHz, phase from -165 to -185,
-# which passes -180 three quarters of the way, at 5 dB
+# which passes -180 three quarters of the way, at 5 dB. The table starts
+# at -30 dB, which the whole reader refuses, so the margins are read
+# without the sense of the loop.
 test loop_margin-1.4 {rising crossing gives 5 degrees at 3.16 kHz} -body {
-    check loop_rising.txt 5 [expr {pow(10, 3.5)}] -5 1
+    check loop_rising.txt 5 [expr {pow(10, 3.5)}] -5 1 arithmetic
 } -result {ok ok ok 1}
 
 # The phase falls through -180 at 31.6 kHz and rises back through it at
@@ -112,9 +123,11 @@ test loop_margin-2.2 {gain that touches 0 dB at a row counts that row} -body {
 
 # Two rows, the least a table may hold. The gain crosses a quarter of
 # the way from 100 Hz to 1 kHz at -162.5 degrees, and the phase crosses
-# 0.6 of the way at -14 dB.
+# 0.6 of the way at -14 dB. The first row lags 150 degrees, which the
+# whole reader refuses, so the margins are read without the sense of
+# the loop. Test 7.10 reads two rows through the whole reader.
 test loop_margin-2.3 {table of two rows is read} -body {
-    check loop_two_rows.txt 17.5 [expr {pow(10, 2.25)}] 14 1
+    check loop_two_rows.txt 17.5 [expr {pow(10, 2.25)}] 14 1 arithmetic
 } -result {ok ok ok 1}
 
 test loop_margin-2.4 {table of one row fails} -body {
@@ -269,6 +282,131 @@ test loop_margin-6.1 {drawer refuses a garbled table and writes no file} -body {
         good=[file join $cases loop_one.txt] bad=[file join $cases loop_word.txt]] status output
     list $status [string match {loop_margin: */loop_word.txt: line 4 *} $output] [file exists $plot]
 } -result {1 1 0}
+
+# ----------------------------------------------------------------------
+# Sense of the loop
+# ----------------------------------------------------------------------
+
+# The first row must have gain above 0 dB and a phase within 90 degrees
+# of 0. Most tables at these bounds are loop_one.txt behind one row at
+# 10 Hz, and those that pass give the figures of test 1.1.
+
+test loop_margin-7.1 {positive-feedback table fails on its first row} -body {
+    margins loop_positive.txt
+} -match glob -result {error: loop_margin: */loop_positive.txt: the first row's phase of 120.00 degrees at 100 Hz is not within 90 degrees of 0, so the feedback there is not negative}
+
+# The table starts as the loop of the latched regulator at 10 mA did, at
+# 35.5 dB and +179.4 degrees, and falls through unity at 562 kHz with
+# +90 degrees, a margin of 270.
+test loop_margin-7.2 {table whose phase starts at +179.4 degrees fails on its first row} -body {
+    margins loop_half_turn.txt
+} -match glob -result {error: loop_margin: */loop_half_turn.txt: the first row's phase of 179.40 degrees at 100 Hz is not within 90 degrees of 0, so the feedback there is not negative}
+
+test loop_margin-7.3 {latched shape read without its sense still fails on its margin} -body {
+    arithmetic loop_half_turn.txt
+} -match glob -result {error: loop_margin: */loop_half_turn.txt: the margin of 270.00 degrees at 562341 Hz lies outside -180 to 180 degrees}
+
+test loop_margin-7.4 {table whose phase starts at -179.4 degrees fails on its first row} -body {
+    margins loop_half_turn_lag.txt
+} -match glob -result {error: loop_margin: */loop_half_turn_lag.txt: the first row's phase of -179.40 degrees at 100 Hz is not within 90 degrees of 0, so the feedback there is not negative}
+
+test loop_margin-7.5 {first row lagging 90.1 degrees fails} -body {
+    margins loop_lag_past.txt
+} -match glob -result {error: loop_margin: */loop_lag_past.txt: the first row's phase of -90.10 degrees at 10 Hz is not within 90 degrees of 0, so the feedback there is not negative}
+
+test loop_margin-7.6 {first row lagging exactly 90 degrees fails} -body {
+    margins loop_lag_at_bound.txt
+} -match glob -result {error: loop_margin: */loop_lag_at_bound.txt: the first row's phase of -90.00 degrees at 10 Hz is not within 90 degrees of 0, so the feedback there is not negative}
+
+test loop_margin-7.7 {first row lagging 89.9 degrees is read} -body {
+    check loop_lag_inside.txt 25 [expr {pow(10, 4.5)}] [expr {50.0 / 3}] 1
+} -result {ok ok ok 1}
+
+test loop_margin-7.8 {first row leading 90.1 degrees fails} -body {
+    margins loop_lead_past.txt
+} -match glob -result {error: loop_margin: */loop_lead_past.txt: the first row's phase of 90.10 degrees at 10 Hz is not within 90 degrees of 0, so the feedback there is not negative}
+
+test loop_margin-7.9 {first row leading 89.9 degrees is read} -body {
+    check loop_lead_inside.txt 25 [expr {pow(10, 4.5)}] [expr {50.0 / 3}] 1
+} -result {ok ok ok 1}
+
+# 10 dB at -60 degrees and -30 dB at -240 degrees. The gain crosses a
+# quarter of the way at -105 degrees, and the phase two thirds of the
+# way at -16.67 dB.
+test loop_margin-7.10 {table of two rows with negative feedback is read whole} -body {
+    check loop_two_rows_negative.txt 75 [expr {pow(10, 2.25)}] [expr {50.0 / 3}] 1
+} -result {ok ok ok 1}
+
+# The 10 Hz row of -0.1 dB rises through unity towards 50 dB at 100 Hz,
+# so the table has a crossing and fails on its first row.
+test loop_margin-7.11 {first row at -0.1 dB fails} -body {
+    margins loop_gain_past.txt
+} -match glob -result {error: loop_margin: */loop_gain_past.txt: the first row's gain of -0.10 dB at 10 Hz is not above 0 dB, so the loop has no gain at its lowest frequency}
+
+test loop_margin-7.12 {first row at exactly 0 dB fails} -body {
+    margins loop_gain_at_bound.txt
+} -match glob -result {error: loop_margin: */loop_gain_at_bound.txt: the first row's gain of 0.00 dB at 10 Hz is not above 0 dB, so the loop has no gain at its lowest frequency}
+
+test loop_margin-7.13 {first row at 0.1 dB is read} -body {
+    check loop_gain_inside.txt 25 [expr {pow(10, 4.5)}] [expr {50.0 / 3}] 1
+} -result {ok ok ok 1}
+
+test loop_margin-7.14 {table of a rising first crossing fails on its first row} -body {
+    margins loop_rising.txt
+} -match glob -result {error: loop_margin: */loop_rising.txt: the first row's gain of -30.00 dB at 100 Hz is not above 0 dB, so the loop has no gain at its lowest frequency}
+
+# The gain peaks at the first row in one table and at the second in the
+# other, so the peak named is the greatest in both orders.
+test loop_margin-7.15 {gain below unity throughout names the operating point} -body {
+    margins loop_no_gain.txt
+} -match glob -result {error: loop_margin: */loop_no_gain.txt: the gain never crosses 0 dB and peaks at -6.00 dB, so the operating point most likely does not regulate}
+
+test loop_margin-7.16 {gain below unity that peaks late names the operating point} -body {
+    margins loop_no_gain_late.txt
+} -match glob -result {error: loop_margin: */loop_no_gain_late.txt: the gain never crosses 0 dB and peaks at -3.00 dB, so the operating point most likely does not regulate}
+
+test loop_margin-7.17 {positive feedback exits non-zero with one line and no figure} -body {
+    lassign [run_check $reader [file join $cases loop_half_turn.txt]] status output
+    list $status [llength [split $output \n]] [string first = $output] \
+         [string match {loop_margin: */loop_half_turn.txt: the first row's phase *} $output]
+} -result {1 1 -1 1}
+
+# ----------------------------------------------------------------------
+# Margin bounds
+# ----------------------------------------------------------------------
+
+# Gain from 20 to -20 dB between 100 Hz and 1 kHz crosses midway, at
+# 316 Hz, where the phase is the mean of the two rows. The phase passes
+# -180 midway after 10 kHz, at -50 dB.
+test loop_margin-8.1 {margin of 180.5 degrees fails} -body {
+    margins loop_margin_lead_past.txt
+} -match glob -result {error: loop_margin: */loop_margin_lead_past.txt: the margin of 180.50 degrees at 316.228 Hz lies outside -180 to 180 degrees}
+
+test loop_margin-8.2 {margin of 179.5 degrees is read} -body {
+    check loop_margin_lead_inside.txt 179.5 [expr {pow(10, 2.5)}] 50 1
+} -result {ok ok ok 1}
+
+# The phase passes -180 midway after 1 kHz at 25 dB, then falls to -350
+# and past -360 by 1 MHz. The gain crosses midway after 100 kHz, at
+# 316 kHz.
+test loop_margin-8.3 {margin of -180.5 degrees fails} -body {
+    margins loop_margin_lag_past.txt
+} -match glob -result {error: loop_margin: */loop_margin_lag_past.txt: the margin of -180.50 degrees at 316228 Hz lies outside -180 to 180 degrees}
+
+test loop_margin-8.4 {margin of -179.5 degrees is read} -body {
+    check loop_margin_lag_inside.txt -179.5 [expr {pow(10, 5.5)}] -25 1
+} -result {ok ok ok 1}
+
+# Each table crosses twice, once at 185 degrees and once inside the
+# bounds. The crossing past the bound fails the table wherever it falls,
+# though the least margin lies inside.
+test loop_margin-8.5 {margin past the bound at the first crossing fails} -body {
+    margins loop_margin_past_first.txt
+} -match glob -result {error: loop_margin: */loop_margin_past_first.txt: the margin of 185.00 degrees at 316.228 Hz lies outside -180 to 180 degrees}
+
+test loop_margin-8.6 {margin past the bound at the second crossing fails} -body {
+    margins loop_margin_past_second.txt
+} -match glob -result {error: loop_margin: */loop_margin_past_second.txt: the margin of 185.00 degrees at 316228 Hz lies outside -180 to 180 degrees}
 
 file delete -force $scratch
 cleanupTests
