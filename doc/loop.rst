@@ -36,6 +36,20 @@ phase that never crosses -180 degrees.
    * - crossings
      - Number of unity crossings
 
+The reader also requires negative feedback at the lowest frequency. The
+first row must have a gain above 0 dB and a phase less than 90 degrees
+from 0. At dc the loop gain is real, with 0 degrees for negative and 180
+for positive feedback, and one pole below the first row turns the phase
+by less than 90 degrees, so 90 degrees divides the two. On the schematic
+of commit 6cf1762, `signoff sim signoff/ldo.toml loop --samples 0` at
+each of the ten corners and three loads gave first rows that lag 0.9 to
+25.6 degrees at 100 Hz, the most at ss_cold and 0.1 mA. A latched
+regulator whose loop starts near +180 degrees therefore fails on its
+first row. The reader further fails when the margin at any unity
+crossing lies outside -180 to 180 degrees. When the gain stays below
+0 dB throughout, its message names the operating point as the likely
+cause, because a regulator that does not regulate has no loop gain.
+
 Every figure below comes from runs on this machine of commit c2a936d.
 
 - Run D is `signoff run signoff/ldo.toml`, whose spec check ran the loop
