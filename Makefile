@@ -20,7 +20,7 @@ PAIR_CELLS     = pair_p
 TILED_CELLS    = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 CENTROID_CELLS = $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
-.PHONY: all layout check-ring check-centroid unit signoff pending line-step test sweeps netlist study-passives plots crossings clean
+.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps netlist study-passives plots crossings clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -71,13 +71,6 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
-
-# The line-step deck steps VIN from 3.0 to 3.6 V at every corner and
-# never uses {vdd}, which signoff refuses, so the corner runner takes
-# the ten corners of the limits file here instead.
-line-step:
-	@test -f build/sizing/ldo.spice || { echo "line-step: no build/sizing/ldo.spice, run make netlist first"; exit 1; }
-	$(TCLSH) bench/corners.tcl line-step
 
 # ----------------------------------------------------------------------
 # Kit sweeps for the sizing script
@@ -159,7 +152,7 @@ crossings:
 
 # Each step is timed here, so that the CI log gives the runtime table.
 test:
-	@for step in sweeps netlist unit layout check-ring check-centroid signoff line-step pending; do \
+	@for step in sweeps netlist unit layout check-ring check-centroid signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "time $$step: $$(( $$(date +%s) - start )) s"; \

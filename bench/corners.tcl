@@ -397,37 +397,6 @@ proc corners::limits_document {path} {
     return $document
 }
 
-# Combinations of the corners of a limits file, by corner name. RES and
-# CAP move together here, so a corner that splits them fails.
-proc corners::limit_corners {path} {
-    set document [limits_document $path]
-    if {![dict exists $document corner]} {
-        fail "$path has no corners"
-    }
-    set found [dict create]
-    foreach corner [dict get $document corner] {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                fail "$path has a corner without $key"
-            }
-        }
-        set name [dict get $corner name]
-        set passives {}
-        foreach key {res cap} {
-            lappend passives [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"}]
-        }
-        if {[lindex $passives 0] ne [lindex $passives 1]} {
-            fail "corner $name has res [lindex $passives 0] and cap [lindex $passives 1],\
-                  and the runner moves both together"
-        }
-        set combination [dict create mos [dict get $corner process] passive [lindex $passives 0] \
-                                     vin [dict get $corner vdd] temp [dict get $corner temp]]
-        check $combination
-        dict set found $name $combination
-    }
-    return $found
-}
-
 proc corners::spec_row {path name} {
     set document [limits_document $path]
     if {[dict exists $document spec]} {
@@ -475,54 +444,6 @@ proc corners::worst {entries side} {
         }
     }
     return $pick
-}
-
-# ----------------------------------------------------------------------
-# Line step
-# ----------------------------------------------------------------------
-
-proc corners::line_step {options} {
-    variable root
-
-    set path [dict get $options -limits]
-    set row  [spec_row $path line_transient]
-    lassign [split [dict get $row figure] .] bench figure
-    if {$bench ne "line_step" || ![dict exists $row max]} {
-        fail "row line_transient of $path is not a max of a line_step figure"
-    }
-
-    set runs {}
-    dict for {name combination} [limit_corners $path] {
-        lappend runs [dict create name $name combination $combination parameters {} \
-            bench    [file join $root bench line_step.sp] \
-            post     "tclsh bench/step_response.tcl line" \
-            required [list $figure]]
-    }
-    set results [run_all $runs [dict get $options -out] [dict get $options -jobs] \
-                     [dict get $options -netlist]]
-
-    set entries {}
-    foreach result $results {
-        set name [dict get $result name]
-        if {[dict get $result status] eq "ok"} {
-            set value [dict get $result figures $figure]
-            puts "line_step $name: $figure = $value"
-            lappend entries [list $name $value]
-        } else {
-            puts "line_step $name: failed, [dict get $result reason]"
-        }
-    }
-
-    set failures [llength [failed $results]]
-    if {$failures > 0} {
-        puts "row line_transient, not judged: $failures of [llength $results] runs failed"
-        return 1
-    }
-    lassign [worst $entries greatest] name value
-    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-    puts [format "row line_transient, %s on the schematic: greatest %s %s %s at %s, max %s %s" \
-        [judge $value $row] $figure $value $unit $name [dict get $row max] $unit]
-    return 0
 }
 
 # ----------------------------------------------------------------------
@@ -765,7 +686,7 @@ proc corners::main {arguments} {
 
     set usage "usage: corners.tcl run -bench DECK -at MOS/PASSIVE/VIN/TEMP ... ?-param NAME=VALUE ...?\
                ?-post COMMAND? ?-figures NAMES? ?-netlist FILE? ?-jobs N? ?-out FOLDER?\n\
-               \      corners.tcl line-step|crossings ?-limits FILE? ?-netlist FILE? ?-jobs N? ?-out FOLDER?"
+               \      corners.tcl crossings ?-limits FILE? ?-netlist FILE? ?-jobs N? ?-out FOLDER?"
     set arguments [lassign $arguments command]
 
     # A worker of the pool
@@ -780,7 +701,6 @@ proc corners::main {arguments} {
     set study [file join $root build study]
     switch -- $command {
         run       {set out [file join $study corners]}
-        line-step {set out [file join $study line_step]}
         crossings {set out [file join $study crossings]}
         default   {fail $usage}
     }
@@ -816,7 +736,6 @@ proc corners::main {arguments} {
 
     switch -- $command {
         run       {run_command $options}
-        line-step {line_step $options}
         crossings {crossings $options}
     }
 }

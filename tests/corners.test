@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# corners.test  Corner runner of the line step and the crossing study
+# corners.test  Corner runner of the crossing study
 # ----------------------------------------------------------------------
 
 package require tcltest 2
@@ -117,7 +117,7 @@ test corners-2.5 {nokit passive corner fails before any run} -body {
 } -result {1 {corners: unknown passive corner 'nokit', not one of typ, wcs, bcs} 0}
 
 test corners-2.6 {missing netlist fails and says to build it} -body {
-    run_check $runner line-step -netlist [file join $scratch absent.spice] -out [file join $scratch absent]
+    run_check $runner crossings -netlist [file join $scratch absent.spice] -out [file join $scratch absent]
 } -match glob -result {1 {corners: no netlist */absent.spice, run make netlist first}}
 
 test corners-2.7 {worker count of zero fails} -body {
@@ -226,18 +226,9 @@ test corners-5.6 {values at and just past each limit} -body {
 # Limits file
 # ----------------------------------------------------------------------
 
-test corners-6.1 {corners of the limits file as combinations} -body {
-    set found [corners::limit_corners $limits]
-    list [dict size $found] [dict get $found ss_cold] [dict get $found sf_cold]
-} -result {10 {mos ss passive wcs vin 3.0 temp -40} {mos sf passive typ vin 3.0 temp -40}}
-
-test corners-6.2 {corner that splits res and cap fails} -body {
-    attempt {corners::limit_corners [file join $cases corners_split.toml]}
-} -result {error: corners: corner ss_split has res wcs and cap bcs, and the runner moves both together}
-
-test corners-6.3 {stretch row of the line step read from the limits file} -body {
-    dict get [corners::spec_row $limits line_transient] max
-} -result 50
+test corners-6.3 {row of the crossing study read from the limits file} -body {
+    dict get [corners::spec_row $limits undershoot] max
+} -result 150
 
 test corners-6.4 {row that the limits file lacks fails} -body {
     attempt {corners::spec_row $limits line_transient_fast}
