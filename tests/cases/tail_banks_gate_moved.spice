@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------
+* tail_banks_gate_moved.spice  The fixed tail doubled and moved to the copy gate
+* ----------------------------------------------------------------------
+
+Xcopy_tail            pair_source      copy_gate        VIN              VIN    sg13_hv_pmos w=20u l=2u ng=4
+Xtail                 pair_source      copy_gate        VIN              VIN    sg13_hv_pmos w=20u l=2u ng=4
+Xpair_fb              diode_fb         feedback         pair_source      VIN    sg13_hv_pmos w=40u l=5u ng=8
