@@ -36,6 +36,13 @@ of section 7.2 by at most 0.2 degrees.
 - Run T2 is tests/sizing.test on the schematic of run S2 (section 9).
 - Run S, run D and run T are `make netlist`, `signoff run
   signoff/ldo.toml` and `tclsh tests/all.tcl` at commit c2a936d.
+- Run F is `tclsh tests/tail_doubled.test` at commit 7a0c680 (section
+  11). Its schematic comes from `make sweeps netlist` at commit 6cf1762,
+  whose sizing report gives the figures of run S2 in sections 6 and 7.
+- Run W is `signoff sim signoff/ldo.toml dc --samples 0 -j 2` in a copy
+  of the project whose build/sizing/ldo.spice is the healthy or a
+  patched schematic of run F, with `--at iload=100u` for all three and
+  `--at iload=10m` for the healthy and the whole-tail schematics.
 
 2 Error amplifier
 =================
@@ -809,12 +816,9 @@ known figures.
 10 Known limits
 ===============
 
-The planted fault tail_doubled doubles the fixed tail after sizing. On
-the schematic of run S2, with the self-test path in it, it raises Iq to
-46.0 uA at ff_hot in tests/tail_doubled.test, under the 50 uA of the iq
-row, so it is not caught yet. The fixed tail is 4.7 uA, sized for the
-light-load margin, and doubling it adds about 10 uA. The test records
-the miss, and signoff/pending lists the fault.
+The iq row does not catch the planted fault tail_doubled, and it
+catches the fault that doubles the whole tail at one corner by a few
+nanoamperes. Section 11 gives both.
 
 The light-load predictions of the loop model read 2 to 4 degrees above
 the bench, and its figures for a probe that leaves Cc on VOUT read 10 to
@@ -829,3 +833,222 @@ carries no current.
 
 K is 90 here, where the pass-array test instance of the tiled cells holds
 100 units.
+
+11 Planted tail faults
+======================
+
+11.1 Faults
+-----------
+
+Two planted faults double the tail of the error amplifier in a copy of
+the sizing script, after the predictions are made and the mirror
+currents derived. Neither re-derives the mirrors that the tail feeds, so
+the NMOS load, both sinks, both cascodes and the PMOS output mirror keep
+their sizes. Both are aimed at the iq row, at most 50 uA at 0.1 mA at
+every corner. The banks that each patch changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Fault
+     - Banks doubled in width and fingers
+     - Banks kept as sized
+   * - tail_doubled
+     - tail, from 2 to 4 fingers
+     - copy_tail, the copy mirror, the replica and every OTA mirror
+   * - tail_whole_doubled
+     - tail, from 2 to 4 fingers, and copy_tail, from 4 to 8 fingers
+     - copy_diode, copy_sink, copy_mirror, copy_replica and every OTA
+       mirror
+
+tests/tail_doubled.test applies each patch to a copy of the project and
+holds the written schematic against the built one. They must differ in
+the banks above alone, each at twice its width and fingers. The test
+then runs the operating point at 0.1 mA at the ten corners of the
+specification on each faulty schematic and on the healthy one.
+
+11.2 Why the doubled fixed tail is not caught
+---------------------------------------------
+
+The OTA draws (1 + B) times its tail current, with B = 1 (section 2).
+Its supply current is twice the sum of the fixed tail and the copy, so a
+fault that doubles part of the tail adds that part twice to Iq. The
+sizing report of run S2 gives a fixed tail of 4.67 uA, a copy of 1.85 uA
+and 3.26 uA in each branch at tt and 0.1 mA, and predicts 35.84 uA of Iq
+at ff_hot.
+
+Run F measured the Iq below. Each rise is the fault's Iq less the
+healthy Iq at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 12 18 12
+
+   * - Corner
+     - Healthy (uA)
+     - Fixed tail doubled (uA)
+     - Rise (uA)
+     - Whole tail doubled (uA)
+     - Rise (uA)
+   * - tt
+     - 31.03
+     - 40.34
+     - 9.31
+     - 44.01
+     - 12.98
+   * - ss_cold
+     - 27.44
+     - 35.98
+     - 8.54
+     - 39.38
+     - 11.94
+   * - ss_hot
+     - 28.71
+     - 37.08
+     - 8.38
+     - 40.67
+     - 11.96
+   * - ff_hot_low
+     - 35.29
+     - 45.51
+     - 10.21
+     - 49.38
+     - 14.09
+   * - ff_hot
+     - 35.80
+     - 46.04
+     - 10.24
+     - 50.011
+     - 14.21
+   * - ff_cold
+     - 34.01
+     - 44.44
+     - 10.43
+     - 48.26
+     - 14.25
+   * - ss_fastpassives
+     - 33.30
+     - 43.70
+     - 10.40
+     - 47.34
+     - 14.05
+   * - ff_slowpassives
+     - 29.27
+     - 37.67
+     - 8.40
+     - 41.38
+     - 12.11
+   * - sf_cold
+     - 30.01
+     - 39.40
+     - 9.39
+     - 42.93
+     - 12.92
+   * - fs_hot
+     - 31.97
+     - 41.20
+     - 9.23
+     - 45.00
+     - 13.03
+
+Each rise is twice the current that the patch doubles. At tt the rise of
+the fixed tail gives 4.66 uA of fixed tail, and the further rise of the
+whole tail gives 1.84 uA of copy, both within 0.01 uA of the sizing
+report. The fixed tail follows the master bias, VREF across rppd, so it
+carries 5.1 to 5.2 uA at the corners with fast passives and 4.2 to 4.3
+uA at those with slow passives.
+
+ff_hot is the corner nearest the row. The healthy schematic draws 35.80
+uA there and leaves 14.20 uA of room. The doubled fixed tail adds twice
+its 5.12 uA, so Iq reaches 46.04 uA and stays 3.96 uA short. With the
+rest of Iq as it is, the fixed tail would need more than 7.10 uA at
+ff_hot for the fault to be caught. The other nine corners stay 4.49 to
+14.02 uA short.
+
+A doubling fails the iq row only when the share that it doubles exceeds
+the room between the healthy Iq and 50 uA. makhv architecture, section
+5.1, budgets a fixed tail of 10 uA, so that a doubled tail adds 20 uA
+at typical. The fixed tail was then cut to 4.7 uA for the margin at 0.1
+mA (makhv design review table, findings 24 to 26), which halved the OTA's
+share, while the copy and the self-test path raised the rest of Iq. The
+OTA now draws 10.24 of the 35.80 uA at ff_hot, less than the room.
+
+11.3 Runs of the fixed-tail fault so far
+----------------------------------------
+
+The patch tail_doubled has been run on three schematics since commit
+ce6e78c planted it, and its test has been a listed miss on each. The
+patch has changed only in its line numbers and context since. The table
+below gives the greatest Iq that it reached, as the commit messages, the
+listed misses, the pending rows and this datasheet recorded it at each
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 14 26
+
+   * - Commit
+     - Schematic
+     - Fixed tail at tt
+     - Greatest Iq with the fault
+   * - a669f56
+     - Fixed tail alone, no copy and no self-test path, with 11.1 uA of
+       the Iq budget reserved for the blocks not built
+     - 9.35 uA
+     - 48.8 uA at ff_cold
+   * - c2a936d
+     - Adaptive copy in the tail, no self-test path
+     - 4.7 uA
+     - 36.4 uA at ff_hot
+   * - 44d98d6
+     - Self-test path in the schematic, run S2
+     - 4.7 uA
+     - 46.0 uA at ff_hot
+   * - 7a0c680
+     - The schematic of run S2, run F
+     - 4.67 uA
+     - 46.04 uA at ff_hot
+
+At commit a669f56 the blocks still to be built were expected to add
+about 11 uA and carry the fault over the row. The adaptive tail of
+commit c2a936d halved the fixed tail before they were built, and the
+self-test path then raised the healthy and the faulty Iq alike.
+
+11.4 Whole tail doubled
+-----------------------
+
+The patch tail_whole_doubled doubles the output device of the adaptive
+copy together with the fixed tail. The copy diode, the copy gate and the
+replica copy keep their fingers, so the replica, sized to carry the
+adaptive current of one output branch, now carries half of it. In run F
+the fault passes the row at ff_hot alone and stays 0.62 to 10.62 uA
+under it at the other nine corners. Its case in tests/tail_doubled.test
+passes.
+
+Run W read 50.013 uA at ff_hot on the same schematic, and the iq row
+was missed at that corner alone. The deck of run F at ff_hot, run by
+hand with reltol at 1e-3, 1e-4 and 1e-5, printed 50.011 uA each time.
+
+Run W agreed with run F within 0.003 uA at 29 of its 30 points at 0.1
+mA. At ss_fastpassives on the whole-tail schematic, the first operating
+point of the dc bench failed its gmin and source stepping and came from
+ngspice's transient fallback, and the bench printed 43.56 uA where run F
+printed 47.34 uA. The node voltages of the two solutions agree within 1
+mV, so the 3.78 uA between them is no difference of operating point, and
+this section does not use that figure. The first operating point of the
+healthy schematic needed no fallback at any corner.
+
+The fault is caught by 11 to 13 nA, 0.03 % of the row, at one corner.
+The doubled whole tail adds 14.21 uA at ff_hot, 0.01 uA more than the
+room found in section 11.2. Any change that lowers Iq at ff_hot by that
+much loses the catch, so the iq row holds this fault only as long as the
+design stays exactly as sized in run S2.
+
+At 10 mA, run W read VOUT of 1.1559 V at ff_hot_low and 1.1635 V at
+ss_hot on the patched schematic, below the 1.176 V of the vout row, and
+1.1968 to 1.1984 V on the healthy one. The stretch rows read 4.40 mV/mA
+of load regulation and 41.7 mV/V of line regulation at ff_hot_low. The
+vout row therefore sees the whole-tail fault by 20.1 mV at ff_hot_low
+and 12.5 mV at ss_hot, where the iq row sees it by 13 nA. The operating
+points behind the drop of VOUT were not examined.
