@@ -88,6 +88,11 @@ proc corner_iq {netlist corner folder} {
             "let iq_ua = (-i(Vsupply) - i(Vload)) * 1e6"
             "echo \"iq_ua = $&iq_ua\""
         }]]
+    # A solution from ngspice's transient fallback can print a supply
+    # current that its node voltages do not give, so it is refused.
+    if {[string match "*Transient op started*" $log]} {
+        error "operating point at [dict get $corner name] came from the transient fallback"
+    }
     set iq [figure $log iq_ua]
     if {$iq <= 0} {
         error "Iq of $iq uA at [dict get $corner name] is no supply current"
