@@ -36,7 +36,7 @@ of section 7.2 by at most 0.2 degrees.
 - Run T2 is tests/sizing.test on the schematic of run S2 (section 9).
 - Run S, run D and run T are `make netlist`, `signoff run
   signoff/ldo.toml` and `tclsh tests/all.tcl` at commit c2a936d.
-- Run F is `tclsh tests/tail_doubled.test` at commit 7a0c680 (section
+- Run F is `tclsh tests/tail_doubled.test` at commit 825d4a4 (section
   11). Its schematic comes from `make sweeps netlist` at commit 6cf1762,
   whose sizing report gives the figures of run S2 in sections 6 and 7.
 - Run W is `signoff sim signoff/ldo.toml dc --samples 0 -j 2` in a copy
@@ -866,7 +866,9 @@ tests/tail_doubled.test applies each patch to a copy of the project and
 holds the written schematic against the built one. They must differ in
 the banks above alone, each at twice its width and fingers. The test
 then runs the operating point at 0.1 mA at the ten corners of the
-specification on each faulty schematic and on the healthy one.
+specification on each faulty schematic and on the healthy one. It
+refuses an operating point that ngspice found only through its transient
+fallback, for the reason given in section 11.4.
 
 11.2 Why the doubled fixed tail is not caught
 ---------------------------------------------
@@ -1005,7 +1007,7 @@ commit.
      - Self-test path in the schematic, run S2
      - 4.7 uA
      - 46.0 uA at ff_hot
-   * - 7a0c680
+   * - 825d4a4
      - The schematic of run S2, run F
      - 4.67 uA
      - 46.04 uA at ff_hot
