@@ -20,7 +20,7 @@ PAIR_CELLS     = pair_p
 TILED_CELLS    = cap_2p divider_rhigh ladder_rppd $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 CENTROID_CELLS = $(PASS_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
-.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps netlist study-passives plots crossings clean
+.PHONY: all layout check-ring check-centroid unit signoff pending test sweeps netlist study-passives study-times plots crossings clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -111,6 +111,18 @@ study-passives:
 	cd build/study/passives && ngspice -b ../../../bench/study/passives.sp > passives.log 2>&1 \
 	  || { tail -n 20 passives.log; exit 1; }
 	@grep -E '^[a-z_0-9]+ = ' build/study/passives/passives.log
+
+# CPU time of one run of every bench at tt on the schematic and on a
+# copy with each MOS bank split into its fingers, after make netlist.
+# Older sim folders are removed first, because the timer refuses a run
+# that two of them hold.
+TIME_BENCHES = dc loop psrr load_step line_step startup noise flag
+
+study-times:
+	@test -f build/sizing/ldo.spice || { echo "study-times: no build/sizing/ldo.spice, run make netlist first"; exit 1; }
+	@rm -rf build/signoff/ldo.sim.*
+	signoff sim $(CONFIG) $(TIME_BENCHES) --corner tt --samples 0 -j 2
+	$(TCLSH) bench/study/bench_times.tcl -jobs 2
 
 # Bode plots of the loop gain at three corners and three loads, after
 # make netlist. The SVGs it writes to doc/loop are committed. Each

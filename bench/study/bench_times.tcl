@@ -12,7 +12,12 @@ namespace eval bench_times {
     variable time_command   /usr/bin/time
 
     # A figure of the split copy agrees when it lies within this share of
-    # the larger of the two magnitudes.
+    # the larger of the two magnitudes. The copy is a stand-in for timing
+    # only. The kit model shares the inner diffusions of a bank, and each
+    # split finger gets two end diffusions of its own, so junction
+    # capacitance grows and figures such as the undershoot move by several
+    # per cent. A difference is therefore printed and counted, and only a
+    # failed run fails the study.
     variable tolerance 0.01
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -441,7 +446,7 @@ proc bench_times::study {options} {
     set differing [llength [lsearch -all -index 6 $figure_rows differs]]
     puts [format "bench_times: %d runs, %d copies failed, %d of %d figures differ, %.0f s" \
         [llength $runs] [llength $failures] $differing [llength $figure_rows] $seconds]
-    expr {[llength $failures] > 0 || $differing > 0}
+    expr {[llength $failures] > 0}
 }
 
 # ----------------------------------------------------------------------

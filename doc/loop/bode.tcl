@@ -328,7 +328,7 @@ proc bode::main {arguments} {
             label   $label \
             table   $table \
             rows    [thin $table $rows] \
-            figures [loop_margin::margins $table $rows] \
+            figures [loop_margin::figures $table] \
             colour  [lindex $colours [expr {$index % [llength $colours]}]]]
         incr index
     }
