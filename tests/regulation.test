@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# regulation.test  Load compliance and the benches' regulation checks
+# regulation.test  Bench loads, regulation checks, PASS at start-up
 # ----------------------------------------------------------------------
 
 package require tcltest 2
@@ -96,6 +96,42 @@ test regulation-3.3 {VOUT just below 1.26 V is read} -body {
 test regulation-3.4 {VOUT just above 1.26 V is refused} -body {
     refused [bench_on high_past psrr.sp ldo_level.spice {vout_level 1.2705}]
 } -result ok
+
+# ----------------------------------------------------------------------
+# PASS during the supply ramps
+# ----------------------------------------------------------------------
+
+# Start-up bench on a stand-in whose PASS follows VIN inside a window of
+# VIN, with the kit's NMOS models for its start-up switch
+proc startup_on {name from to} {
+    set deck [bench_deck_at startup.sp [file join $::cases ldo_pass_window.spice] \
+        {cornerMOShv.lib mos_tt} 27 3.3 100u]
+    set deck [string map [list "\n.include [file join $::cases ldo_pass_window.spice]" \
+        "\n.param pass_from=$from pass_to=$to\n.include [file join $::cases ldo_pass_window.spice]"] $deck]
+    lassign [ngspice_status [file join $::scratch $name] $deck] status log
+    if {$status != 0} {
+        return "the run failed with $status"
+    }
+    list [figure $log startup_pass_us] [figure $log startup_slow_pass_us]
+}
+
+# VIN passes 1.5 to 2.0 V in 0.5 / 3.3 of each ramp, 0.152 us of the
+# fast one and 151.5 us of the slow one, counted on 10 ns and 1 us rows.
+test regulation-4.1 {time PASS reads high matches the window of VIN by hand} -body {
+    lassign [startup_on window 1.5 2.0] fast slow
+    list [expr {abs($fast - 0.1515) <= 0.011}] [expr {abs($slow - 151.5) <= 1.1}]
+} -result {1 1}
+
+# Below 1 V no device of a real driver conducts, so PASS is not counted.
+test regulation-4.2 {PASS high only below 1 V of VIN is not counted} -body {
+    startup_on floor 0.3 0.9
+} -result {0 0}
+
+test regulation-4.3 {PASS high from just under to just over 1 V counts from 1 V} -body {
+    lassign [startup_on straddle 0.5 1.33] fast slow
+    # 0.33 / 3.3 of the slow ramp is 100 us
+    expr {abs($slow - 100) <= 1.1}
+} -result 1
 
 file delete -force $scratch
 cleanupTests
