@@ -130,6 +130,6 @@ combinations at 85 C.
 The study runs no mismatch samples, and every figure above is at the
 nominal device of its corner. It does not run the loop, psrr, noise or
 flag benches, nor the line-step and start-up transients. The line step
-runs at the ten corners of the specification table through
-`make line-step` alone. Every run is on the schematic, as the regulator
+runs at the ten corners of the specification table in the sign-off
+alone. Every run is on the schematic, as the regulator
 has no layout and no extracted netlist yet.

@@ -491,8 +491,8 @@ The sections given in the fix column are those of makhv architecture.
        to the input pair (section 4.4).
      - Spec rows psrr and psrr_mc, met on the schematic with a least of
        43.5 dB at ss_cold and 43.3 dB at 3 sigma. Stretch row
-       line_regulation met. Stretch row line_transient, run by make
-       line-step, is missed at ss_cold with 61.8 mV and at sf_cold against
+       line_regulation met. Stretch row line_transient, run by the
+       sign-off, is missed at ss_cold with 61.8 mV and at sf_cold against
        50 mV (doc/benches.rst).
      - met on the schematic
    * - 16

@@ -17,8 +17,9 @@ Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in 
 | Regulator schematic `ldo`, written by the sizing script | error amplifier with its adaptive tail, compensation, bias, divider, pass array and the self-test path with its flag logic |
 | dc bench `bench/dc.sp` | written, vout and iq met on the schematic at every corner |
 | Loop bench `bench/loop.sp` and its margin reader | written, with tests, the pm row met on the schematic at every corner and load, and a planted fault |
-| psrr, load-step, start-up and noise benches, with the step reader `bench/step_response.tcl` | written, with tests, the undershoot and psrr rows met on the schematic at every corner |
-| Line-step bench and the corner runner `bench/corners.tcl` | written, with tests. `make line-step` runs the line step at the ten corners, because `signoff` refuses a deck that never uses `{vdd}` |
+| psrr, load-step, line-step, start-up and noise benches, with the step reader `bench/step_response.tcl` | written, with tests, the undershoot and psrr rows met on the schematic at every corner |
+| Load sink with compliance and the regulation check of every small-signal and transient bench | written, with tests on stand-ins of a latched regulator |
+| Corner runner `bench/corners.tcl` and the bench timer `bench/study/bench_times.tcl` | written, with tests, for the crossing study and the run-time study |
 | Crossing study | run outside CI, no combination misses a row |
 | Flag bench `bench/flag.sp` and its reader `bench/flag.tcl` | written, with tests and a planted fault, the flag rows met on the schematic at every corner and at 3 sigma |
 | Campaign bench, the top layout and the views | not built, listed in `signoff/pending` |
@@ -46,13 +47,15 @@ The project has two commands.
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout and the regulator schematic from source under `build/` and runs `signoff run signoff/ldo.toml` |
-| `make test` | Sweeps the kit, sizes and writes the schematic, runs the unit tests, builds the layouts, runs the ring and centroid checks, the sign-off and the line step at the ten corners, then prints the pending list |
+| `make test` | Sweeps the kit, sizes and writes the schematic, runs the unit tests, builds the layouts, runs the ring and centroid checks and the sign-off, then prints the pending list |
 
 `make study-passives`, run after a sign-off, simulates the extracted passive test instances for the values in `doc/tiled_cells.rst`. It is a study and is not part of `make test`.
 
 `make plots`, run after `make netlist`, simulates the loop bench at tt, ss_cold and ff_hot and redraws the Bode plots of `doc/loop.rst` from the tables. It is not part of `make test` either.
 
 `make crossings`, run after `make netlist`, runs the dc and load-step benches at 135 combinations of MOS corner, passive corner, VIN and temperature for `doc/crossings.rst`. It is a study and is not part of `make test`.
+
+`make study-times`, run after `make netlist`, times one run of every bench at tt on the schematic and on a copy with every MOS bank split into its fingers, for `doc/runtime.rst`. It is a study and is not part of `make test`.
 
 `make sweeps` runs the kit sweeps that the sizing script reads, a table per device and the passive values for each of five corners under `build/sizing/sweep`. `make netlist` runs the sizing script, which writes `build/sizing/ldo.spice` and the flag bench's parameter file `build/sizing/ldo_bench.spice`, and prints its predicted figures. `make test` runs both first.
 
