@@ -59,15 +59,32 @@ namespace eval flag {
     # Files that the bench writes in its run folder, and their headers
     variable files {
         flag_cases.txt flag_sense.txt
-        flag_current_up.txt flag_current_down.txt flag_vout_up.txt flag_vout_down.txt
+        flag_current_coarse.txt flag_current_fine.txt flag_vout_coarse.txt flag_vout_fine.txt
     }
     variable headers {
-        cases   {condition drive vin_v pass_v vout_v}
-        sense   {quantity value}
-        current {i-sweep load_a pass_v vin_v}
-        vout    {v-sweep vout_v pass_v vin_v}
+        cases          {condition drive vin_v pass_v vout_v}
+        sense          {quantity value}
+        current_coarse {v-sweep load_a pass_v vin_v}
+        current_fine   {v-sweep leg load_a pass_v vin_v tie_error_v}
+        vout_coarse    {v-sweep vout_v pass_v vin_v}
+        vout_fine      {v-sweep leg vout_v pass_v vin_v}
     }
     variable sense_rows {sense_a load_a sense_ratio}
+
+    # The fine load legs force VOUT to the VOUT that the loop regulates
+    # to, and each of their rows must hold SENSE this close to VOUT, in
+    # V, to stand for a tie of the two.
+    variable tie_limit 1e-6
+
+    # Legs of a fine table by their label, with the way each moves the
+    # drive and the trip it resolves. Label 0 marks the moves between
+    # windows, which are read for nothing.
+    variable legs {
+        1 {name "low window sweep up"    direction up   trip low}
+        2 {name "low window sweep down"  direction down trip low}
+        3 {name "high window sweep up"   direction up   trip high}
+        4 {name "high window sweep down" direction down trip high}
+    }
 }
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
@@ -187,53 +204,96 @@ proc flag::all_right {right names} {
 # Sweeps
 # ----------------------------------------------------------------------
 
-# Rows of a sweep table as lists of drive, PASS and VIN, with the drive
-# moving one way only, up or down as named
-proc flag::read_sweep {path header direction} {
+# Rows of a sweep table as lists of finite numbers, one list for each
+# line after the header, with the line number in front. VIN must be
+# positive.
+proc flag::read_numbers {path header} {
     set lines [read_lines $path $header]
+    set columns [llength $header]
+    set vin_column [lsearch -exact $header vin_v]
     set rows {}
     set line_number 1
     foreach line $lines {
         incr line_number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            fail $path "line $line_number holds [llength $fields] fields, not 4"
+        if {[llength $fields] != $columns} {
+            fail $path "line $line_number holds [llength $fields] fields, not $columns"
         }
         foreach field $fields {
             if {![regexp $::table::number $field] || abs(double($field)) == Inf} {
                 fail $path "line $line_number holds a field that is not a finite number"
             }
         }
-        lassign $fields - drive pass vin
-        if {!($vin > 0)} {
+        if {!([lindex $fields $vin_column] > 0)} {
             fail $path "line $line_number has a VIN that is not positive"
         }
-        if {[llength $rows]} {
-            set last [lindex $rows end 0]
-            if {($direction eq "up" && $drive <= $last) || ($direction eq "down" && $drive >= $last)} {
-                fail $path "line $line_number does not move the drive $direction"
-            }
-        }
-        lappend rows [list [expr {double($drive)}] [expr {double($pass)}] [expr {double($vin)}]]
-    }
-    if {[llength $rows] < 2} {
-        fail $path "fewer than two rows"
+        lappend rows [list $line_number {*}[lmap field $fields {expr {double($field)}}]]
     }
     return $rows
 }
 
-# Low and high trips of the window in a sweep: where PASS crosses half
-# of VIN, interpolated between the two rows around it. A trip that lies
-# outside the sweep is put at the end beyond which it lies, and a window
-# that never reads PASS puts the low trip at the top and the high trip
-# at the bottom, so that either lies outside its row. PASS crossing more
-# than once on the same side fails.
-proc flag::window_trips {path rows} {
-    set rows [lsort -real -index 0 $rows]
+# Rows of drive, PASS and VIN that move the drive one way, with the line
+# number of each row in the file
+proc flag::moving {path rows direction what} {
+    set last ""
+    foreach row $rows {
+        lassign $row line_number drive
+        if {$last ne "" && (($direction eq "up" && $drive <= $last) ||
+                            ($direction eq "down" && $drive >= $last))} {
+            fail $path "line $line_number does not move the drive $direction$what"
+        }
+        set last $drive
+    }
+    if {[llength $rows] < 2} {
+        fail $path "fewer than two rows$what"
+    }
+    lmap row $rows {lrange $row 1 end}
+}
+
+# Rows of a coarse table, which sweeps the drive up
+proc flag::read_coarse {path header} {
+    moving $path [lmap row [read_numbers $path $header] {
+        lassign $row line_number - drive pass vin
+        list $line_number $drive $pass $vin
+    }] up ""
+}
+
+# Rows of a fine table as a dict from each leg label to its rows, each
+# leg moving the drive its own way. A table of the load legs holds how
+# far SENSE sat from VOUT, which must stay within the tie limit.
+proc flag::read_fine {path header} {
+    variable legs
+    variable tie_limit
+
+    set found [dict create]
+    foreach row [read_numbers $path $header] {
+        lassign $row line_number - label drive pass vin tie_error
+        if {$label != round($label) || $label < 0 || $label > 4} {
+            fail $path "line $line_number holds leg [format %g $label], which is not 0 to 4"
+        }
+        if {$label != 0 && $tie_error ne "" && abs($tie_error) > $tie_limit} {
+            fail $path "line $line_number holds SENSE [format %.3g $tie_error] V from VOUT, more than $tie_limit V"
+        }
+        dict lappend found [expr {int($label)}] [list $line_number $drive $pass $vin]
+    }
+    set rows [dict create]
+    dict for {label leg} $legs {
+        set leg_rows [expr {[dict exists $found $label] ? [dict get $found $label] : {}}]
+        dict set rows $label [moving $path $leg_rows [dict get $leg direction] \
+            " in the [dict get $leg name]"]
+    }
+    return $rows
+}
+
+# Crossings of PASS through half of VIN in rows of drive, PASS and VIN,
+# interpolated between the two rows around each. The result holds the
+# rises and the falls, as PASS moves with the drive going up, each as a
+# list of the crossing and the two drives around it.
+proc flag::crossings {rows} {
     set rises {}
     set falls {}
     set previous ""
-    foreach row $rows {
+    foreach row [lsort -real -index 0 $rows] {
         lassign $row drive pass vin
         set excess [expr {$pass - $vin / 2}]
         if {$previous ne ""} {
@@ -241,54 +301,148 @@ proc flag::window_trips {path rows} {
             if {($before_excess > 0) != ($excess > 0)} {
                 set crossing [expr {$before + ($drive - $before) * $before_excess / ($before_excess - $excess)}]
                 if {$excess > 0} {
-                    lappend rises $crossing
+                    lappend rises [list $crossing $before $drive]
                 } else {
-                    lappend falls $crossing
+                    lappend falls [list $crossing $before $drive]
                 }
             }
         }
         set previous [list $drive $excess]
     }
+    list $rises $falls
+}
+
+# Largest step between the drives of rows
+proc flag::largest_step {rows} {
+    set drives [lsort -real [lmap row $rows {lindex $row 0}]]
+    set largest 0.0
+    foreach before [lrange $drives 0 end-1] after [lrange $drives 1 end] {
+        set largest [expr {max($largest, $after - $before)}]
+    }
+    return $largest
+}
+
+# Low and high trips of the coarse sweep, each as the trip and the two
+# rows around its crossing. A trip that lies outside the sweep is put at
+# the end beyond which it lies, with no rows, and a window that never
+# reads PASS puts the low trip at the top and the high trip at the
+# bottom, so that either lies outside its row. PASS crossing more than
+# once the same way fails.
+proc flag::coarse_trips {path rows} {
+    lassign [crossings $rows] rises falls
     if {[llength $rises] > 1 || [llength $falls] > 1} {
         fail $path "PASS crosses half of VIN [llength $rises] times rising and [llength $falls] times falling"
     }
 
-    set bottom [lindex $rows 0]
-    set top    [lindex $rows end]
+    set bottom [lindex [lsort -real -index 0 $rows] 0]
+    set top    [lindex [lsort -real -index 0 $rows] end]
     set bottom_pass [expr {[lindex $bottom 1] > [lindex $bottom 2] / 2}]
     set top_pass    [expr {[lindex $top 1] > [lindex $top 2] / 2}]
     if {[llength $rises]} {
-        set low [lindex $rises 0]
+        lassign [lindex $rises 0] crossing below above
+        set low [list $crossing $below $above]
     } elseif {$bottom_pass} {
-        set low [lindex $bottom 0]
+        set low [list [lindex $bottom 0]]
     } else {
-        set low [lindex $top 0]
+        set low [list [lindex $top 0]]
     }
     if {[llength $falls]} {
-        set high [lindex $falls 0]
+        lassign [lindex $falls 0] crossing below above
+        set high [list $crossing $below $above]
     } elseif {$top_pass} {
-        set high [lindex $top 0]
+        set high [list [lindex $top 0]]
     } else {
-        set high [lindex $bottom 0]
+        set high [list [lindex $bottom 0]]
     }
-    return [list $low $high]
+    list $low $high
 }
 
-# Trips of a window from its sweeps up and down: the mean of the two
-# and their distance
-proc flag::trips {up_path down_path header} {
-    lassign [window_trips $up_path [read_sweep $up_path $header up]] low_up high_up
-    lassign [window_trips $down_path [read_sweep $down_path $header down]] low_down high_down
-    return [list [expr {($low_up + $low_down) / 2}] [expr {abs($low_up - $low_down)}] \
-                 [expr {($high_up + $high_down) / 2}] [expr {abs($high_up - $high_down)}]]
+# Crossing of the trip that a fine leg resolves. Each crossing of the
+# leg must lie between the coarse rows around the coarse crossing of the
+# same way, give or take one step of the leg, because a trip within a
+# step of a coarse row can fall on either side of it in the two sweeps.
+# The leg must cross its own trip once where the coarse sweep crossed
+# it, and not at all where the coarse sweep did not.
+proc flag::fine_crossing {path leg rows low high} {
+    set name [dict get $leg name]
+    set step [largest_step $rows]
+    lassign [crossings $rows] rises falls
+    set found [dict create]
+    foreach way {rising falling} trip [list $low $high] crossings [list $rises $falls] {
+        if {[llength $crossings] > 1} {
+            fail $path "the $name crosses half of VIN [llength $crossings] times $way"
+        }
+        if {[llength $crossings] == 0} {
+            continue
+        }
+        set crossing [lindex $crossings 0 0]
+        set at [format %.6g $crossing]
+        if {[llength $trip] == 1} {
+            fail $path "the $name crosses half of VIN $way at $at, which the coarse sweep does not"
+        }
+        lassign $trip - below above
+        if {$crossing < $below - $step || $crossing > $above + $step} {
+            fail $path "the $name crosses half of VIN $way at $at, outside the coarse rows [format %.6g $below] and [format %.6g $above]"
+        }
+        dict set found $way $crossing
+    }
+
+    set way [expr {[dict get $leg trip] eq "low" ? "rising" : "falling"}]
+    set trip [expr {[dict get $leg trip] eq "low" ? $low : $high}]
+    if {[llength $trip] == 3 && ![dict exists $found $way]} {
+        lassign $trip - below above
+        fail $path "the $name does not cross half of VIN $way, which the coarse sweep does between [format %.6g $below] and [format %.6g $above]"
+    }
+    if {[dict exists $found $way]} {
+        return [dict get $found $way]
+    }
+    return ""
+}
+
+# Trips of a window from its coarse and fine tables: the low and high
+# trips, each the mean of the fine sweeps up and down, their distances,
+# and the resolution, half the largest step of the fine legs. A trip
+# that the coarse sweep does not cross keeps its end of the sweep and a
+# distance of 0.
+proc flag::trips {coarse_path fine_path coarse_header fine_header} {
+    variable legs
+
+    lassign [coarse_trips $coarse_path [read_coarse $coarse_path $coarse_header]] low high
+    set fine [read_fine $fine_path $fine_header]
+
+    set step 0.0
+    set crossings [dict create]
+    dict for {label leg} $legs {
+        set rows [dict get $fine $label]
+        set step [expr {max($step, [largest_step $rows])}]
+        dict set crossings $label [fine_crossing $fine_path $leg $rows $low $high]
+    }
+
+    set result {}
+    foreach trip [list $low $high] up {1 3} down {2 4} {
+        if {[llength $trip] == 1} {
+            lappend result [lindex $trip 0] 0.0
+            continue
+        }
+        set up_crossing   [dict get $crossings $up]
+        set down_crossing [dict get $crossings $down]
+        lappend result [expr {($up_crossing + $down_crossing) / 2}] \
+                       [expr {abs($up_crossing - $down_crossing)}]
+    }
+    lappend result [expr {$step / 2}]
+}
+
+# Decimals that print a figure to the given resolution
+proc flag::decimals {resolution} {
+    expr {max(0, int(ceil(-log10($resolution) - 1e-9)))}
 }
 
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
 
-# Figures of the six files, as a dict in the order printed
-proc flag::figures {cases_path sense_path current_up current_down vout_up vout_down} {
+# Figures of the six files as printed, in a dict in the order printed
+proc flag::figures {cases_path sense_path current_coarse current_fine vout_coarse vout_fine} {
     variable conditions
     variable short_cases
     variable current_cases
@@ -298,8 +452,10 @@ proc flag::figures {cases_path sense_path current_up current_down vout_up vout_d
 
     set cases [read_rows $cases_path [dict get $headers cases] [dict keys $conditions]]
     set sense [read_rows $sense_path [dict get $headers sense] $sense_rows]
-    lassign [trips $current_up $current_down [dict get $headers current]] ilo ilo_gap ihi ihi_gap
-    lassign [trips $vout_up $vout_down [dict get $headers vout]] vlo vlo_gap vhi vhi_gap
+    lassign [trips $current_coarse $current_fine [dict get $headers current_coarse] \
+        [dict get $headers current_fine]] ilo ilo_gap ihi ihi_gap current_resolution
+    lassign [trips $vout_coarse $vout_fine [dict get $headers vout_coarse] \
+        [dict get $headers vout_fine]] vlo vlo_gap vhi vhi_gap vout_resolution
 
     # cases
     set right   [right $cases_path $cases]
@@ -320,18 +476,25 @@ proc flag::figures {cases_path sense_path current_up current_down vout_up vout_d
 
     # VOUT reached in the forced cases
     dict for {name figure} $voltage_cases {
-        dict set figures $figure [lindex [dict get $cases $name] 3]
+        dict set figures $figure [format %.5f [lindex [dict get $cases $name] 3]]
     }
 
-    # trips, the currents in mA, and the distance between the sweeps
-    dict set figures trip_ilo_ma     [expr {$ilo * 1e3}]
-    dict set figures trip_ihi_ma     [expr {$ihi * 1e3}]
-    dict set figures trip_vlo_v      $vlo
-    dict set figures trip_vhi_v      $vhi
-    dict set figures trip_ilo_gap_ma [expr {$ilo_gap * 1e3}]
-    dict set figures trip_ihi_gap_ma [expr {$ihi_gap * 1e3}]
-    dict set figures trip_vlo_gap_v  $vlo_gap
-    dict set figures trip_vhi_gap_v  $vhi_gap
+    # trips and the distances between the fine sweeps, to the resolution
+    set current_places [decimals [expr {$current_resolution * 1e3}]]
+    set vout_places    [decimals $vout_resolution]
+    foreach {figure value places} [list \
+        trip_ilo_ma     [expr {$ilo * 1e3}]     $current_places \
+        trip_ihi_ma     [expr {$ihi * 1e3}]     $current_places \
+        trip_vlo_v      $vlo                    $vout_places \
+        trip_vhi_v      $vhi                    $vout_places \
+        trip_ilo_gap_ma [expr {$ilo_gap * 1e3}] $current_places \
+        trip_ihi_gap_ma [expr {$ihi_gap * 1e3}] $current_places \
+        trip_vlo_gap_v  $vlo_gap                $vout_places \
+        trip_vhi_gap_v  $vhi_gap                $vout_places] {
+        dict set figures $figure [format %.*f $places $value]
+    }
+    dict set figures trip_current_resolution_ma [format %.3g [expr {$current_resolution * 1e3}]]
+    dict set figures trip_vout_resolution_v     [format %.3g $vout_resolution]
 
     # sense error at 5 mA
     set load  [dict get $sense load_a]
@@ -342,16 +505,15 @@ proc flag::figures {cases_path sense_path current_up current_down vout_up vout_d
     if {!($ratio > 0)} {
         fail $sense_path "sense ratio is not positive"
     }
-    dict set figures sense_err_pct [expr {abs($ratio * [dict get $sense sense_a] / $load - 1) * 100}]
+    dict set figures sense_err_pct \
+        [format %.5f [expr {abs($ratio * [dict get $sense sense_a] / $load - 1) * 100}]]
     return $figures
 }
 
-# Counts as integers, every other figure to five decimals
 proc flag::lines {figures} {
-    set counts {healthy_pass short_fail iwindow_ok vwindow_ok cases_right}
     set text {}
     dict for {name value} $figures {
-        lappend text [format [expr {$name in $counts ? "%s = %d" : "%s = %.5f"}] $name $value]
+        lappend text "$name = $value"
     }
     join $text \n
 }
@@ -369,7 +531,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "flag: no files given and SIGNOFF_DIR is not set"
         exit 2
     } else {
-        puts stderr "flag: usage: tclsh bench/flag.tcl \[CASES SENSE CURRENT_UP CURRENT_DOWN VOUT_UP VOUT_DOWN\]"
+        puts stderr "flag: usage: tclsh bench/flag.tcl \[CASES SENSE CURRENT_COARSE CURRENT_FINE VOUT_COARSE VOUT_FINE\]"
         exit 2
     }
     if {[catch {flag::lines [flag::figures {*}$paths]} result options]} {
