@@ -236,35 +236,66 @@ hand model, which leaves out the comparators' systematic offset.
 ============
 
 bench/flag.sp instantiates `ldo` with an ideal 0.6 V VREF and VIN at the
-corner's supply. The load is a current source behind a zero-volt source.
-A linear controlled source between VOUT and SENSE ties them at a gain of
+corner's supply. The load is the compliant sink of the bench defaults,
+which draws the voltage of its drive source in amperes while VOUT sits
+above 30 mV and nothing at or below ground, so that no operating point
+can hold VOUT below ground with the pass device off (Design review of
+the plan, finding 32). Its drive source sits at 0.005 V for the 5 mA
+sort load, and a zero-volt source in series reads the load current. A
+linear controlled source between VOUT and SENSE ties them at a gain of
 0, and at a gain of 1 holds VOUT at a test level whatever point the loop
-regulates SENSE to (makhv architecture, finding 6). A 1 ohm resistor
-from VOUT to GND stands in for the hard short. The design ratio K comes
-from build/sizing/ldo_bench.spice, which the sizing script writes.
+regulates SENSE to (makhv architecture, finding 6). A 1 ohm resistor from VOUT to GND
+stands in for the hard short. The design ratio K comes from
+build/sizing/ldo_bench.spice, which the sizing script writes.
 
-The bench runs four dc sweeps and one operating point, listed below. Each
-sweep point starts from the solution of the point before. An operating
-point from scratch took 0.5 to 1 s at the cold corners, and the
-bisection of 40 such points made one run take about 30 s, against about
-6 s for the sweeps.
+Every dc or op command of ngspice starts from an operating point of its
+own, several hundred Newton iterations of gmin stepping, while each
+further point of a sweep starts from the point before and costs a few.
+The bench therefore runs three dc sweeps and one operating point, listed
+below. The cases are read at points of two coarse sweeps, and a third
+run sweeps legs up and down through a window around each trip in fine
+steps. Each window spans the two coarse points around the trip and two
+fine steps beyond them, 29 fine steps in all.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 30 36
+   :widths: 34 22 44
 
    * - Run
      - Step
-     - Cases read at its points
-   * - Load 0.5 to 12 mA and back, VOUT tied to SENSE
-     - 20 uA
-     - healthy at 5 mA, shorted load at 10 mA, 1.6, 3.4, 5.4 and 9.6 mA
+     - Read at its points
+   * - Load 0.5 to 12 mA, VOUT tied to SENSE
+     - 50 uA
+     - healthy at 5 mA, shorted load at 10 mA, 1.6, 3.4, 5.4 and 9.6 mA,
+       sense current at 5 mA, windows of the two load trips
    * - Operating point, 5 mA, 1 ohm from VOUT to GND
      -
      - hard short
-   * - VOUT forced 1.08 to 1.32 V and back, 5 mA
-     - 0.5 mV
-     - 1.12, 1.16, 1.24 and 1.28 V
+   * - VOUT forced 1.08 to 1.32 V, 5 mA
+     - 5 mV
+     - 1.12, 1.16, 1.24 and 1.28 V, windows of the two VOUT trips
+   * - Fine legs, VOUT forced
+     - 2 uA and 0.2 mV
+     - each of the four trips crossed up and down
+
+The fine run is one dc sweep of an index whose behavioural functions
+give the load and the VOUT level of each point. A second compliant sink
+carries the load of this run, so that the sort condition keeps its plain
+5 mA drive, and both functions are 0 outside the run. The load legs run
+with VOUT forced as well, to the VOUT that the loop regulates to at that
+load, taken as a line through the two coarse points around the trip.
+SENSE then settles on VOUT, and the reader requires SENSE within 1 uV of
+VOUT on every row of these legs, so that each row is the operating point
+that the tie gives. Switching the forcing source between tie and force
+inside one run would need a product of two node voltages, which left
+operating points at -40 C without convergence.
+
+The bench skips ngspice's direct Newton attempt before gmin stepping,
+which failed at every operating point of the earlier bench at the ten
+corners. It allows 100 iterations for a sweep point where ngspice allows
+50, because a point within a microvolt of a trip can need more, and a
+point that does not converge starts an operating point from scratch,
+which so close to a trip can find none.
 
 bench/flag.tcl reads the tables that the deck writes and prints the
 figures below. PASS reads PASS above 90 % of VIN and FAIL below 10 %, and
@@ -272,7 +303,7 @@ a level between the two is a wrong case.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 32 68
 
    * - Figure
      - Meaning
@@ -287,34 +318,81 @@ a level between the two is a wrong case.
    * - vout_reached_1v12 and the three others
      - VOUT that each forced case reached
    * - trip_ilo_ma, trip_ihi_ma, trip_vlo_v, trip_vhi_v
-     - crossing of PASS through half of VIN, interpolated between sweep
-       points, mean of the sweeps up and down
+     - crossing of PASS through half of VIN, interpolated between fine
+       points, mean of the fine legs up and down, printed to its
+       resolution
    * - trip_ilo_gap_ma and the three others
-     - distance between the crossings up and down
+     - distance between the crossings of the legs up and down
+   * - trip_current_resolution_ma, trip_vout_resolution_v
+     - half the largest step of the fine legs of each window kind
    * - sense_err_pct
      - magnitude of K times the sense current over the load current,
        less one, at 5 mA, in percent
 
-A trip outside its sweep is printed at the end beyond which it lies, so
-that it fails its row. PASS crossing half of VIN twice in the same sense,
-a missing or garbled table or case, a case read more than 1e-4 of its
-drive away from its test point, and a drive that does not move the way
-its sweep runs each fail the run. The sense current is read from the
-sense cascode by its schematic device name. An extracted netlist
-renumbers its devices, so that probe must move to a labelled net before
-the bench runs on the layout. bench/defaults.spice, which every bench
-includes, adds 1 Tohm from every node to GND, 1.2 pA at 1.2 V, because
-without it the sweep down from 1.32 V found no operating point at tt.
+PASS switches rail to rail within one step, so an interpolated crossing
+only tells that the trip lies between the two points around it. A trip
+is therefore known to half the step of the fine legs, 1 uA and 0.1 mV,
+and the reader prints each trip and its gap with the decimals of that
+resolution and the resolution as a figure of its own.
+
+Each fine leg must agree with the coarse sweep. A leg must cross its trip
+once where the coarse sweep crossed it, within the two coarse points
+around that crossing give or take one fine step, and a crossing of
+either way must lie in the coarse points of the same way. A trip that
+the coarse sweep does not cross is printed at the end of the sweep
+beyond which it lies, so that it fails its row, and its legs must not
+cross it either. PASS crossing half of VIN twice the same way in a sweep
+or a leg, a leg that misses or disagrees, a leg label other than 0 to 4,
+a leg with fewer than two points or moving the wrong way, SENSE more than
+1 uV from VOUT on a load leg, a missing or garbled table or case, and a
+case read more than 1e-4 of its drive away from its test point each
+fail the run. The sense current is read from the sense cascode by its
+schematic device name. An extracted netlist renumbers its devices, so
+that probe must move to a labelled net before the bench runs on the
+layout. bench/defaults.spice, which every bench includes, adds 1 Tohm
+from every node to GND, 1.2 pA at 1.2 V, because without it the sweep
+down from 1.32 V of the earlier bench found no operating point at tt.
+
+One run of the deck took the CPU times below, measured with
+/usr/bin/time on ngspice in copies of run folders, three times each.
+The earlier bench, at commit 6cf1762, swept the load and VOUT up and
+down in 20 uA and 0.5 mV steps, four dc sweeps and one operating point.
+The new bench is that of run F2 in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Earlier bench (s)
+     - Bench of run F2 (s)
+   * - tt
+     - 4.90 to 5.10
+     - 3.03 to 3.44
+   * - ss_cold
+     - 4.87 to 5.21
+     - 2.72 to 3.59
+
+Over the ten corners of run F2 the bench took 54563 Newton iterations
+against 90540 for the earlier bench. The four commands that start from
+scratch took 200 to 1500 iterations each, as many as the five of the
+earlier bench, so the time did not fall to half. At sf_cold a point of
+the fine legs lay within a microvolt of the high VOUT trip, at 1.2628 V,
+and the operating point that ngspice started there made the run take
+10028 iterations against 9576 before.
 
 5 Figures on the schematic
 ==========================
 
-Run F is `signoff sim signoff/ldo.toml flag` on the schematic of commit
-565c738, at the ten corners and with 30 mismatch samples at tt, ss_cold
-and ff_hot. It took 4 min 54 s on two cores. Every case read right at
-every corner, each forced case reached its level within the 5 uV that
-the reader prints, and at every corner each trip read the same in the
-sweeps up and down. Its trips are listed below.
+Run F2 is `signoff sim signoff/ldo.toml flag -j 2` at commit da24596,
+on the schematic that `make sweeps netlist` writes there, at the ten
+corners with `--samples 0` and with `--samples 30` at tt, ss_cold and
+ff_hot. Every case read right in every run, each forced case reached its
+level within the 5 uV that the reader prints, and the legs up and down
+crossed each trip at the same point, except the high VOUT trip at
+sf_cold and in some mismatch samples at tt, one fine step of 0.2 mV
+apart. Its trips are listed below, each
+known to 1 uA or 0.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -327,107 +405,123 @@ sweeps up and down. Its trips are listed below.
      - High (V)
      - Sense error (%)
    * - tt
-     - 2.55
-     - 7.61
+     - 2.543
+     - 7.609
      - 1.1433
-     - 1.2628
-     - 0.072
+     - 1.2627
+     - 0.071
    * - ss_cold
-     - 2.33
-     - 6.99
+     - 2.335
+     - 6.993
      - 1.1433
-     - 1.2628
+     - 1.2629
      - 0.048
    * - ss_hot
-     - 2.29
-     - 6.87
+     - 2.295
+     - 6.867
      - 1.1433
-     - 1.2628
+     - 1.2627
      - 0.065
    * - ff_hot_low
-     - 2.79
-     - 8.35
-     - 1.1438
-     - 1.2623
-     - 0.110
+     - 2.791
+     - 8.341
+     - 1.1435
+     - 1.2625
+     - 0.113
    * - ff_hot
-     - 2.79
-     - 8.35
-     - 1.1438
-     - 1.2623
-     - 0.109
+     - 2.791
+     - 8.343
+     - 1.1435
+     - 1.2625
+     - 0.112
    * - ff_cold
-     - 2.83
-     - 8.49
+     - 2.837
+     - 8.495
      - 1.1433
-     - 1.2628
+     - 1.2627
      - 0.081
    * - ss_fastpassives
-     - 2.83
-     - 8.49
+     - 2.837
+     - 8.495
      - 1.1433
-     - 1.2628
-     - 0.081
+     - 1.2627
+     - 0.080
    * - ff_slowpassives
-     - 2.29
-     - 6.87
-     - 1.1438
-     - 1.2628
-     - 0.066
+     - 2.295
+     - 6.867
+     - 1.1435
+     - 1.2625
+     - 0.065
    * - sf_cold
-     - 2.57
-     - 7.67
+     - 2.561
+     - 7.671
      - 1.1433
      - 1.2628
-     - 0.061
+     - 0.060
    * - fs_hot
-     - 2.51
-     - 7.53
-     - 1.1433
-     - 1.2628
-     - 0.082
+     - 2.519
+     - 7.533
+     - 1.1435
+     - 1.2625
+     - 0.085
 
-The rows are judged in the table below. Every flag row is met on the
-schematic, and the rows stay in signoff/pending because the block has no
+Run F is the same command at commit 565c738 with the bench of that
+commit, which read each trip from sweeps in 20 uA and 0.5 mV steps, to
+10 uA and 0.25 mV. It took 4 min 54 s on two cores. At every corner each
+trip of run F2 lies within the interval of half a step that run F gives
+for it, give or take the 0.1 mV resolution of run F2. The rows
+are judged in the table below. Every flag row is met on the schematic in
+both runs, and the rows stay in signoff/pending because the block has no
 layout.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 26 50
+   :widths: 22 20 29 29
 
    * - Row
      - Limit
      - Run F
+     - Run F2
    * - flag_healthy, flag_short, flag_iwindow, flag_vwindow
      - 1
+     - 1 at every corner
      - 1 at every corner
    * - flag_trip_ilo
      - 1.6 to 3.4 mA
      - 2.29 to 2.83 mA
+     - 2.295 to 2.837 mA
    * - flag_trip_ihi
      - 5.4 to 9.6 mA
      - 6.87 to 8.49 mA
+     - 6.867 to 8.495 mA
    * - flag_trip_vlo
      - 1.12 to 1.16 V
      - 1.1433 to 1.1438 V
+     - 1.1433 to 1.1435 V
    * - flag_trip_vhi
      - 1.24 to 1.28 V
      - 1.2623 to 1.2628 V
+     - 1.2625 to 1.2629 V
    * - flag_trip_ilo_mc
      - 1.6 to 3.4 mA at 3 sigma
      - 2.15 to 2.98 mA
+     - 2.149 to 2.980 mA
    * - flag_trip_ihi_mc
      - 5.4 to 9.6 mA at 3 sigma
      - 6.65 to 8.66 mA
+     - 6.655 to 8.653 mA
    * - flag_trip_vlo_mc
      - 1.12 to 1.16 V at 3 sigma
      - 1.1348 to 1.1503 V
+     - 1.1349 to 1.1503 V
    * - flag_trip_vhi_mc
      - 1.24 to 1.28 V at 3 sigma
+     - 1.2524 to 1.2717 V
      - 1.2524 to 1.2717 V
    * - sense_error, stretch
      - at most 10 %
      - 0.048 to 0.110 %
+     - 0.048 to 0.113 %
 
 The 3 sigma spread of the VOUT trips in run F, 7.5 to 9.6 mV, lies within
 the 8.3 to 9.8 mV that run S2 predicted. The sense error stays near
@@ -467,12 +561,16 @@ trips, sense copy and VOUT forcing are known by hand. It holds the ten
 cases, the count of nine when a patch to a scratch copy of the stand-in
 forces one case wrong, a failed run when a patch to a scratch copy of
 the deck reads a case away from its test point, the VOUT reached within
-1 mV, also with SENSE
-regulated to 1.22 V, each trip within half a sweep step, the sweeps up
-and down against each other, and the sense error against its hand
-value. It also runs the reader on hand-made case and sweep tables, with
-each case just past each limit of the reader and each garbled or missing
-input.
+1 mV, also with SENSE regulated to 1.22 V, each trip within half a fine
+step, the legs up and down within one step of each other, the printed
+resolutions, SENSE held on VOUT over the load legs, and the sense error
+against its hand value. It also runs the reader on hand-made case,
+coarse and fine tables: fine legs that cross just inside and just past
+the coarse points, that miss the trip or cross where the coarse sweep
+does not, that cross twice, that lack a leg or carry an unknown one,
+SENSE just inside and just past 1 uV from VOUT, the resolution taken
+from the coarser of two windows in either order, and each garbled or
+missing input.
 
 Run G is bench/study/sense_settle.sp, the load step of the load-step
 bench read at the sense path, through bench/corners.tcl on the schematic
@@ -494,14 +592,19 @@ the row flag_short alone. It caught the fault in run D2 of
 doc/sizing.rst, section 8. In a run of the patched netlist through
 bench/corners.tcl at tt and at ss with wcs passives, 3.0 V and -40 C,
 short_fail read 0 at both, the low current trip moved to 5.09 and
-4.67 mA, and the high trip left the sweep above 12 mA.
+4.67 mA, and the high trip left the sweep above 12 mA. These figures
+come from the earlier bench. On the patched netlist the bench of run F2
+read flag_short 0 at all ten corners, in the fault step of
+`signoff run signoff/ldo.toml --only faults` at commit da24596.
 
 8 Known limits
 ==============
 
 The trips are found by sweeps and not by bisection of separate
-operating points, for the runtime given in section 4. The resolution is
-20 uA and 0.5 mV, which the interpolation between points improves.
+operating points, for the runtime given in section 4. PASS switches rail
+to rail within one fine step, so each trip is known to half the step of
+the fine legs, 1 uA and 0.1 mV, and interpolation between the two points
+around a crossing adds nothing to that.
 
 The reader does not check that a sweep covers its whole range. ngspice
 stops a sweep only on an error, which voids the run, but a table cut
@@ -509,7 +612,10 @@ short with PASS high at its end would put a trip at that end.
 
 The comparators have no hysteresis. A DC probe at a load or VOUT within
 a fraction of a millivolt of a trip could read an undecided level, which
-the bench counts as a wrong case.
+the bench counts as a wrong case. Within about a microvolt of a trip an
+operating point started from scratch can land on either side of it or
+find none, which the iteration limit of section 4 works around for the
+points of a sweep.
 
 The sense current probe and the start-up switch probe are the two
 schematic-only probes of the benches.
