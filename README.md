@@ -17,7 +17,7 @@ Every leaf cell is drawn by hand in Magic's paint layers, and Tcl tilers run in 
 | Regulator schematic `ldo`, written by the sizing script | error amplifier with its adaptive tail, compensation, bias, divider, pass array and the self-test path with its flag logic |
 | dc bench `bench/dc.sp` | written, vout and iq met on the schematic at every corner |
 | Loop bench `bench/loop.sp` and its margin reader | written, with tests, the pm row met on the schematic at every corner and load, and a planted fault |
-| psrr, load-step, line-step, start-up and noise benches, with the step reader `bench/step_response.tcl` | written, with tests, the undershoot and psrr rows met on the schematic at every corner |
+| psrr, load-step, line-step, start-up and noise benches, with the step reader `bench/step_response.tcl` | written, with tests, the undershoot and psrr rows met on the schematic at every corner, the line_transient row measured on the line-step bench |
 | Load sink with compliance and the regulation check of every small-signal and transient bench | written, with tests on stand-ins of a latched regulator |
 | Corner runner `bench/corners.tcl` and the bench timer `bench/study/bench_times.tcl` | written, with tests, for the crossing study and the run-time study |
 | Crossing study | run outside CI, no combination misses a row |
