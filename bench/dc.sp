@@ -6,7 +6,7 @@ ldo dc bench
 * SENSE is tied to VOUT at the load. The load current runs through a
 * zero-volt source, so that Iq is the supply current less what it reads.
 Xdut       VIN    0      VREF   VOUT   VOUT   PASS  ldo
-Vsupply    VIN    supply 0
+Vsupply    VIN    supply {vdd}
 Vreference VREF   0      0.6
 Vload      VOUT   load   0
 Xsink      load   drive  load_sink
@@ -23,8 +23,16 @@ Xsink      load   drive  load_sink
 *   2       {vdd}     {iload}
 *   3       3.0 V     {iload}
 *   4       3.6 V     {iload}
+* The corner's supply is an independent source and the walk only adds
+* to it, because source stepping, the last resort of the first point,
+* ramps independent sources and leaves behavioural ones where they are.
 Vpoint     point  0      0
-Bsupply    supply 0      V = pwl(V(point), 0, {vdd}, 2, {vdd}, 3, 3.0, 4, 3.6)
+
+* The first point starts from VOUT at its target. Without it the fast
+* and slow corners of a doubled tail found no operating point from
+* scratch by any of ngspice's methods.
+.nodeset V(VOUT)=1.2
+Bsupply    supply 0      V = pwl(V(point), 0, 0, 2, 0, 3, {3.0 - vdd}, 4, {3.6 - vdd})
 Bdrive     drive  0      V = pwl(V(point), 0, 100u, 1, 10m, 2, {iload}, 4, {iload})
 
 .control

@@ -18,67 +18,92 @@ The table below gives the analysis, the load and the figures of each.
      - Analysis and load
      - Figures
    * - bench/psrr.sp
-     - ac on VIN from 1 kHz to 10 MHz, 20 points a decade, 10 mA current
-       sink
+     - ac on VIN from 1 kHz to 10 MHz, 20 points a decade, at 10 mA
      - psrr_10k_db, psrr_1m_db
    * - bench/load_step.sp
      - 0.1 to 10 mA in 1 us at 1 us, back in 1 us at 6 us, 11 us at a
        fixed 5 ns step
      - undershoot_mv, overshoot_mv
    * - bench/line_step.sp
-     - VIN 3.0 to 3.6 V in 1 us at 1 us, back in 1 us at 6 us, 10 mA,
+     - VIN 3.0 to 3.6 V in 1 us at 1 us, back in 1 us at 6 us, at 10 mA,
        11 us at a fixed 5 ns step
      - line_tran_mv
    * - bench/startup.sp
-     - VIN from 0 V to the corner's supply in 1 us, 80 us at a fixed
-       10 ns step, then in 1 ms, 1.1 ms at a fixed 200 ns step, 12 kohm
-       load
+     - VIN from 0 V to the corner's supply in 1 us, 60 us with steps of
+       at most 50 ns read on a 10 ns grid, then in 1 ms, 1.1 ms at a
+       fixed 1 us step, at 0.1 mA
      - startup_us, startup_slow_us, startup_peak_ua, startup_branch_na,
-       startup_slow_peak_ua, startup_slow_branch_na
+       startup_slow_peak_ua, startup_slow_branch_na, startup_pass_us,
+       startup_slow_pass_us
    * - bench/noise.sp
-     - noise at VOUT from 10 Hz to 1 MHz, 20 points a decade, 10 mA
+     - noise at VOUT from 10 Hz to 1 MHz, 20 points a decade, at 10 mA
      - vn_uvrms
+
+Every load is the sink load_sink of bench/defaults.spice. It draws its
+drive current to within 0.1 % wherever VOUT lies above 20 mV, less
+towards ground, and nothing at or below ground. An ideal current sink could hold
+an operating point with VOUT volts below ground and the pass device off,
+drawing the load through the leakage of the pass device, and a bench
+would read that state. The same sink loads the start-up bench, where VIN
+starts at 0 V.
+
+Every bench that reads a small-signal or a transient figure first checks
+that the regulator regulates. The loop, psrr and noise benches read VOUT
+at the operating point of their analysis, and the load-step and
+line-step benches read it in the first row of the transient. A VOUT
+outside 1.14 to 1.26 V stops the bench with a message that names the
+load and says that the regulator does not regulate, and no figure is
+printed. The band is wider than the vout row of 1.176 to 1.224 V, so
+it refuses a regulator that has lost regulation and not one that only
+misses its row.
 
 The transients write their VOUT tables, and bench/step_response.tcl reads
 the swings after each run. It takes the level of the operating point
 before the first edge as the reference. It fails on a table that is
 missing or garbled, on a drive that falls before it rises or never comes
-back, on fewer than ten rows before the first edge, and on VOUT that moves
-by more than 1 mV in those rows. Undershoot is the drop below that level from the rising edge
-of the load to its falling edge, and overshoot the rise above it from the
-falling edge to the end. The line step reads the largest move either way
-from the rising edge on. The start-up time runs from the last row before
-VIN leaves 0 V to the first row after which VOUT stays within 2 % of
-1.20 V. A run that ends outside that band fails, because the core has not
-started.
+back, on fewer than ten rows before the first edge, and on VOUT that
+moves by more than 1 mV in those rows. Undershoot is the drop below that
+level from the rising edge of the load to its falling edge, and
+overshoot the rise above it from the falling edge to the end. The line
+step reads the largest move either way from the rising edge on.
 
-The start-up load is a resistor that draws 0.1 mA at 1.20 V. A current
-sink would pull VOUT tens of volts below ground while VIN is still 0 V.
-The same bench prints the current of the start-up switch of the beta
-multiplier, its peak during the ramp and its value at the end of the run.
+Before it prints any figure of a load or line step, the reader checks
+that VOUT has settled at the end of each segment, the one after the
+rising edge and the one after the falling edge. Over the last 1 us of
+each segment VOUT must span no more than 1 mV peak to peak, and the
+reader fails with the segment named otherwise. A segment whose last
+microsecond starts before its edge has ended, or holds fewer than two
+rows, cannot be judged and also fails. In the 80 load-step and
+line-step runs of run G the spans lay below 4 uV.
 
-signoff runs every bench but the line step at the ten corners, with 30
-mismatch samples at tt and ss_cold for the load step and at tt, ss_cold
-and ff_hot for the psrr bench. It stops with SIGNOFF ERROR on a deck that
-never uses `{vdd}`, and the line step drives VIN from 3.0 to 3.6 V at
-every corner whatever its supply. `make line-step` therefore runs that
-deck at the ten corners with bench/corners.tcl, and signoff/pending keeps
-the bench's row open with a reason that starts with 'tool:'.
+The start-up time runs from the last row before VIN leaves 0 V to the
+first row after which VOUT stays within 2 % of 1.20 V. A run that ends
+outside that band fails, because the core has not started. The same
+bench prints the current of the start-up switch of the beta multiplier,
+its peak during the ramp and its value at the end of the run, and the
+time PASS spends above half of VIN while VIN is at least 1 V, for
+doc/self_test.rst, section 8.
+
+signoff runs every bench at the ten corners, with 30 mismatch samples at
+tt and ss_cold for the load step and at tt, ss_cold and ff_hot for the
+psrr bench. The line step sets VIN itself and reads line_transient, and
+its deck does not use the corner's supply.
 
 2 Runs
 ======
 
-Every figure below comes from run A of doc/runtime.rst, .ci/run on a
-clean clone of commit f7a81d1. Its sign-off step ran the benches on the
-schematic, and its line-step step ran `make line-step`. The second
-figures of section 6 come from run T, the unit step of run A.
+Run G is `signoff run signoff/ldo.toml -j 6` on this machine, at the
+commit that first holds this section. Every figure of sections 3 to 5
+comes from its spec check on the schematic. The second figures of
+section 6 come from run T, the unit step of run A of doc/runtime.rst.
 
 3 Normal operation
 ==================
 
 The binding rows undershoot and psrr are met on the schematic at every
-corner, as the table below shows. The stretch rows psrr_1m, noise and
-overshoot are missed at some corners or at all of them.
+corner, as the table below shows. The stretch rows psrr_1m, noise,
+overshoot and line_transient are missed at some corners or at all of
+them.
 
 .. list-table::
    :header-rows: 1
@@ -94,62 +119,62 @@ overshoot are missed at some corners or at all of them.
    * - tt
      - 46.9
      - 10.5
-     - 96.9
-     - 144.2
+     - 96.8
+     - 143.9
      - 44.7
-     - 112.4
+     - 112.3
    * - ss_cold
      - 43.5
      - 9.9
-     - 77.4
-     - 127.5
+     - 77.5
+     - 127.0
      - 61.8
      - 101.2
    * - ss_hot
      - 45.8
      - 10.5
-     - 107.9
-     - 160.5
+     - 107.8
+     - 159.0
      - 48.4
-     - 125.0
+     - 124.9
    * - ff_hot_low
      - 50.0
      - 11.9
-     - 120.3
-     - 156.6
+     - 119.8
+     - 156.4
      - 30.2
      - 115.4
    * - ff_hot
      - 50.7
      - 12.4
-     - 118.7
-     - 157.5
+     - 118.3
+     - 157.4
      - 30.2
-     - 115.7
+     - 115.6
    * - ff_cold
      - 48.3
      - 10.8
-     - 85.6
-     - 126.5
+     - 85.5
+     - 126.9
      - 39.4
-     - 95.9
+     - 95.8
    * - ss_fastpassives
      - 47.9
      - 10.4
-     - 86.7
-     - 124.1
+     - 86.6
+     - 124.4
      - 39.0
      - 96.3
    * - ff_slowpassives
      - 46.3
      - 10.9
-     - 106.8
-     - 162.6
+     - 106.7
+     - 161.2
      - 48.8
-     - 123.9
+     - 123.8
    * - sf_cold
      - 45.3
-     - 9.8
+     - 9.7
      - 81.6
      - 127.9
      - 51.5
@@ -157,8 +182,8 @@ overshoot are missed at some corners or at all of them.
    * - fs_hot
      - 48.3
      - 11.3
-     - 111.8
-     - 160.4
+     - 111.6
+     - 159.5
      - 39.4
      - 122.4
 
@@ -174,7 +199,7 @@ The rows and their limits are summed up below.
      - State
    * - undershoot
      - at most 150 mV
-     - 120.3 mV at ff_hot_low
+     - 119.8 mV at ff_hot_low
      - met on the schematic
    * - psrr
      - at least 40 dB
@@ -182,11 +207,11 @@ The rows and their limits are summed up below.
      - met on the schematic
    * - overshoot, stretch
      - at most 150 mV
-     - 162.6 mV at ff_slowpassives
+     - 161.2 mV at ff_slowpassives
      - missed at 5 corners
    * - psrr_1m, stretch
      - at least 20 dB
-     - 9.8 dB at sf_cold
+     - 9.7 dB at sf_cold
      - missed at every corner
    * - line_transient, stretch
      - at most 50 mV
@@ -194,11 +219,11 @@ The rows and their limits are summed up below.
      - missed at ss_cold and sf_cold
    * - noise, stretch
      - at most 100 uVrms
-     - 125.0 uVrms at ss_hot
+     - 124.9 uVrms at ss_hot
      - missed at 7 corners
    * - startup, stretch
      - at most 50 us
-     - 2.48 us at ss_cold
+     - 2.57 us at ss_cold
      - met
 
 The lowest VOUT of the load step falls 40 to 50 ns into the rising edge.
@@ -223,12 +248,12 @@ below shows.
      - 3 sigma figure
    * - undershoot_mc
      - tt
-     - 97.0 mV, 1.0 mV
-     - 100.0 mV
+     - 97.0 mV, 0.99 mV
+     - 99.9 mV
    * - undershoot_mc
      - ss_cold
-     - 77.5 mV, 0.78 mV
-     - 79.9 mV
+     - 77.6 mV, 0.78 mV
+     - 80.0 mV
    * - psrr_mc
      - tt
      - 46.8 dB, 0.02 dB
@@ -247,8 +272,9 @@ below shows.
 
 The core starts at both ramps at every corner. The table below gives the
 time from the start of the ramp until VOUT stays within 2 % of 1.20 V,
-and the peak current of the start-up switch during each ramp. At the end
-of every run the switch carries less than 1e-16 A.
+to 10 ns at the fast ramp and to 1 us at the slow one, and the peak
+current of the start-up switch during each ramp. At the end of every run
+the switch carries less than 2e-17 A.
 
 .. list-table::
    :header-rows: 1
@@ -260,61 +286,67 @@ of every run the switch carries less than 1e-16 A.
      - Peak at 1 us (uA)
      - Peak at 1 ms (uA)
    * - tt
-     - 1.65
-     - 379.8
+     - 1.67
+     - 380
      - 4e-8
      - 7e-4
    * - ss_cold
-     - 2.48
-     - 411.8
-     - 0.15
-     - 7e-4
+     - 2.57
+     - 412
+     - 0.16
+     - 3e-4
    * - ss_hot
-     - 1.67
-     - 394.4
+     - 1.86
+     - 395
      - 6e-7
      - 6e-4
    * - ff_hot_low
-     - 1.26
-     - 393.8
+     - 1.35
+     - 394
      - 1e-5
      - 8e-6
    * - ff_hot
      - 1.26
-     - 328.2
+     - 329
      - 1e-5
-     - 7e-6
+     - 8e-6
    * - ff_cold
-     - 1.50
-     - 348.0
+     - 1.52
+     - 349
      - 4e-10
      - 1e-3
    * - ss_fastpassives
-     - 1.91
-     - 407.4
-     - 0.15
-     - 8e-4
+     - 2.00
+     - 407
+     - 0.19
+     - 3e-4
    * - ff_slowpassives
-     - 1.72
-     - 328.2
+     - 1.70
+     - 329
      - 1e-5
-     - 7e-6
+     - 8e-6
    * - sf_cold
-     - 1.57
-     - 417.8
-     - 0.13
+     - 1.93
+     - 419
+     - 0.14
      - 2e-4
    * - fs_hot
-     - 1.63
-     - 328.6
+     - 1.49
+     - 329
      - 5e-6
      - 4e-6
 
-In the 1 ms ramp VOUT enters its band while VIN passes 1.18 to 1.26 V
-and stays there, so the time is that of the ramp and not of the core. The switch carries
-at most 0.15 uA at any corner, so the core starts mostly on its own
-currents as VIN rises. No run of the bench removes the switch, and
-whether the core would start without it is not shown here.
+In the 1 ms ramp VOUT enters its band while VIN passes 1.18 to 1.25 V
+and stays there, so the time is that of the ramp and not of the core.
+The switch carries at most 0.19 uA at any corner, so the core starts
+mostly on its own currents as VIN rises. No run of the bench removes the
+switch, and whether the core would start without it is not shown here.
+
+The bench before this one loaded the core with a 12 kohm resistor and
+ran the fast ramp for 80 us at a fixed 10 ns step and the slow ramp at
+a fixed 200 ns step. The fast start-up times above lie from 0.14 us
+below to 0.36 us above those of that bench, from the load and the step
+together, and no run here separates the two.
 
 6 Second figures
 ================
@@ -374,8 +406,9 @@ simulation agrees with the bench.
 
 Every figure here is on the schematic. The load step on the extracted
 netlist, which section 5.4 of makhv architecture allows about 10 s of
-CPU, waits for the layout. On the schematic one load step takes about
-2 s. The noise is that of the regulator alone with an ideal VREF, and the
+CPU, waits for the layout. In study S of doc/runtime.rst one load step
+at tt took 3.8 s of CPU on the schematic and 13.4 s on the copy with
+every bank split into its fingers. The noise is that of the regulator alone with an ideal VREF, and the
 ripple and noise of the reference of the next release are not included.
 No bench runs the line step, the start-up or the noise with mismatch.
 The start-up bench reads the switch current by the device's schematic

@@ -8,11 +8,12 @@ makhv design review table
 This table answers each finding of Design review of the plan, each case of
 the second review of the plan, which is filed as a project issue, and each
 finding of Review of the compensation change, of Review of the adaptive
-bias change, of Review of the blocks and campaign plan and of Review of
-the sized schematic. Every row gives the failing case, what the design
-does about it, the row, fault, test or run that covers it, and its state
-in this release. The design is cited from makhv architecture and the limits from
-the rows of the ldo specification table.
+bias change, of Review of the blocks and campaign plan, of Review of the
+sized schematic and of Review of the built schematic before layout.
+Every row gives the failing case, what the design does about it, the
+row, fault, test or run that covers it, and its state in this release.
+The design is cited from makhv architecture and the limits from the
+rows of the ldo specification table.
 
 2 Findings of the first review
 ==============================
@@ -693,10 +694,142 @@ architecture, and the design is described in doc/sizing.rst, section 2.
        the schematic with 120.3 mV at ff_hot_low.
      - passing
 
-8 States
+8 Findings of the review of the built schematic
+===============================================
+
+Review of the built schematic before layout read the schematic with the
+self-test path against the budgets of the layout steps, and ran the
+project's benches and readers on a regulator that the project did not
+design. Its ten findings are answered below. The sections given in the
+fix column are those of makhv architecture. Run G is `signoff run
+signoff/ldo.toml` on this machine at the commit that first holds this
+section, and its figures are those of doc/benches.rst, doc/loop.rst and
+doc/self_test.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - State today
+   * - 27
+     - Extraction splits the 79 banks of the schematic into 287 fingers,
+       and a finger-split copy ran about 5 times slower, which would take
+       the spec check past the CI budget.
+     - serious
+     - The dc bench reads its five operating points from one sweep, the
+       flag bench reads its cases on coarse sweeps and resolves each trip
+       in one run of fine legs, and the start-up windows are sized by
+       count. The top's extraction is chosen from the bench times on
+       the split copy and on the extracted blocks (section 5.4).
+     - doc/runtime.rst gives the CI time, the spec check before and after
+       the cut, and one run of every bench on the schematic and on the
+       finger-split copy, with the projection for an extracted top. The
+       times on extracted blocks wait for the block cells.
+     - planned
+   * - 28
+     - The extraction budget was judged at corners where the built
+       schematic is not worst.
+     - serious
+     - The budget is a ratio judged at the worst corner of each row, and
+       the pass-gate net is held to about 80 fF (section 6.3).
+     - The run with every block extracted, which waits for the block
+       cells, then the spec rows on the extracted top.
+     - planned
+   * - 29
+     - The schematic as built counts 148 rhigh segments and 287 MOS
+       fingers, 20600 to 23000 um2 with routing and the outer ring.
+     - serious
+     - The sizing script prints the area estimate of every block and stops
+       above 16000 um2, with the rhigh count cut first (section 5.3).
+     - The area stop of the sizing script and its tests, which wait for
+       the sizing by block, and spec row area.
+     - planned
+   * - 30
+     - A hard short draws 58 mA from VIN with nothing to limit it.
+     - moderate
+     - The straps and vias of the pass array are sized for the
+       short-circuit current at sort (section 6.3).
+     - The strap widths of the pass block in its datasheet, which wait for
+       the block cells.
+     - planned
+   * - 31
+     - Ten NMOS of L = 20 um lie outside the kit model's range of 10 um.
+     - moderate
+     - Every NMOS longer than 10 um becomes a series stack (section 6.3).
+     - The stacked devices of the sizing by block and LVS of every block.
+     - planned
+   * - 32
+     - An operating point at 10 mA could latch with VOUT below ground and
+       the pass device off, and the benches read that state.
+     - serious
+     - Every bench load is the sink load_sink of bench/defaults.spice,
+       which draws nothing at or below ground. The loop, psrr, noise,
+       load-step and line-step benches fail when VOUT at their operating
+       point lies outside 1.14 to 1.26 V (section 8.2).
+     - tests/regulation.test runs each of those five benches on a latched
+       stand-in, which each refuses, puts VOUT just inside and just
+       outside both band edges, and holds the sink at and below ground.
+       The campaign's healthy-point check waits for the campaign.
+     - passing
+   * - 33
+     - The loop reader printed a margin of 273.4 degrees for a
+       positive-feedback loop, and signoff counted the load as met.
+     - serious
+     - The first row of the table must have a gain above 0 dB and a phase
+       within 90 degrees of 0, and every margin must lie within -180 to
+       180 degrees (section 8.2).
+     - tests/loop_margin.test, cases 7.1 to 7.17 and 8.1 to 8.6, including
+       the latched shape, a phase starting at +179.4 and -179.4 degrees
+       and a margin just past each bound. In run G the reader refused 6
+       of the 270 mismatch runs of row pm_mc, as doc/loop.rst, section 2
+       describes, and signoff/pending keeps the row open.
+     - passing
+   * - 34
+     - The step reader gave undershoot and overshoot figures for a
+       response that rang or oscillated through a whole segment.
+     - serious
+     - Over the last microsecond of each segment, after the rise and after
+       the fall, VOUT must span no more than 1 mV, and the reader fails
+       with the segment named otherwise (section 8.2).
+     - tests/step_response.test, cases 8.1 to 8.20, including a response
+       that oscillates through a segment and spans of 0.99, 1.00 and
+       1.01 mV after each edge of the load and the line step.
+     - passing
+   * - 35
+     - PASS read high in dropout during a slow supply ramp at a load that
+       must read FAIL.
+     - moderate
+     - The flag datasheet states that PASS is valid only with VIN inside
+       3.0 to 3.6 V and settled, with the measured ramp behaviour. A
+       dropout condition in the AND is not designed in this release
+       (section 4.6).
+     - The start-up bench prints the time PASS reads high at 0.1 mA during
+       each ramp, and doc/self_test.rst, section 8 gives the figures of
+       run G. tests/regulation.test, cases 4.1 to 4.3, holds the count
+       against a hand count.
+     - passing
+   * - 36
+     - A leak below the current window's margin passes, and every trip was
+       the midpoint of one sweep step.
+     - moderate
+     - The flag bench resolves each trip both ways in fine legs of 2 uA and
+       0.2 mV and prints it to half that step. The campaign's parametric
+       list carries resistive shorts at several values (section 8.5).
+     - doc/self_test.rst states the resolution as 1 uA and 0.1 mV, and
+       tests/flag.test, cases 2.5, 2.6 and 9.1 to 9.18, holds the
+       reader's fine legs. The leak part waits
+       for the campaign.
+     - planned
+
+9 States
 ========
 
-The states used in sections 2 to 7 are defined below.
+The states used in sections 2 to 8 are defined below.
 
 .. list-table::
    :header-rows: 1
@@ -717,9 +850,10 @@ The states used in sections 2 to 7 are defined below.
      - The covering check runs and does not catch the case. The miss stays
        on the printed list with its reason.
 
-Findings 4, 12, 17 and 26 are passing. Findings 1, 3, 5 to 8, 10, 11,
-14 to 16, 18, 24 and 25 and case S1 are met on the schematic. Finding 2
-is a listed miss. Findings 9, 13 and 19 to 23 are planned.
+Findings 4, 12, 17, 26 and 32 to 35 are passing. Findings 1, 3, 5 to 8,
+10, 11, 14 to 16, 18, 24 and 25 and case S1 are met on the schematic.
+Finding 2 is a listed miss. Findings 9, 13, 19 to 23, 27 to 31 and 36
+are planned.
 
 The planted faults of makhv architecture, section 8.4, are listed below
 with the check that must catch each. Those that no finding names are listed

@@ -132,6 +132,71 @@ bench needed the same fallback once in its 180 mismatch runs, at sample
 22 at tt and 10 mA, where
 VOUT read 1.2009 V. signoff prints a note for each bench that needed it.
 
+In run G of doc/design_review.rst, section 8, with the reader that
+checks the sense of the first row, the reader refused 6 of the 270
+mismatch runs of row pm_mc, samples 2, 10 and 19 at tt and at ss_cold,
+all at 0.1 mA. Their first rows lag 92.4 to 125.6 degrees at 100 Hz,
+with 110 dB of gain where the other samples read about 104 dB and lag
+about 27 degrees. The table below compares them with sample 1 at the
+same corners, read from the tables of run G with the reader's
+interpolation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 26 24
+
+   * - Run
+     - First row at 100 Hz
+     - Unity crossing
+     - Margin there
+   * - tt, sample 1
+     - 103.8 dB, -26.6 deg
+     - 8.36 MHz
+     - 51.5 deg
+   * - tt, sample 2
+     - 110.9 dB, -92.7 deg
+     - 8.46 MHz
+     - 50.9 deg
+   * - tt, sample 10
+     - 110.8 dB, -100.9 deg
+     - 8.53 MHz
+     - 51.5 deg
+   * - tt, sample 19
+     - 110.9 dB, -96.0 deg
+     - 8.51 MHz
+     - 50.8 deg
+   * - ss_cold, sample 1
+     - 104.9 dB, -27.8 deg
+     - 9.80 MHz
+     - 52.7 deg
+   * - ss_cold, sample 2
+     - 110.7 dB, -116.6 deg
+     - 9.91 MHz
+     - 52.0 deg
+   * - ss_cold, sample 10
+     - 111.8 dB, -92.4 deg
+     - 10.00 MHz
+     - 52.8 deg
+   * - ss_cold, sample 19
+     - 109.9 dB, -125.6 deg
+     - 9.95 MHz
+     - 51.9 deg
+
+A loop bench run of sample 19 at ss_cold swept down to 1 mHz read
+114.6 dB at -180 degrees there, so these loops carry positive feedback
+at dc and a pole in the right half plane below 100 Hz. The closed loop
+is stable all the same, because the loop gain stays far above unity
+down to dc, and the load step of the same samples settles. By hand
+analysis, not yet by a run that isolates it, the positive feedback
+comes from the adaptive tail. A mismatch between the
+two sides of the error amplifier turns a change of the tail into a
+change of the pass-gate current, and the tail follows the pass gate
+through the copy, so at some samples this inner loop outweighs the
+small output conductance at the gate at 0.1 mA. The reader refuses the
+tables as it must, and the row stays open in signoff/pending with that
+reason. The sizing by block, which reworks the supply path through the
+copy, is where the inner loop is to be held below unity under mismatch.
+
 3 Bode plots
 ============
 

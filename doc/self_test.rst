@@ -384,8 +384,11 @@ and the operating point that ngspice started there made the run take
 5 Figures on the schematic
 ==========================
 
-Run F2 is `signoff sim signoff/ldo.toml flag -j 2` at commit da24596,
-on the schematic that `make sweeps netlist` writes there, at the ten
+Run F2 is `signoff sim signoff/ldo.toml flag -j 2` at commit da24596 of
+a work branch, whose flag bench, reader and sizing are those of commit
+4c87442 on the main line and whose load sink is an earlier form of the
+one in bench/defaults.spice. It ran on the schematic that `make sweeps
+netlist` writes there, at the ten
 corners with `--samples 0` and with `--samples 30` at tt, ss_cold and
 ff_hot. Every case read right in every run, each forced case reached its
 level within the 5 uV that the reader prints, and the legs up and down
@@ -595,9 +598,53 @@ short_fail read 0 at both, the low current trip moved to 5.09 and
 4.67 mA, and the high trip left the sweep above 12 mA. These figures
 come from the earlier bench. On the patched netlist the bench of run F2
 read flag_short 0 at all ten corners, in the fault step of
-`signoff run signoff/ldo.toml --only faults` at commit da24596.
+`signoff run signoff/ldo.toml --only faults` at commit da24596. Run G of
+doc/design_review.rst, section 8, with the final load sink, read the
+same spread of every trip row as run F2 and caught the fault again.
 
-8 Known limits
+8 Supply ramps
+==============
+
+PASS is valid only with VIN inside 3.0 to 3.6 V and settled. The
+start-up bench of doc/benches.rst ramps VIN from 0 V to the corner's
+supply in 1 us and in 1 ms at a load of 0.1 mA, which must read FAIL,
+and prints the time that PASS spends above half of VIN while VIN is at
+least 1 V. Below 1 V no device of the flag driver conducts and PASS
+sits at the ratio of its leakages. The fast ramp is read on a 10 ns
+grid and the slow one on a 1 us grid. The table below gives the corners
+where PASS read high in run G. At every other corner and at every
+corner of the fast ramp it read 0 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Corner
+     - PASS high in the 1 ms ramp (us)
+     - VIN and VOUT while PASS reads high (V)
+   * - tt
+     - 14
+     - 1.175 to 1.218, 1.169 to 1.212
+   * - ff_hot
+     - 6
+     - 1.163 to 1.181, 1.157 to 1.175
+   * - ff_slowpassives
+     - 15
+     - 1.159 to 1.210, 1.154 to 1.203
+
+The voltages come from a copy of the tt, ff_hot and ff_slowpassives
+decks of run G that also writes PASS. In each case VIN has just passed
+the 1.143 V trip of the low VOUT window, and the pass device is in
+dropout with VOUT a few millivolts under VIN. Finding 35 of Review of
+the built schematic before layout explains the same behaviour at a 1 mA
+load. In dropout the sense level sits near 0.2 V instead of 0.06 V, and
+the low current comparator reads good. The sense level of these runs
+was not written. PASS falls again while VIN is still under 1.22 V. A DC
+probe at wafer sort reads PASS only after VIN has settled inside 3.0 to
+3.6 V, where every case of section 5 reads right. No condition on VIN
+or on dropout enters the AND of the flag in this release.
+
+9 Known limits
 ==============
 
 The trips are found by sweeps and not by bisection of separate

@@ -418,7 +418,7 @@ test sizing-6.3 {predicted margin within 10 degrees and crossing within 1.4 time
     set results
 } -result {ok ok ok ok ok ok ok ok ok ok ok ok}
 
-# The flag bench finds each trip in 20 uA and 0.5 mV steps. A current
+# The flag bench finds each trip to 1 uA and 0.1 mV. A current
 # trip within 5 % of the prediction and a VOUT trip within 2 mV catch a
 # factor of 2, and a low trip read for a high one, which lies three
 # times or 120 mV away.

@@ -103,6 +103,61 @@ proc bench_times::check_cells {folder netlist_lines netlist} {
 }
 
 # ----------------------------------------------------------------------
+# Probes of split banks
+# ----------------------------------------------------------------------
+
+# Finger counts of every bank that the split copy wrote as fingers, by
+# the bank's name in lower case.
+proc bench_times::split_banks {text} {
+    set banks [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^X(\S+)_finger([0-9]+)\s} $line -> bank finger]} {
+            set bank [string tolower $bank]
+            if {![dict exists $banks $bank] || [dict get $banks $bank] < $finger} {
+                dict set banks $bank $finger
+            }
+        }
+    }
+    return $banks
+}
+
+# A deck's probe of a device current names the whole bank, which the
+# split copy no longer holds. Each such probe becomes the sum of its
+# fingers' currents, or the list of them where a command takes vectors.
+# A probe of any other quantity of a split bank fails, because it does
+# not add over fingers.
+proc bench_times::split_probes {deck banks} {
+    set pattern {@n\.xdut\.x([a-z0-9_]+)\.(nsg13_hv_[np]mos)\[([a-z]+)\]}
+    set lines {}
+    foreach line [split $deck \n] {
+        set listing [regexp -nocase {^\s*(\.save|linearize)\s} $line]
+        set result ""
+        set rest $line
+        while {[regexp -nocase -indices $pattern $rest whole bank_at model_at parameter_at]} {
+            set bank      [string tolower [string range $rest {*}$bank_at]]
+            set model     [string tolower [string range $rest {*}$model_at]]
+            set parameter [string tolower [string range $rest {*}$parameter_at]]
+            append result [string range $rest 0 [expr {[lindex $whole 0] - 1}]]
+            if {![dict exists $banks $bank]} {
+                append result [string range $rest {*}$whole]
+            } elseif {$parameter ne "ids"} {
+                fail "probe [string range $rest {*}$whole] reads $parameter of a split bank,\
+                      which does not add over fingers"
+            } else {
+                set probes {}
+                for {set finger 1} {$finger <= [dict get $banks $bank]} {incr finger} {
+                    lappend probes "@n.xdut.x${bank}_finger$finger.$model\[$parameter\]"
+                }
+                append result [expr {$listing ? [join $probes " "] : "([join $probes " + "])"}]
+            }
+            set rest [string range $rest [expr {[lindex $whole 1] + 1}] end]
+        }
+        lappend lines "$result$rest"
+    }
+    join $lines \n
+}
+
+# ----------------------------------------------------------------------
 # Copies
 # ----------------------------------------------------------------------
 
@@ -121,6 +176,7 @@ proc bench_times::prepare {runs netlist out spiceinit} {
     set split_netlist [file join $out ldo_split.spice]
     lassign [split_fingers::split_file $netlist $split_netlist] mos_in mos_out banks
     puts "split: $mos_in kit MOS of the schematic written as $mos_out, $banks banks split, in $split_netlist"
+    set split_banks [split_banks [read_file $split_netlist]]
 
     set jobs {}
     foreach item $runs {
@@ -134,6 +190,10 @@ proc bench_times::prepare {runs netlist out spiceinit} {
             }
             set cells [expr {$copy eq "schematic" ? [file join $source cells.spice] : $split_netlist}]
             file copy $cells [file join $folder cells.spice]
+            if {$copy eq "split"} {
+                set deck [file join $folder run.sp]
+                write_file $deck [split_probes [read_file $deck] $split_banks]
+            }
             lappend jobs [list $bench $run $copy $folder]
         }
     }
