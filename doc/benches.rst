@@ -92,9 +92,9 @@ its deck does not use the corner's supply.
 2 Runs
 ======
 
-Run G is `signoff run signoff/ldo.toml -j 6` on this machine, at the
-commit that first holds this section. Every figure of sections 3 to 5
-comes from its spec check on the schematic. The second figures of
+Run G is the sign-off step of run C of doc/runtime.rst, .ci/run on a
+clean clone of commit 1850df5. Every figure of sections 3 to 5 comes
+from its spec check on the schematic. The second figures of
 section 6 come from run T, the unit step of run A of doc/runtime.rst.
 
 3 Normal operation

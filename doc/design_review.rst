@@ -701,9 +701,9 @@ Review of the built schematic before layout read the schematic with the
 self-test path against the budgets of the layout steps, and ran the
 project's benches and readers on a regulator that the project did not
 design. Its ten findings are answered below. The sections given in the
-fix column are those of makhv architecture. Run G is `signoff run
-signoff/ldo.toml` on this machine at the commit that first holds this
-section, and its figures are those of doc/benches.rst, doc/loop.rst and
+fix column are those of makhv architecture. Run G is the sign-off step
+of run C of doc/runtime.rst, .ci/run on a clean clone of commit 1850df5,
+and its figures are those of doc/benches.rst, doc/loop.rst and
 doc/self_test.rst.
 
 .. list-table::
@@ -855,9 +855,9 @@ Findings 4, 12, 17, 26 and 32 to 35 are passing. Findings 1, 3, 5 to 8,
 Finding 2 is a listed miss. Findings 9, 13, 19 to 23, 27 to 31 and 36
 are planned.
 
-The planted faults of makhv architecture, section 8.4, are listed below
-with the check that must catch each. Those that no finding names are listed
-too.
+The planted faults of makhv architecture, section 8.4, and the second
+tail patch, tail_whole_doubled, are listed below with the check that
+must catch each. Those that no finding names are listed too.
 
 .. list-table::
    :header-rows: 1
@@ -875,6 +875,14 @@ too.
      - spec:iq
      - finding 2
      - listed miss
+   * - tail_whole_doubled
+     - spec:iq, by 13 nA at ff_hot
+     - finding 2
+     - passing
+   * - tail_whole_doubled_vout, the same patch
+     - spec:vout, by 20.1 mV at ff_hot_low
+     - finding 2
+     - passing
    * - sense_ratio_halved
      - spec:flag_short
      - finding 10

@@ -1054,3 +1054,17 @@ of load regulation and 41.7 mV/V of line regulation at ff_hot_low. The
 vout row therefore sees the whole-tail fault by 20.1 mV at ff_hot_low
 and 12.5 mV at ss_hot, where the iq row sees it by 13 nA. The operating
 points behind the drop of VOUT were not examined.
+
+The dc bench now starts its first point from VOUT at 1.2 V and holds the
+corner's supply in an independent source. Without the start, the first
+point at sf_cold on the whole-tail schematic found no operating point
+by any of ngspice's methods, and signoff counted both fault entries as
+not caught. In the faults check of run C of doc/runtime.rst both
+entries were caught, with 50.013 uA at ff_hot and VOUT of 1.1559 V at
+ff_hot_low and 10 mA, and every corner gave its figures. At sf_cold and
+ss_fastpassives the 10 mA point of the walk came from the transient
+fallback. At sf_cold the bench then read 35.76 uA at 0.1 mA, where the
+operating point of run F read 42.93 uA, and at ss_fastpassives 47.35
+against 47.34 uA. The difference at sf_cold was not examined. Neither
+figure decides the catch, and the healthy schematic needed no fallback
+in any dc run of run C.
