@@ -92,8 +92,8 @@ its deck does not use the corner's supply.
 2 Runs
 ======
 
-Run G is the sign-off step of run C of doc/runtime.rst, .ci/run on a
-clean clone of commit 1850df5. Every figure of sections 3 to 5 comes
+Run G is the sign-off step of run D of doc/runtime.rst, .ci/run on a
+clean clone of commit 9b95a75. Every figure of sections 3 to 5 comes
 from its spec check on the schematic. The second figures of
 section 6 come from run T, the unit step of run A of doc/runtime.rst.
 

@@ -702,7 +702,7 @@ self-test path against the budgets of the layout steps, and ran the
 project's benches and readers on a regulator that the project did not
 design. Its ten findings are answered below. The sections given in the
 fix column are those of makhv architecture. Run G is the sign-off step
-of run C of doc/runtime.rst, .ci/run on a clean clone of commit 1850df5,
+of run D of doc/runtime.rst, .ci/run on a clean clone of commit 9b95a75,
 and its figures are those of doc/benches.rst, doc/loop.rst and
 doc/self_test.rst.
 

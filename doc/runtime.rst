@@ -44,6 +44,12 @@ below.
      - SIGNOFF OPEN
      - 1547 s, 26 minutes
 
+Run D is .ci/run at commit 9b95a75 under the same conditions, which
+changes only documents against run C. It passed with the same tests and
+the same figures of every row, and `make test` took 1602 s, with 969 s
+for the spec check and 269 s for the faults. Its times are not used
+below.
+
 Study S is `make study-times` at commit 1850df5, run outside CI on two
 other cores of the same machine while run C ran. It times one run of
 every bench at tt on the schematic and on a copy with every MOS bank
