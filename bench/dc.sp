@@ -23,17 +23,18 @@ Xsink      load   drive  load_sink
 *   2       {vdd}     {iload}
 *   3       3.0 V     {iload}
 *   4       3.6 V     {iload}
+*
 * The corner's supply is an independent source and the walk only adds
 * to it, because source stepping, the last resort of the first point,
 * ramps independent sources and leaves behavioural ones where they are.
 Vpoint     point  0      0
-
-* The first point starts from VOUT at its target. Without it the fast
-* and slow corners of a doubled tail found no operating point from
-* scratch by any of ngspice's methods.
-.nodeset V(VOUT)=1.2
 Bsupply    supply 0      V = pwl(V(point), 0, 0, 2, 0, 3, {3.0 - vdd}, 4, {3.6 - vdd})
 Bdrive     drive  0      V = pwl(V(point), 0, 100u, 1, 10m, 2, {iload}, 4, {iload})
+
+* The first point starts from VOUT at its target. Without it the
+* whole-tail fault at sf_cold found no operating point from scratch by
+* any of ngspice's methods.
+.nodeset V(VOUT)=1.2
 
 .control
 set num_threads = 1
